@@ -1,0 +1,50 @@
+# ==============================================================================
+# Makefile  NISCAL simulation, tests and sign-off
+# ==============================================================================
+
+CONFIG  := signoff/niscal.toml
+VENV    := $(CURDIR)/.venv
+PYTHON  := $(VENV)/bin/python
+CORNERS := tt ss_hot ss_cold ff_cold
+
+export PATH := $(VENV)/bin:$(PATH)
+
+.PHONY: setup sim-typ sim-corners test powerup reset-midway plots clean
+
+# ------------------------------------------------------------------------------
+# Environment
+# ------------------------------------------------------------------------------
+setup: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+# ------------------------------------------------------------------------------
+# Simulation
+# ------------------------------------------------------------------------------
+sim-typ: setup
+	signoff sim $(CONFIG) calibrate --corner tt
+
+sim-corners: setup
+	for corner in $(CORNERS); do signoff sim $(CONFIG) calibrate --corner $$corner || exit 1; done
+
+powerup: setup
+	signoff sim $(CONFIG) powerup --corner tt
+
+reset-midway: setup
+	signoff sim $(CONFIG) reset_midway --corner tt
+
+plots: setup
+	$(PYTHON) doc/plots.py
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+test: setup
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build sim_build

@@ -1,0 +1,134 @@
+# ==============================================================================
+# measure.py  Waveform and sweep measurements for the NISCAL benches
+# ==============================================================================
+
+import math
+import re
+
+import numpy as np
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Simulator output
+# ------------------------------------------------------------------------------
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if data.shape[0] < 2 or data.shape[1] != 1 + len(names):
+        raise MeasureError(f"{path}: expected {1 + len(names)} columns, found {data.shape[1]}")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite values")
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time is not increasing")
+    return time, {name: data[:, k + 1] for k, name in enumerate(names)}
+
+
+RESULT = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+
+
+def parse_results(text, keys):
+    """The last value printed as 'key = number' for every key asked for."""
+    found = {}
+    for line in text.splitlines():
+        match = RESULT.match(line.strip())
+        if match and match.group(1) in keys:
+            try:
+                value = float(match.group(2))
+            except ValueError as error:
+                raise MeasureError(f"garbled value in line: {line!r}") from error
+            if not math.isfinite(value):
+                raise MeasureError(f"non-finite value in line: {line!r}")
+            found[match.group(1)] = value
+    missing = [key for key in keys if key not in found]
+    if missing:
+        raise MeasureError(f"not printed: {', '.join(missing)}")
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Transient
+# ------------------------------------------------------------------------------
+
+def first_crossing(time, value, level, after=0.0, rising=True):
+    """Interpolated time at which value first crosses level after a given time."""
+    above = value > level
+    start = np.searchsorted(time, after)
+    for k in range(max(start, 1), len(time)):
+        if rising and above[k] and not above[k - 1]:
+            break
+        if not rising and above[k - 1] and not above[k]:
+            break
+    else:
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level} after {after}")
+    fraction = (level - value[k - 1]) / (value[k] - value[k - 1])
+    return time[k - 1] + fraction * (time[k] - time[k - 1])
+
+
+def tone_amplitude(time, value, frequency, start, stop):
+    """Peak amplitude of one tone over a whole number of periods in [start, stop]."""
+    periods = math.floor((stop - start) * frequency + 1e-6)
+    if periods < 1:
+        raise MeasureError("window shorter than one period")
+    if start < time[0] or start + periods / frequency > time[-1] * (1 + 1e-12):
+        raise MeasureError("window outside the record")
+    samples = periods * 64
+    grid = start + np.arange(samples) / (64 * frequency)
+    wave = np.interp(grid, time, value)
+    phase = np.exp(-2j * math.pi * frequency * (grid - start))
+    return 2 * abs(np.mean((wave - np.mean(wave)) * phase))
+
+
+def window_mean(time, value, start, stop):
+    """Time average of a piecewise linear record over [start, stop]."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("averaging window outside the record")
+    grid = np.linspace(start, stop, 20001)
+    return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
+
+
+def bits_to_code(levels, vdd):
+    """Code from bit voltages, least significant bit first."""
+    code = 0
+    for weight, level in enumerate(levels):
+        if level > 0.8 * vdd:
+            code |= 1 << weight
+        elif level > 0.2 * vdd:
+            raise MeasureError(f"bit {weight} at {level:.3f} V is neither 0 nor 1")
+    return code
+
+
+# ------------------------------------------------------------------------------
+# Small signal
+# ------------------------------------------------------------------------------
+
+def db20(ratio):
+    if ratio <= 0:
+        raise MeasureError(f"cannot take dB of {ratio}")
+    return 20 * math.log10(ratio)
+
+
+def code_sweep_figures(gain_db, s11_max_db, cal_code, plateau_db=0.3):
+    """Calibration loss, peak and best-match codes and the plateau's worst S11."""
+    gain = np.asarray(gain_db, dtype=float)
+    s11 = np.asarray(s11_max_db, dtype=float)
+    if gain.shape != (32,) or s11.shape != (32,):
+        raise MeasureError("a sweep needs 32 codes of gain and of S11")
+    if not 0 <= cal_code < 32:
+        raise MeasureError(f"code {cal_code} out of range")
+    peak = int(np.argmax(gain))
+    plateau = gain >= gain[peak] - plateau_db
+    return {
+        "cal_loss_db": float(gain[peak] - gain[cal_code]),
+        "peak_code": peak,
+        "best_s11_code": int(np.argmin(s11)),
+        "plateau_s11_max_db": float(np.max(s11[plateau])),
+    }

@@ -1,0 +1,178 @@
+# ==============================================================================
+# search.py  Ternary search of the varactor code
+# ==============================================================================
+
+import math
+from collections.abc import Sequence
+from dataclasses import dataclass
+from itertools import product
+from numbers import Real
+
+import numpy as np
+
+# ------------------------------------------------------------------------------
+# Search constants
+# ------------------------------------------------------------------------------
+
+CODES     = 32
+TOP_CODE  = CODES - 1
+DECISIONS = 6
+PROBES    = 2 * DECISIONS
+
+
+@dataclass(frozen=True)
+class Search:
+    probes:  tuple[int, ...]
+    answers: tuple[bool, ...]
+    code:    int
+
+
+# ------------------------------------------------------------------------------
+# Comparators
+# ------------------------------------------------------------------------------
+
+def ideal(prev, hold):
+    """True when the level held at the second probe is above the sampled one."""
+    return hold > prev
+
+
+def replay(answers):
+    """Comparator that gives the listed decisions in order, whatever the levels."""
+    answers = [_checked_answer(answer) for answer in answers]
+    if len(answers) != DECISIONS:
+        raise ValueError(f"expected {DECISIONS} answers, got {len(answers)}")
+    queue = iter(answers)
+
+    def compare(prev, hold):
+        return next(queue)
+
+    return compare
+
+
+def _checked_answer(answer):
+    if isinstance(answer, (bool, np.bool_)):
+        return bool(answer)
+    raise TypeError(f"a comparator answers True or False, not {answer!r}")
+
+
+# ------------------------------------------------------------------------------
+# Search
+# ------------------------------------------------------------------------------
+
+def probe_pair(low, high):
+    """Lower and upper probe of the interval, each a third in from its end."""
+    third = (high - low + 1) // 3
+    return low + third, high - third
+
+
+def search(curve=None, compare=ideal):
+    """Run the six decisions on a level curve, a comparator, or both.
+
+    curve is 32 levels (a gain in dB or a detector voltage), or a function of
+    the code that returns the level at that probe. Without a curve the
+    comparator is called with None for both levels.
+    """
+    if not callable(compare):
+        raise TypeError("compare must be a function of (prev, hold)")
+    if curve is None and compare is ideal:
+        raise ValueError("the ideal comparator needs a curve")
+    level = _level_function(curve)
+
+    low, high = 0, TOP_CODE
+    probes, answers = [], []
+    for decision in range(DECISIONS):
+        lower, upper = probe_pair(low, high)
+        first, second = (lower, upper) if decision % 2 == 0 else (upper, lower)
+
+        prev = level(first)
+        hold = level(second)
+        better = _checked_answer(compare(prev, hold))
+        probes += [first, second]
+        answers.append(better)
+
+        # discard the part beyond the worse probe, which stays in
+        worse = first if better else second
+        if worse == lower:
+            low = lower
+        else:
+            high = upper
+
+    # The last worse probe sits at one end of the four codes left and is not
+    # the peak, so it is dropped and the middle of the other three is taken.
+    if worse == low:
+        low += 1
+    else:
+        high -= 1
+    code = (low + high) // 2
+    return Search(tuple(probes), tuple(answers), code)
+
+
+def _level_function(curve):
+    if curve is None:
+        return lambda code: None
+    if callable(curve):
+        return curve
+    if isinstance(curve, (str, bytes)) or not isinstance(curve, Sequence | np.ndarray):
+        raise TypeError("curve must be 32 levels or a function of the code")
+    levels = list(curve)
+    if len(levels) != CODES:
+        raise ValueError(f"expected {CODES} levels, got {len(levels)}")
+    for code, value in enumerate(levels):
+        if isinstance(value, bool) or not isinstance(value, Real | np.number):
+            raise TypeError(f"level at code {code} is not a number: {value!r}")
+        if not math.isfinite(value):
+            raise ValueError(f"level at code {code} is not finite: {value!r}")
+    return lambda code: levels[code]
+
+
+# ------------------------------------------------------------------------------
+# Worst distance from the peak
+# ------------------------------------------------------------------------------
+
+def consistent_peaks(result):
+    """Peak codes of the strictly single-peaked curves that give these answers."""
+    return [peak for peak in range(CODES) if _curve_exists(peak, result)]
+
+
+def peak_distances():
+    """Count every reachable pair of peak and answers by final distance.
+
+    Each of the 64 answer sequences is replayed with every peak that some
+    strictly single-peaked curve could have while giving exactly those answers
+    to an ideal comparator. Together the pairs stand for every such curve, so
+    the largest key is the exact worst case.
+    """
+    counts = {}
+    for answers in product((False, True), repeat=DECISIONS):
+        result = search(None, replay(answers))
+        for peak in consistent_peaks(result):
+            distance = abs(result.code - peak)
+            counts[distance] = counts.get(distance, 0) + 1
+    return dict(sorted(counts.items()))
+
+
+def worst_peak_distance():
+    return max(peak_distances())
+
+
+def _curve_exists(peak, result):
+    """True if a curve rising to peak and falling after it gives these answers.
+
+    An edge u -> v reads level(u) < level(v) when strict and <= when not. The
+    inequalities hold together unless a cycle runs through a strict edge.
+    """
+    edges = []
+    for code in range(TOP_CODE):
+        edges.append((code, code + 1, True) if code < peak else (code + 1, code, True))
+    for decision, better in enumerate(result.answers):
+        first, second = result.probes[2 * decision:2 * decision + 2]
+        edges.append((first, second, True) if better else (second, first, False))
+
+    reach = [1 << code for code in range(CODES)]
+    for start, end, _ in edges:
+        reach[start] |= 1 << end
+    for middle in range(CODES):
+        for code in range(CODES):
+            if reach[code] >> middle & 1:
+                reach[code] |= reach[middle]
+    return not any(strict and reach[end] >> start & 1 for start, end, strict in edges)

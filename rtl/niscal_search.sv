@@ -1,0 +1,192 @@
+// ==============================================================================
+// niscal_search.sv  Ternary search of the varactor code
+// ==============================================================================
+
+`timescale 1ns / 1ps
+
+module niscal_search (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       better,
+    output logic [4:0] code,
+    output logic       det_en,
+    output logic       track,
+    output logic       sample,
+    output logic       cmp_clk,
+    output logic       done
+);
+
+  // ----------------------------------------------------------------------------
+  // Constants
+  // ----------------------------------------------------------------------------
+
+  localparam logic [4:0] TOP_CODE      = 5'd31;
+  localparam logic [4:0] FIRST_PROBE   = 5'd10;
+  localparam logic [2:0] LAST_DECISION = 3'd5;
+
+  // The reset synchroniser takes the first two of the eight wait clocks.
+  localparam logic [2:0] WAIT_LAST     = 3'd5;
+
+  typedef enum logic [1:0] {
+    WAITING,
+    PROBING,
+    HOLDING
+  } stage_t;
+
+  // Each probe sits a third of the interval in from its end, rounded down,
+  // for intervals of 32, 22, 15, 10, 7 and 5 codes.
+  function automatic logic [4:0] third(input logic [2:0] index);
+    case (index)
+      3'd0:    third = 5'd10;
+      3'd1:    third = 5'd7;
+      3'd2:    third = 5'd5;
+      3'd3:    third = 5'd3;
+      3'd4:    third = 5'd2;
+      default: third = 5'd1;
+    endcase
+  endfunction
+
+  // ----------------------------------------------------------------------------
+  // State
+  // ----------------------------------------------------------------------------
+
+  stage_t     stage;
+  logic [1:0] reset_sync;
+  logic [2:0] wait_count;
+  logic [1:0] phase;
+  logic [2:0] decision;
+  logic       second;
+  logic [4:0] low;
+  logic [4:0] high;
+  logic       sample_window;
+  logic       sample_gate;
+  logic       strobe_window;
+  logic       strobe_gate;
+
+  // ----------------------------------------------------------------------------
+  // Probe codes and decision
+  // ----------------------------------------------------------------------------
+
+  logic       odd;
+  logic [4:0] lower;
+  logic [4:0] upper;
+  logic       lower_worse;
+  logic [4:0] next_low;
+  logic [4:0] next_high;
+  logic [4:0] next_first;
+  logic [4:0] final_code;
+
+  // Even decisions probe the lower code first, odd ones the upper code.
+  assign odd = decision[0];
+
+  always_comb begin
+    lower       = low + third(decision);
+    upper       = high - third(decision);
+    lower_worse = better ^ odd;
+    next_low    = lower_worse ? lower : low;
+    next_high   = lower_worse ? high : upper;
+    next_first  = odd ? next_low + third(decision + 3'd1)
+                      : next_high - third(decision + 3'd1);
+
+    // The last decision leaves four codes with its worse probe at one end.
+    // That probe is dropped, so the better one is the middle of the rest.
+    final_code  = lower_worse ? upper : lower;
+  end
+
+  // ----------------------------------------------------------------------------
+  // Sequencer
+  // ----------------------------------------------------------------------------
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      reset_sync    <= 2'b00;
+      stage         <= WAITING;
+      wait_count    <= 3'd0;
+      phase         <= 2'd0;
+      decision      <= 3'd0;
+      second        <= 1'b0;
+      low           <= 5'd0;
+      high          <= TOP_CODE;
+      code          <= FIRST_PROBE;
+      det_en        <= 1'b1;
+      track         <= 1'b0;
+      sample_window <= 1'b0;
+      strobe_window <= 1'b0;
+      done          <= 1'b0;
+    end else begin
+      // The state holds its reset value until reset_sync[1] rises, so a
+      // release of rst_n close to a clock edge cannot upset it.
+      reset_sync <= {reset_sync[0], 1'b1};
+
+      case (stage)
+        WAITING: begin
+          if (reset_sync[1]) begin
+            if (wait_count == WAIT_LAST) begin
+              stage         <= PROBING;
+              track         <= 1'b1;
+              sample_window <= 1'b1;
+            end else begin
+              wait_count <= wait_count + 3'd1;
+            end
+          end
+        end
+
+        PROBING: begin
+          phase <= phase + 2'd1;
+          case (phase)
+            2'd2: begin
+              track         <= 1'b0;
+              sample_window <= 1'b0;
+              strobe_window <= 1'b1;
+            end
+
+            2'd3: begin
+              strobe_window <= 1'b0;
+              if (!second) begin
+                second <= 1'b1;
+                code   <= odd ? lower : upper;
+                track  <= 1'b1;
+              end else if (decision == LAST_DECISION) begin
+                stage <= HOLDING;
+                code  <= final_code;
+                done  <= 1'b1;
+              end else begin
+                second        <= 1'b0;
+                decision      <= decision + 3'd1;
+                low           <= next_low;
+                high          <= next_high;
+                code          <= next_first;
+                track         <= 1'b1;
+                sample_window <= 1'b1;
+              end
+            end
+
+            default: ;
+          endcase
+        end
+
+        default: det_en <= 1'b0;
+      endcase
+    end
+  end
+
+  // ----------------------------------------------------------------------------
+  // Half-clock edges
+  // ----------------------------------------------------------------------------
+
+  // sample and cmp_clk each AND a rising-edge register with a falling-edge one.
+  // The two never switch at the same edge, so the gate cannot glitch.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      sample_gate <= 1'b1;
+      strobe_gate <= 1'b0;
+    end else begin
+      sample_gate <= !(stage == PROBING && phase == 2'd2);
+      strobe_gate <= strobe_window;
+    end
+  end
+
+  assign sample  = sample_window & sample_gate;
+  assign cmp_clk = strobe_window & strobe_gate;
+
+endmodule

@@ -1,0 +1,157 @@
+# ==============================================================================
+# reset_bench.py  Reset test of the search logic
+# ==============================================================================
+
+import json
+import os
+import random
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge, Timer, ValueChange
+
+from model.search import DECISIONS, replay, search
+from search_timing import CLOCK_NS, OUTPUTS, TRACE_CLOCKS, expected_trace, first_difference, reset_state
+
+# ------------------------------------------------------------------------------
+# Bench settings
+# ------------------------------------------------------------------------------
+
+SETTLE_NS     = 5
+LATCH_NS      = 2
+RESET_CLOCKS  = 4
+MIDWAY_CLOCKS = 27.8
+SEED          = 2480
+
+
+class Observer:
+    """Counts unknown output bits at every change and at every sample."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.unknowns = 0
+        self.observations = 0
+        for name in OUTPUTS:
+            cocotb.start_soon(self._watch(getattr(dut, name)))
+
+    async def _watch(self, signal):
+        while True:
+            await ValueChange(signal)
+            self.count(signal)
+
+    def count(self, signal):
+        text = str(signal.value)
+        self.observations += 1
+        self.unknowns += sum(bit not in "01" for bit in text)
+        if set(text) - {"0", "1"}:
+            cocotb.log.error(f"{signal._name} is {text}")
+
+    def sample(self):
+        values = []
+        for name in OUTPUTS:
+            signal = getattr(self.dut, name)
+            self.count(signal)
+            text = str(signal.value)
+            values.append(int(text, 2) if set(text) <= {"0", "1"} else text)
+        return tuple(values)
+
+
+async def latch(dut, answers, seed):
+    """Comparator latch: unknown until its first strobe, then 0 or 1."""
+    filler = random.Random(seed)
+    queue = iter(answers)
+    strobes = 0
+    while True:
+        await RisingEdge(dut.cmp_clk)
+        strobes += 1
+        answer = next(queue) if strobes % 2 == 0 else filler.random() < 0.5
+        await Timer(LATCH_NS, unit="ns")
+        dut.better.value = int(answer)
+
+
+async def record(dut, observer, clocks):
+    trace = []
+    for _ in range(clocks):
+        await RisingEdge(dut.clk)
+        await Timer(SETTLE_NS, unit="ns")
+        early = observer.sample()
+        await FallingEdge(dut.clk)
+        await Timer(SETTLE_NS, unit="ns")
+        trace.append((early, observer.sample()))
+    return trace
+
+
+async def release(dut):
+    await FallingEdge(dut.clk)
+    await Timer(SETTLE_NS, unit="ns")
+    dut.rst_n.value = 1
+
+
+# ------------------------------------------------------------------------------
+# Test
+# ------------------------------------------------------------------------------
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def test_reset_unknowns(dut):
+    problems = []
+    draw = random.Random(SEED)
+    answers = [draw.random() < 0.5 for _ in range(DECISIONS)]
+    reference = search(None, replay(answers))
+    expected = expected_trace(reference.probes, reference.code)
+
+    # reset before the first clock edge
+    dut.rst_n.value = 0
+    dut.clk.value = 0
+    dut.better.value = "X"
+    await Timer(1, unit="ps")
+    observer = Observer(dut)
+    outputs = observer.sample()
+    if outputs != reset_state(reference.probes[0]):
+        problems.append(f"outputs {outputs} before the first clock")
+
+    # power-up run
+    Clock(dut.clk, CLOCK_NS, unit="ns").start(start_high=False)
+    await ClockCycles(dut.clk, RESET_CLOCKS)
+    strobe_task = cocotb.start_soon(latch(dut, answers, SEED))
+    await release(dut)
+    trace = await record(dut, observer, TRACE_CLOCKS)
+    difference = first_difference(trace, expected)
+    if difference:
+        problems.append(f"power-up run {difference}")
+
+    # reset asserted while cmp_clk is high
+    strobe_task.cancel()
+    dut.rst_n.value = 0
+    await ClockCycles(dut.clk, RESET_CLOCKS)
+    strobe_task = cocotb.start_soon(latch(dut, answers, SEED))
+    await release(dut)
+    await Timer(round((MIDWAY_CLOCKS * CLOCK_NS - CLOCK_NS / 2 - SETTLE_NS) * 1000), unit="ps")
+    strobe_task.cancel()
+    if str(dut.cmp_clk.value) != "1":
+        problems.append("cmp_clk low when reset was asserted in mid-search")
+    dut.rst_n.value = 0
+    dut.better.value = "X"
+    await Timer(1, unit="ps")
+    outputs = observer.sample()
+    if outputs != reset_state(reference.probes[0]):
+        problems.append(f"outputs {outputs} after reset in mid-search")
+    await ClockCycles(dut.clk, RESET_CLOCKS)
+
+    # fresh run after it
+    strobe_task = cocotb.start_soon(latch(dut, answers, SEED))
+    await release(dut)
+    trace = await record(dut, observer, TRACE_CLOCKS)
+    difference = first_difference(trace, expected)
+    if difference:
+        problems.append(f"run after the midway reset {difference}")
+    strobe_task.cancel()
+
+    report_path = os.environ.get("NISCAL_RESET_REPORT")
+    if report_path:
+        with open(report_path, "w") as report:
+            json.dump({"reset_unknowns": observer.unknowns, "observations": observer.observations}, report)
+
+    for problem in problems:
+        cocotb.log.error(problem)
+    assert observer.unknowns == 0, f"{observer.unknowns} unknown output bits"
+    assert not problems, f"{len(problems)} problems"

@@ -1,0 +1,353 @@
+# ==============================================================================
+# search_bench.py  Self-checking bench of the search logic
+# ==============================================================================
+
+import random
+from itertools import product
+
+import cocotb
+import numpy as np
+from cocotb.clock import Clock
+from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge, Timer
+
+from model.search import CODES, DECISIONS, ideal, replay, search, worst_peak_distance
+from search_timing import (
+    CLOCK_NS,
+    DONE_CLOCK,
+    OUTPUTS,
+    TRACE_CLOCKS,
+    expected_state,
+    expected_trace,
+    first_difference,
+    probe_codes,
+    reset_state,
+)
+
+# ------------------------------------------------------------------------------
+# Bench settings
+# ------------------------------------------------------------------------------
+
+SETTLE_NS    = 5
+LATCH_NS     = 2
+RESET_CLOCKS = 3
+TIMEOUT_US   = 2000
+
+SKEWED_POINTS = ((0, -0.9), (8, 0.0), (16, -0.6), (24, -0.66), (31, -0.7))
+PEAK_BOUND    = worst_peak_distance()
+
+
+# ------------------------------------------------------------------------------
+# Detector and comparator
+# ------------------------------------------------------------------------------
+
+class Comparator:
+    """Drives better as the comparator's SR latch does.
+
+    The level of the probe is copied into prev when sample opens and into hold
+    when track opens. cmp_clk strobes every probe, and only the strobe of a
+    probe without a sample pulse is a decision. Other strobes leave a seeded
+    random answer, which the logic must ignore.
+    """
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.prev = None
+        self.hold = None
+        self.load()
+        cocotb.start_soon(self._watch_sample())
+        cocotb.start_soon(self._watch_track())
+        cocotb.start_soon(self._watch_strobe())
+
+    def load(self, curve=None, answers=None, seed=0):
+        self.curve = curve
+        self.answers = answers
+        self.seed = seed
+        self.restart()
+
+    def restart(self):
+        self.queue = iter(self.answers) if self.answers is not None else None
+        self.filler = random.Random(self.seed)
+        self.sampled = False
+
+    def reference(self):
+        if self.answers is not None:
+            return search(None, replay(self.answers))
+        return search(self.curve)
+
+    def _level(self):
+        return self.curve[int(self.dut.code.value)] if self.curve is not None else None
+
+    async def _watch_sample(self):
+        while True:
+            await FallingEdge(self.dut.sample)
+            self.prev = self._level()
+            self.sampled = True
+
+    async def _watch_track(self):
+        while True:
+            await FallingEdge(self.dut.track)
+            self.hold = self._level()
+
+    async def _watch_strobe(self):
+        while True:
+            await RisingEdge(self.dut.cmp_clk)
+            decision = not self.sampled
+            self.sampled = False
+            if not decision:
+                answer = self.filler.random() < 0.5
+            elif self.queue is not None:
+                answer = next(self.queue)
+            else:
+                answer = ideal(self.prev, self.hold)
+            await Timer(LATCH_NS, unit="ns")
+            self.dut.better.value = int(answer)
+
+
+# ------------------------------------------------------------------------------
+# Running the logic
+# ------------------------------------------------------------------------------
+
+def read_outputs(dut):
+    values = []
+    for name in OUTPUTS:
+        text = str(getattr(dut, name).value)
+        values.append(int(text, 2) if set(text) <= {"0", "1"} else text)
+    return tuple(values)
+
+
+async def start_clock(dut):
+    dut.rst_n.value = 0
+    dut.better.value = 0
+    Clock(dut.clk, CLOCK_NS, unit="ns").start()
+    await ClockCycles(dut.clk, RESET_CLOCKS)
+    return Comparator(dut)
+
+
+async def release(dut, comparator):
+    await FallingEdge(dut.clk)
+    await Timer(SETTLE_NS, unit="ns")
+    comparator.restart()
+    dut.rst_n.value = 1
+
+
+async def record(dut, clocks=TRACE_CLOCKS):
+    trace = []
+    for _ in range(clocks):
+        await RisingEdge(dut.clk)
+        await Timer(SETTLE_NS, unit="ns")
+        early = read_outputs(dut)
+        await FallingEdge(dut.clk)
+        await Timer(SETTLE_NS, unit="ns")
+        trace.append((early, read_outputs(dut)))
+    return trace
+
+
+async def fresh_run(dut, comparator):
+    dut.rst_n.value = 0
+    await ClockCycles(dut.clk, RESET_CLOCKS)
+    await release(dut, comparator)
+    return await record(dut)
+
+
+def check(name, trace, reference, peak=None):
+    """Compare one run with the model and return what went wrong."""
+    problems = []
+    difference = first_difference(trace, expected_trace(reference.probes, reference.code))
+    if difference:
+        problems.append(f"{name}: {difference}")
+
+    done_clocks = [clock for clock, (early, _) in enumerate(trace, start=1) if early[5] == 1]
+    if not done_clocks or done_clocks[0] > DONE_CLOCK:
+        problems.append(f"{name}: done not raised by clock {DONE_CLOCK}")
+    final = trace[-1][1][0]
+    if not isinstance(final, int) or not 0 <= final < CODES:
+        problems.append(f"{name}: final code {final!r} out of range")
+    if probe_codes(trace) != reference.probes:
+        problems.append(f"{name}: probes {probe_codes(trace)}, model {reference.probes}")
+    if peak is not None and isinstance(final, int):
+        distance = min(abs(final - code) for code in peak)
+        if distance > PEAK_BOUND:
+            problems.append(f"{name}: code {final} is {distance} from the peak, bound {PEAK_BOUND}")
+    return problems
+
+
+def report(problems, trials):
+    for problem in problems:
+        cocotb.log.error(problem)
+    assert not problems, f"{len(problems)} problems in {trials} trials"
+
+
+def peak_codes(curve):
+    top = max(curve)
+    return [code for code, level in enumerate(curve) if level == top]
+
+
+# ------------------------------------------------------------------------------
+# Curves
+# ------------------------------------------------------------------------------
+
+def skewed_curve():
+    codes, gains = zip(*SKEWED_POINTS)
+    return [float(gain) for gain in np.interp(range(CODES), codes, gains)]
+
+
+def shaped_curve(peak, rise, fall, rise_power, fall_power):
+    """Gain in dB that rises to peak and falls after it, with a power-law shape."""
+    curve = []
+    for code in range(CODES):
+        if code <= peak:
+            curve.append(-rise * (peak - code) ** rise_power)
+        else:
+            curve.append(-fall * (code - peak) ** fall_power)
+    return curve
+
+
+def random_curve(rng, top_width=1):
+    """Random steps on both sides of a peak, which may be several codes wide."""
+    peak = int(rng.integers(0, CODES - top_width + 1))
+    rising = np.cumsum(rng.exponential(1.0, peak)[::-1])[::-1]
+    falling = np.cumsum(rng.exponential(rng.uniform(0.1, 3.0), CODES - peak - top_width))
+    curve = [-float(step) for step in rising] + [0.0] * top_width + [-float(step) for step in falling]
+    return curve
+
+
+def single_peaked_curves():
+    curves = {"skewed": skewed_curve(), "skewed mirrored": skewed_curve()[::-1]}
+    rng = np.random.default_rng(2440)
+    for peak in range(CODES):
+        rise, fall = rng.uniform(0.01, 0.3, 2)
+        rise_power, fall_power = rng.uniform(0.4, 2.5, 2)
+        curves[f"peak {peak}"] = shaped_curve(peak, rise, fall, rise_power, fall_power)
+    for index in range(48):
+        curves[f"random {index}"] = random_curve(rng)
+    for index in range(16):
+        curves[f"flat top {index}"] = random_curve(rng, top_width=int(rng.integers(2, 5)))
+    curves["rising"] = [0.01 * code for code in range(CODES)]
+    curves["falling"] = [-0.01 * code for code in range(CODES)]
+    return curves
+
+
+# ------------------------------------------------------------------------------
+# Ideal comparator on single-peaked curves
+# ------------------------------------------------------------------------------
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def test_skewed_curve(dut):
+    comparator = await start_clock(dut)
+    curve = skewed_curve()
+    comparator.load(curve=curve, seed=1)
+    trace = await fresh_run(dut, comparator)
+    problems = check("skewed", trace, search(curve), peak_codes(curve))
+    if trace[-1][1][0] != 8:
+        problems.append(f"skewed: final code {trace[-1][1][0]}, peak at 8")
+    report(problems, 1)
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def test_single_peaked_curves(dut):
+    comparator = await start_clock(dut)
+    curves = single_peaked_curves()
+    problems = []
+    for seed, (name, curve) in enumerate(curves.items()):
+        comparator.load(curve=curve, seed=seed)
+        trace = await fresh_run(dut, comparator)
+        problems += check(name, trace, search(curve), peak_codes(curve))
+    report(problems, len(curves))
+
+
+# ------------------------------------------------------------------------------
+# Comparators that ignore the levels
+# ------------------------------------------------------------------------------
+
+async def run_answer_lists(dut, cases):
+    comparator = await start_clock(dut)
+    problems = []
+    for seed, (name, answers) in enumerate(cases.items()):
+        comparator.load(answers=answers, seed=seed)
+        trace = await fresh_run(dut, comparator)
+        problems += check(name, trace, comparator.reference())
+    report(problems, len(cases))
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def test_stuck_comparator(dut):
+    await run_answer_lists(dut, {"stuck at 1": [True] * DECISIONS, "stuck at 0": [False] * DECISIONS})
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def test_alternating_comparator(dut):
+    cases = {
+        "alternating from 1": [index % 2 == 0 for index in range(DECISIONS)],
+        "alternating from 0": [index % 2 == 1 for index in range(DECISIONS)],
+    }
+    await run_answer_lists(dut, cases)
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def test_random_comparator(dut):
+    cases = {}
+    for seed in range(32):
+        draw = random.Random(1000 + seed)
+        cases[f"random seed {1000 + seed}"] = [draw.random() < 0.5 for _ in range(DECISIONS)]
+    await run_answer_lists(dut, cases)
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def test_every_answer_sequence(dut):
+    cases = {
+        "answers " + "".join(str(int(bit)) for bit in answers): list(answers)
+        for answers in product((False, True), repeat=DECISIONS)
+    }
+    await run_answer_lists(dut, cases)
+
+
+# ------------------------------------------------------------------------------
+# Reset in mid-search
+# ------------------------------------------------------------------------------
+
+# Reset is asserted this many clocks after the rising edge before its release:
+# in the synchroniser, in the wait, in each phase of a probe, at and after a
+# decision, and after done.
+RESET_POINTS = (1.3, 5.6, 8.2, 9.7, 10.6, 11.7, 12.1, 15.8, 33.4, 54.9, 55.7, 56.3, 60.2)
+
+
+async def reset_midway(dut, comparator, clocks):
+    dut.rst_n.value = 0
+    await ClockCycles(dut.clk, RESET_CLOCKS)
+    await release(dut, comparator)
+    await Timer(round((clocks * CLOCK_NS - CLOCK_NS / 2 - SETTLE_NS) * 1000), unit="ps")
+    before = read_outputs(dut)
+    dut.rst_n.value = 0
+    await Timer(1, unit="ns")
+    return before, read_outputs(dut)
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def test_reset_mid_search(dut):
+    comparator = await start_clock(dut)
+    settings = {
+        "skewed": {"curve": skewed_curve(), "seed": 7},
+        "listed answers": {"answers": [True, False, False, True, True, False], "seed": 8},
+    }
+    problems = []
+    trials = 0
+    for name, setting in settings.items():
+        comparator.load(**setting)
+        from_reset = await fresh_run(dut, comparator)
+        problems += check(f"{name} from reset", from_reset, comparator.reference())
+        for clocks in RESET_POINTS:
+            trials += 1
+            label = f"{name}, reset at clock {clocks}"
+            reference = comparator.reference()
+            before, at_reset = await reset_midway(dut, comparator, clocks)
+            if before != expected_state(int(clocks), clocks % 1 >= 0.5, reference.probes, reference.code):
+                problems.append(f"{label}: outputs {dict(zip(OUTPUTS, before))} before reset")
+            if at_reset != reset_state(reference.probes[0]):
+                problems.append(f"{label}: outputs {dict(zip(OUTPUTS, at_reset))} in reset")
+            await ClockCycles(dut.clk, RESET_CLOCKS)
+            await release(dut, comparator)
+            trace = await record(dut)
+            difference = first_difference(trace, from_reset)
+            if difference:
+                problems.append(f"{label}: {difference}")
+    report(problems, trials)

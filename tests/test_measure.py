@@ -1,0 +1,161 @@
+# ==============================================================================
+# test_measure.py  Known answers for the bench measurements
+# ==============================================================================
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+
+# ------------------------------------------------------------------------------
+# Tone amplitude and gain
+# ------------------------------------------------------------------------------
+
+def test_tone_amplitude_known_answer():
+    time = np.arange(0, 200e-9, 7e-12)
+    wave = 0.6 + 0.15 * np.sin(2 * math.pi * 2.44e9 * time + 0.4) + 0.05 * np.sin(2 * math.pi * 4.88e9 * time)
+    assert measure.tone_amplitude(time, wave, 2.44e9, 50e-9, 150e-9) == pytest.approx(0.15, rel=2e-3)
+
+
+def test_tone_gain_catches_factor_of_two():
+    time = np.arange(0, 120e-9, 5e-12)
+    emf = 0.02 * np.sin(2 * math.pi * 2.44e9 * time)
+    out = 0.16 * np.sin(2 * math.pi * 2.44e9 * time + 1.0)
+    gain = measure.db20(measure.tone_amplitude(time, out, 2.44e9, 10e-9, 110e-9)
+                        / measure.tone_amplitude(time, emf, 2.44e9, 10e-9, 110e-9))
+    assert gain == pytest.approx(18.06, abs=0.02)
+
+
+def test_tone_window_outside_record_fails():
+    time = np.linspace(0, 10e-9, 1000)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_amplitude(time, np.zeros_like(time), 2.44e9, 5e-9, 20e-9)
+
+
+def test_db_of_zero_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.db20(0.0)
+
+
+# ------------------------------------------------------------------------------
+# Edges, averages and codes
+# ------------------------------------------------------------------------------
+
+def test_first_crossing_rising_and_falling():
+    time = np.array([0, 1, 2, 3, 4, 5.0])
+    value = np.array([0, 0, 1, 1, 0, 0.0])
+    assert measure.first_crossing(time, value, 0.5) == pytest.approx(1.5)
+    assert measure.first_crossing(time, value, 0.5, rising=False) == pytest.approx(3.5)
+    assert measure.first_crossing(time, value, 0.25, after=0) == pytest.approx(1.25)
+
+
+def test_first_crossing_missing_edge_fails():
+    time = np.array([0, 1, 2.0])
+    with pytest.raises(measure.MeasureError):
+        measure.first_crossing(time, np.zeros(3), 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.first_crossing(np.array([0, 1, 2, 3.0]), np.array([0, 1, 1, 1.0]), 0.5, after=2.5)
+
+
+def test_window_mean_of_ramp():
+    time = np.linspace(0, 1, 11)
+    assert measure.window_mean(time, 2 * time, 0.2, 0.6) == pytest.approx(0.8)
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(time, time, 0.5, 1.5)
+
+
+def test_bits_to_code_lsb_first():
+    assert measure.bits_to_code([1.2, 0, 0, 0, 0], 1.2) == 1
+    assert measure.bits_to_code([0, 0, 0, 0, 1.2], 1.2) == 16
+    assert measure.bits_to_code([1.2, 1.2, 0, 1.2, 0], 1.2) == 11
+
+
+def test_bits_to_code_midlevel_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.bits_to_code([0.6, 0, 0, 0, 0], 1.2)
+
+
+# ------------------------------------------------------------------------------
+# Code sweep
+# ------------------------------------------------------------------------------
+
+def sweep():
+    codes = np.arange(32)
+    gain = 18 - 0.002 * (codes - 20) ** 2
+    s11 = -20 + 0.05 * (codes - 8) ** 2
+    return gain, s11
+
+
+def test_sweep_figures_known_answer():
+    gain, s11 = sweep()
+    figures = measure.code_sweep_figures(gain, s11, cal_code=26)
+    assert figures["peak_code"] == 20
+    assert figures["best_s11_code"] == 8
+    assert figures["cal_loss_db"] == pytest.approx(0.072)
+    plateau = gain >= gain.max() - 0.3
+    assert figures["plateau_s11_max_db"] == pytest.approx(s11[plateau].max())
+
+
+def test_sweep_worst_taken_in_either_order():
+    gain = np.full(32, 10.0)
+    gain[3] = 10.5
+    gain[28] = 10.45
+    s11 = np.full(32, -30.0)
+    s11[3], s11[28] = -20.0, -11.0
+    assert measure.code_sweep_figures(gain, s11, 3)["plateau_s11_max_db"] == -11.0
+    s11[3], s11[28] = -11.0, -20.0
+    assert measure.code_sweep_figures(gain, s11, 3)["plateau_s11_max_db"] == -11.0
+    assert measure.code_sweep_figures(gain, s11, 28)["cal_loss_db"] == pytest.approx(0.05)
+
+
+def test_sweep_short_or_bad_code_fails():
+    gain, s11 = sweep()
+    with pytest.raises(measure.MeasureError):
+        measure.code_sweep_figures(gain[:31], s11[:31], 3)
+    with pytest.raises(measure.MeasureError):
+        measure.code_sweep_figures(gain, s11, 32)
+
+
+# ------------------------------------------------------------------------------
+# Parsing
+# ------------------------------------------------------------------------------
+
+def test_parse_results_takes_last_value():
+    text = "gain_db = 17.5\nnoise\ngain_db = 17.9\nnf_db = 2.1\n"
+    assert measure.parse_results(text, ["gain_db", "nf_db"]) == {"gain_db": 17.9, "nf_db": 2.1}
+
+
+def test_parse_results_missing_or_garbled_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.parse_results("gain_db = 17.5\n", ["gain_db", "nf_db"])
+    with pytest.raises(measure.MeasureError):
+        measure.parse_results("gain_db = 1.2.3\n", ["gain_db"])
+    with pytest.raises(measure.MeasureError):
+        measure.parse_results("gain_db = nan\n", ["gain_db"])
+
+
+def test_read_wrdata(tmp_path):
+    path = tmp_path / "tran.txt"
+    path.write_text("0 1 5\n1e-9 2 6\n2e-9 3 7\n")
+    time, wave = measure.read_wrdata(path, ["a", "b"])
+    assert list(wave["b"]) == [5, 6, 7]
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, ["a", "b", "c"])
+    path.write_text("0 1 5\n1e-9 x 6\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, ["a", "b"])
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(tmp_path / "missing.txt", ["a"])
+
+
+def test_read_wrdata_rejects_time_going_back(tmp_path):
+    path = tmp_path / "tran.txt"
+    path.write_text("0 1\n2e-9 2\n1e-9 3\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, ["a"])

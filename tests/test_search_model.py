@@ -1,0 +1,217 @@
+# ==============================================================================
+# test_search_model.py  Tests of the Python search
+# ==============================================================================
+
+from itertools import product
+
+import numpy as np
+import pytest
+
+from model.search import (
+    CODES,
+    DECISIONS,
+    PROBES,
+    consistent_peaks,
+    ideal,
+    peak_distances,
+    probe_pair,
+    replay,
+    search,
+    worst_peak_distance,
+)
+
+SKEWED_POINTS = ((0, -0.9), (8, 0.0), (16, -0.6), (24, -0.66), (31, -0.7))
+
+
+def skewed_curve():
+    codes, gains = zip(*SKEWED_POINTS)
+    return list(np.interp(range(CODES), codes, gains))
+
+
+def swapped(prev, hold):
+    return prev > hold
+
+
+def random_curve(rng, top_width=1):
+    peak = int(rng.integers(0, CODES - top_width + 1))
+    rising = -np.cumsum(rng.exponential(1.0, peak)[::-1])[::-1]
+    falling = -np.cumsum(rng.exponential(rng.uniform(0.1, 3.0), CODES - peak - top_width))
+    return list(rising) + [0.0] * top_width + list(falling)
+
+
+def distance_to_top(curve, code):
+    top = max(curve)
+    return min(abs(code - peak) for peak, level in enumerate(curve) if level == top)
+
+
+# ------------------------------------------------------------------------------
+# Known answers
+# ------------------------------------------------------------------------------
+
+def test_probe_pair():
+    assert probe_pair(0, 31) == (10, 21)
+    assert probe_pair(0, 21) == (7, 14)
+    assert probe_pair(27, 31) == (28, 30)
+
+
+def test_skewed_curve():
+    result = search(skewed_curve())
+    assert result.probes == (10, 21, 14, 7, 5, 9, 11, 8, 7, 9, 10, 8)
+    assert result.answers == (False, True, True, True, True, True)
+    assert result.code == 8
+
+
+def test_stuck_comparators():
+    high = search(None, replay([True] * DECISIONS))
+    assert high.probes == (10, 21, 24, 17, 15, 19, 21, 18, 17, 19, 20, 18)
+    assert high.code == 18
+    low = search(None, replay([False] * DECISIONS))
+    assert low.probes == (10, 21, 14, 7, 12, 16, 13, 10, 12, 14, 13, 11)
+    assert low.code == 13
+
+
+def test_monotonic_curves():
+    assert search(list(range(CODES))).code == 30
+    assert search(list(range(CODES, 0, -1))).code == 1
+
+
+def test_probe_order_alternates():
+    for answers in product((False, True), repeat=DECISIONS):
+        probes = search(None, replay(answers)).probes
+        for decision in range(DECISIONS):
+            first, second = probes[2 * decision:2 * decision + 2]
+            assert (first < second) == (decision % 2 == 0)
+
+
+def test_probes_stay_inside():
+    for answers in product((False, True), repeat=DECISIONS):
+        result = search(None, replay(answers))
+        assert len(result.probes) == PROBES
+        assert all(0 <= code < CODES for code in result.probes + (result.code,))
+
+
+def test_function_and_array_curves():
+    assert search(lambda code: -abs(code - 20)).code in (19, 20, 21)
+    assert search(np.array(skewed_curve())).code == 8
+
+
+# ------------------------------------------------------------------------------
+# Comparator polarity
+# ------------------------------------------------------------------------------
+
+def test_ideal_comparator_polarity():
+    assert ideal(0.1, 0.2) is True
+    assert ideal(0.2, 0.1) is False
+    assert ideal(0.2, 0.2) is False
+
+
+def test_second_probe_kept_when_better():
+    first_worse = search(None, replay([True] + [False] * (DECISIONS - 1)))
+    assert first_worse.probes[2:4] == (24, 17)
+    second_worse = search(None, replay([False] * DECISIONS))
+    assert second_worse.probes[2:4] == (14, 7)
+
+
+def test_swapped_sign_misses_the_peak():
+    assert search(skewed_curve(), swapped).code != 8
+    rising = list(range(CODES))
+    assert search(rising, swapped).code < 5
+    assert search(rising[::-1], swapped).code > CODES - 6
+
+
+# ------------------------------------------------------------------------------
+# Worst distance from the peak
+# ------------------------------------------------------------------------------
+
+def test_worst_peak_distance():
+    assert peak_distances() == {0: 64, 1: 66}
+    assert worst_peak_distance() == 1
+
+
+def test_consistent_peaks():
+    assert consistent_peaks(search(None, replay([True] * DECISIONS))) == [18, 19]
+    assert consistent_peaks(search(None, replay([False] * DECISIONS))) == [12, 13]
+
+
+def test_every_consistent_peak_is_found():
+    for answers in product((False, True), repeat=DECISIONS):
+        result = search(None, replay(answers))
+        for peak in consistent_peaks(result):
+            curve = [-abs(code - peak) * (1.0 if code < peak else 0.37) for code in range(CODES)]
+            assert abs(search(curve).code - peak) <= 1
+
+
+def test_random_single_peaked_curves():
+    rng = np.random.default_rng(2441)
+    distances = [distance_to_top(curve, search(curve).code) for curve in (random_curve(rng) for _ in range(2000))]
+    assert max(distances) == worst_peak_distance()
+
+
+def test_random_flat_topped_curves():
+    rng = np.random.default_rng(2442)
+    curves = [random_curve(rng, top_width=int(rng.integers(2, 6))) for _ in range(500)]
+    assert max(distance_to_top(curve, search(curve).code) for curve in curves) <= worst_peak_distance()
+
+
+def test_swapped_sign_breaks_the_bound():
+    rng = np.random.default_rng(2443)
+    distances = [distance_to_top(curve, search(curve, swapped).code) for curve in (random_curve(rng) for _ in range(200))]
+    assert max(distances) > worst_peak_distance()
+
+
+# ------------------------------------------------------------------------------
+# Garbled input
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("curve", [list(range(CODES - 1)), list(range(CODES + 1)), []])
+def test_wrong_length_raises(curve):
+    with pytest.raises(ValueError):
+        search(curve)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf")])
+def test_non_finite_level_raises(bad):
+    curve = skewed_curve()
+    curve[5] = bad
+    with pytest.raises(ValueError):
+        search(curve)
+
+
+@pytest.mark.parametrize("bad", [None, "0.1", True])
+def test_non_numeric_level_raises(bad):
+    curve = skewed_curve()
+    curve[5] = bad
+    with pytest.raises(TypeError):
+        search(curve)
+
+
+def test_text_curve_raises():
+    with pytest.raises(TypeError):
+        search("0" * CODES)
+
+
+@pytest.mark.parametrize("answer", [1, 0, None, "yes", 0.5])
+def test_non_boolean_answer_raises(answer):
+    with pytest.raises(TypeError):
+        search(skewed_curve(), lambda prev, hold: answer)
+
+
+def test_comparator_must_be_callable():
+    with pytest.raises(TypeError):
+        search(skewed_curve(), True)
+
+
+def test_ideal_comparator_needs_curve():
+    with pytest.raises(ValueError):
+        search()
+
+
+@pytest.mark.parametrize("answers", [[True] * (DECISIONS - 1), [True] * (DECISIONS + 1)])
+def test_replay_length_raises(answers):
+    with pytest.raises(ValueError):
+        replay(answers)
+
+
+def test_replay_non_boolean_raises():
+    with pytest.raises(TypeError):
+        replay([True, False, 1, True, False, True])
