@@ -31,7 +31,7 @@ CAL_CLOCKS  = 56
 AFTER_DONE  = 100e-9
 IREF        = 88e-6
 BAND        = (2.40e9, 2.48e9, 9)
-PROBES      = ["xtop.xlna.xm1", "xtop.xcmp.xm1", "xtop.xcmp.xm2", "xtop.xvar.xmv"]
+PROBES      = ["xtop.xlna.xm1", "xtop.xcmp.xmip", "xtop.xcmp.xmin", "xtop.xvar.xmv"]
 
 RAMP        = 1e-6          # supply and reference ramp of the power-up run
 MIDWAY      = 24            # clock at which the reset-midway run asserts reset
@@ -63,7 +63,7 @@ def spiceinit(folder):
         raise measure.MeasureError("PDK_ROOT is not set")
     osdi = Path(pdk) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
@@ -126,7 +126,7 @@ Aout   [ddone dck dsa dtr den d4 d3 d2 d1 d0] [done lck lsa ltr len lc4 lc3 lc2 
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 .model search     d_cosim(simulation="ivlng" sim_args=["{vvp}"])
 
-.options method=trap reltol=1e-4
+.options method=trap reltol=1e-4 rshunt=1e12
 .control
 set wr_singlescale
 save v(out) v(emf) i(vdd) v(done) v(lc0) v(lc1) v(lc2) v(lc3) v(lc4)
@@ -192,7 +192,7 @@ Vtr    ltr  0    0
 Vsa    lsa  0    0
 Vck    lck  0    0
 
-.options sparse
+.options sparse rshunt=1e12
 .control
 op
 {probe_lines()}

@@ -1,7 +1,7 @@
 * ==============================================================================
 * bias.sp  Unit-finger replica bias for the LNA and detector
 * ==============================================================================
-* The replica is one M1 finger, diode connected, so M1 runs at 48 times iref.
+* The replica is one M1 finger, diode connected, so M1 runs at 40 times iref.
 * Its drain sits at vbias, which matches M1's drain at tt only (about 0.55 V).
 * A cascode or follower to copy M1's drain voltage at every corner did not fit
 * in 1.08 V at ss_cold, because vbias alone is 0.66 V there.

@@ -13,7 +13,7 @@
 * ------------------------------------------------------------------------------
 XLg    rfin   in       inductor_q10 ind={lg}
 Xlna   in     gate     src out vbias vdd vss lna
-XLs    src    vss      inductor_q10 ind=0.7n
+XLs    src    vss      inductor_q10 ind=0.9n
 XLd    vdd    out      inductor_q10 ind=11n
 
 * ------------------------------------------------------------------------------
@@ -27,7 +27,7 @@ Xdac   c0 c1 c2 c3 c4  vtune vdd vss dac
 * Detector and comparator
 * ------------------------------------------------------------------------------
 Xdet   out    en_b     track_b sample_b hold prev det_bias vdd vss peakdet
-Xcmp   hold   prev     clk_b better_raw vdd vss comparator
+Xcmp   hold   prev     clk_b better vdd vss comparator
 
 * ------------------------------------------------------------------------------
 * Logic interface cells
@@ -41,7 +41,6 @@ Xben   en_b      det_en     vdd vss sg13g2_buf_2
 Xbtr   track_b   track      vdd vss sg13g2_buf_2
 Xbsa   sample_b  sample     vdd vss sg13g2_buf_2
 Xbck   clk_b     cmp_clk    vdd vss sg13g2_buf_2
-Xbbt   better    better_raw vdd vss sg13g2_buf_2
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
