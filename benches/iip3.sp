@@ -8,7 +8,7 @@
 .include circuits/inductor_q10.sp
 .include circuits/niscal.sp
 
-.param code = 16
+.param code = 30
 
 Xtop  rfin out iref lc0 lc1 lc2 lc3 lc4 len ltr lsa lck better vdd 0 niscal
 Vdd   vdd  0    {vdd}

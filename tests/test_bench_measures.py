@@ -1,0 +1,112 @@
+# ==============================================================================
+# test_bench_measures.py  Offset bisection and copy measures on stand-ins
+# ==============================================================================
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+MODELS = PDK / "libs.tech" / "ngspice" / "models"
+CELLS = PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$", re.M)
+
+
+# ------------------------------------------------------------------------------
+# Deck assembly
+# ------------------------------------------------------------------------------
+
+def header(vdd=1.2, temp=27):
+    libs = [("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"),
+            ("cornerCAP.lib", "cap_typ"), ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", "dio_tt")]
+    lines = [f".lib {MODELS / name} {section}" for name, section in libs]
+    lines += [".option seed=1 method=gear reltol=1e-4", f".temp {temp}", f".param vdd={vdd}", f".include {CELLS}"]
+    return "\n".join(lines) + "\n"
+
+
+def run_bench(bench, cells, params, folder):
+    """Run a bench deck on the given cell files; return (exit code, log, {figure: text})."""
+    init = folder / "init"
+    init.mkdir()
+    osdi = sorted((PDK / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
+    init.joinpath(".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi {path}\n" for path in osdi))
+    body = (ROOT / "benches" / bench).read_text().split("\n", 1)[1]
+    includes = "".join(f".include {path}\n" for path in cells)
+    settings = "".join(f".param {name}={value}\n" for name, value in params.items())
+    deck = folder / "deck.sp"
+    deck.write_text(f"* {bench} on stand-ins\n{header()}{settings}{includes}{body}\n.end\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=900,
+                          env={**os.environ, "SPICE_USERINIT_DIR": str(init)})
+    log = done.stdout + done.stderr
+    return done.returncode, log, dict(FIGURE.findall(log))
+
+
+def number(figures, name):
+    """A figure as a float; a missing or unparsed figure raises."""
+    return float(figures[name])
+
+
+# ------------------------------------------------------------------------------
+# Comparator bench: bisection of the offset
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("offset_mv", [1.3, -0.8])
+def test_offset_found_with_its_sign(tmp_path, offset_mv):
+    cells = [ROOT / "circuits" / "peakdet.sp", CASES / "comparator_ideal.sp"]
+    code, log, figures = run_bench("comparator.sp", cells, {"offset": offset_mv * 1e-3, "stuck": 0}, tmp_path)
+    assert code == 0, log[-2000:]
+    assert number(figures, "offset_mv") == pytest.approx(offset_mv, abs=0.02)
+
+
+@pytest.mark.parametrize("params", [{"offset": 0, "stuck": 1}, {"offset": 0.04, "stuck": 0}],
+                         ids=["stuck_output", "offset_outside_range"])
+def test_offset_bench_fails_without_a_switching_point(tmp_path, params):
+    cells = [ROOT / "circuits" / "peakdet.sp", CASES / "comparator_ideal.sp"]
+    code, log, figures = run_bench("comparator.sp", cells, params, tmp_path)
+    assert code != 0
+    assert "offset_mv" not in figures
+
+
+def test_number_rejects_missing_and_garbled_figures():
+    with pytest.raises(KeyError):
+        number({}, "offset_mv")
+    with pytest.raises(ValueError):
+        number({"offset_mv": "nan mV"}, "offset_mv")
+
+
+# ------------------------------------------------------------------------------
+# Copy bench: copy error, current, ripple, input capacitance, gain, fall rate
+# ------------------------------------------------------------------------------
+
+def test_copy_figures_of_a_known_detector(tmp_path):
+    cells = [CASES / "peakdet_ideal.sp", CASES / "comparator_ideal.sp"]
+    params = {"copy": -0.1e-3, "droop_rate": 5e5, "level": 0, "ripple": 0, "offset": 0, "stuck": 0}
+    code, log, figures = run_bench("copy.sp", cells, params, tmp_path)
+    assert code == 0, log[-2000:]
+    assert number(figures, "copy_error_mv") == pytest.approx(0.1, abs=0.002)
+    assert number(figures, "copy_error_signed_mv") == pytest.approx(-0.1, abs=0.002)
+    assert number(figures, "det_current_ua") == pytest.approx(7.0, rel=0.01)
+    assert number(figures, "det_cin_ff") == pytest.approx(15.0, rel=0.03)
+    assert number(figures, "det_gain") == pytest.approx(0.5, rel=0.03)
+    assert number(figures, "det_slew_mv_ns") == pytest.approx(0.25, rel=0.05)
+
+
+def test_copy_ripple_of_a_known_tone_on_hold(tmp_path):
+    cells = [CASES / "peakdet_ideal.sp", CASES / "comparator_ideal.sp"]
+    params = {"copy": 0, "droop_rate": 0, "level": 1, "ripple": 0.1e-3, "offset": 0, "stuck": 0}
+    code, log, figures = run_bench("copy.sp", cells, params, tmp_path)
+    assert number(figures, "det_ripple_mv") == pytest.approx(0.2, rel=0.1)
+
+
+def test_copy_bench_reports_an_error_when_hold_never_falls(tmp_path):
+    cells = [CASES / "peakdet_ideal.sp", CASES / "comparator_ideal.sp"]
+    params = {"copy": 0, "droop_rate": 0, "level": 0, "ripple": 0, "offset": 0, "stuck": 0}
+    code, log, figures = run_bench("copy.sp", cells, params, tmp_path)
+    assert re.search(r"(?m)^Error", log)
+    with pytest.raises((KeyError, ValueError)):
+        number(figures, "det_slew_mv_ns")
