@@ -44,7 +44,7 @@ plots: setup
 # ------------------------------------------------------------------------------
 test: setup
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	signoff run -j $(shell nproc) $(CONFIG)
 
 clean:
 	rm -rf build sim_build

@@ -87,3 +87,121 @@ the output rises one unit a code and, because a closed switch only adds
 resistance, it is monotonic while a switch stays under one unit. It settles in
 29.7, 36.0, 34.7 and 24.3 ns at tt, ss_hot, ss_cold and ff_cold with 139 uA at
 tt, from 20 transistors (dac bench at each corner).
+
+2.7 Operating point at ss_cold
+------------------------------
+
+At ss_cold the operating point of the whole top failed: gmin and source
+stepping reported a singular matrix at vbias and at the internal nodes of the
+rppd resistors, and the transient operating point then failed (stability deck
+and a plain .op of the top, ss_cold). The diode-connected replica and the
+subthreshold switches leave nodes with almost no conductance at the first
+iterations.
+
+Fix: every simulation runs with rshunt=1e12, a 1 TOhm resistor from each node
+to ground, which carries 1 pA at 1 V and is far below every bias current.
+
+2.8 Peak detector settling
+--------------------------
+
+With C_hold directly on the follower, as first planned, the time constant is
+C nUt / I, about 80 ns at the allowed droop rate, and hold was still rising
+20 mV after three probes (copy bench, tt). Fix: the follower drives its own
+0.6 pF cap and the held caps sit behind an rppd and a transmission gate, with
+a 10 uA load. A minimum-length follower put hold at 0.38 to 0.44 V at ss_cold,
+below the comparator's range, so the follower is 8 um by 0.35 um, which keeps
+its input capacitance at 12.5 fF.
+
+2.9 Comparator kickback and offset
+----------------------------------
+
+A floating StrongARM tail crept up between strobes and moved prev by -1.8 mV
+per strobe; the tail is now reset to vdd. A NAND latch loading ap and an
+unequally, depending on its state, gave 7 mV of offset toward the held state;
+two inverters on each side now isolate it. The first sizing had 2.7 mV of
+offset sigma, dominated by 2 um^2 latch devices; the present one has 1.22 mV
+over 30 seeds (comparator bench, tt), 0.9 mV from the input pair and 0.9 mV
+from the cross-coupled pairs, because the input phase gains only about 2.5
+before the latch takes over. A larger latch reached about 1.0 mV but then took
+10 to 15 ns to decide at 0.5 V and ss_cold.
+
+2.10 ngspice facts met in the benches
+-------------------------------------
+
+In `let x = a > b` the `>` is read as output redirection, so `gt` and `lt` are
+used. Vectors made with `let` after an analysis disappear with the next
+analysis. A `.control` section does not evaluate braces, so times in it are
+written as numbers. The copy bench stopped with "timestep too small" on the
+track edge at ss_hot until chgtol was set to 1e-16.
+
+3 Figures still missed
+======================
+
+3.1 Closed-loop run time
+------------------------
+
+A calibrate run at one corner must take 6 minutes or less on one core. The
+closed-loop transient of the whole circuit has about 100 PSP instances, and the
+time step, set by the 2.44 GHz tone and the truncation error, averages 8.7 ps,
+so 1.9 us take about 228,000 time points and 800,000 Newton iterations. At
+about 0.9 ms of device evaluation an iteration on this machine that is 13 to
+20 minutes. The attempts, each on a 30 ns or 100 ns slice of the same deck
+with the tt corner:
+
+1. Trapezoidal integration in place of gear: 30% fewer iterations, kept.
+2. A larger maximum step (15, 20 and 30 ps against 10 ps): no fewer time
+   points, because the truncation error sets the step.
+3. reltol of 1e-3: 25% fewer iterations, not kept, because 1e-3 of the 0.8 V
+   detector level is larger than the detector steps near the gain peak.
+4. A DAC of 20 transistors in place of 113 (Section 2.6).
+
+The best figure is 20 minutes of wall time for the tt run with 8 simulations
+sharing the machine (calibrate bench, tt, with benches/calibrate.py run
+directly). The row stays open in signoff/pending.
+
+4 Recorded runs
+===============
+
+4.1 Closed loop at the corners
+------------------------------
+
+The calibrate bench was run once at each corner with benches/calibrate.py
+called directly on the signoff header of that corner (schematic, nominal
+devices, no mismatch). The table below gives its figures.
+
+============  ========  ========  ========  =========
+figure        ss_hot    ss_cold   ff_cold   unit
+============  ========  ========  ========  =========
+cal_code      20        28        30
+loop_gain_db  18.10     18.93     18.31     dB
+gain_db       18.13     18.95     18.33     dB
+s11_max_db    -15.69    -13.52    -14.50    dB
+nf_db         2.63      1.77      1.77      dB
+cal_loss_db   0.147     0.000     0.013     dB
+peak_code     31        30        31
+best_s11_code 11        8         23
+plateau S11   -12.19    -13.51    -14.13    dB
+power_mw      3.51      3.31      5.07      mW
+cal_time_us   1.72      1.72      1.72      us
+============  ========  ========  ========  =========
+
+The gain rises toward code 31 at every corner, so the peak lies at or beyond
+the low-capacitance end of the varactor and the loop lands on the upper codes.
+The best match lies 8 to 22 codes lower. S11 at the landing code still meets
+the specification's -10 dB with 3.5 dB to spare at the worst corner. Moving the
+gain peak inside the range (a smaller M1 or less fixed gate capacitance) and
+then adding the post-search code offset that the plan allows would land nearer
+the best match; neither is done yet.
+
+4.2 Power-up and reset in mid-search
+------------------------------------
+
+`make powerup` ramps vdd and iref from zero over 1 us, releases reset 62.5 ns
+later and runs the loop. At tt it ended at code 30, the code of the run from the
+operating point, with 18.55 dB of closed-loop gain and done 1.72 us after
+release (29 minutes of wall time).
+
+`make reset-midway` asserts reset for two clocks at clock 24 of the search,
+while C_prev holds an earlier level. The search restarted and ended at code 30
+with 18.44 dB, the same code as the run without the reset, done 1.72 us after
+the second release (27 minutes of wall time).

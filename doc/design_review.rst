@@ -39,7 +39,8 @@ The table below lists the findings of the first review.
        search (Section 4 of the datasheet).
      - calibrate prints peak_code, best_s11_code and plateau_s11_max_db; the
        README plots gain and S11 against code at tt.
-     - see 4
+     - S11 at the landing code -13.2 to -15.7 dB at the four corners; the
+       gain peak sits at the upper end of the codes, so no offset is used yet
    * - R2
      - Move-while-better with neighbour steps walked the whole range on a
        0.3 mV bias and could run past the transient.
@@ -58,30 +59,31 @@ The table below lists the findings of the first review.
        capacitance) and held at vdd by R_v of about 100 kOhm; the DAC window
        centres the C-V transition at tt.
      - varactor bench prints C and Q at every code; tuning_range row.
-     - passes at tt, see 4
+     - c_ratio 2.64 and Q 21.4 at code 16 at tt
    * - R4
      - A matched input with a 1 kOhm load gives 28 to 31 dB and clips at
        -30 dBm.
      - medium
      - R_L of 300 Ohm sets the gain near 18 dB.
      - calibrate prints gain_db and loop_gain_db; iip3 row.
-     - see 4
+     - 18.46 against 18.44 dB at tt; IIP3 -3.4 dBm
    * - R5
      - At ss_hot every source is hotter than the 290 K source and the varactor
        loss adds about 0.4 dB.
      - medium
      - NF target 2.6 dB at tt; varactor Q above 15 at 105 C.
      - nf row at every corner.
-     - judged at the corners, see 4
+     - 2.63 dB at ss_hot, 2.13 dB at tt
    * - R6
      - A small input pair gives 3.9 mV of offset, and kickback onto a floating
        C_prev against a driven C_hold biases the decision.
      - medium
      - Input pair of 64 um^2 a device; both comparator inputs float on equal
        caps at the strobe.
-     - comparator_offset row (30 seeds); copy bench prints prev minus hold one
-       clock after the copy.
-     - see 4
+     - comparator_offset row (30 seeds); copy bench prints prev minus hold
+       at the strobe after the copy.
+     - offset sigma 1.22 mV, above the 0.7 mV of the input pair alone; copy
+       error 0.021 mV at tt
    * - R7
      - After a reset in mid-search C_prev kept the earlier level and the
        search froze; the transient never started from power-up.
@@ -89,33 +91,33 @@ The table below lists the findings of the first review.
      - The first probe of every decision is copied unconditionally and det_en
        is high from reset.
      - cocotb reset in mid-search; make powerup and make reset-midway.
-     - see 4
+     - passes; both runs end at the code of the plain run
    * - R8
      - A 4-code step kicks the LNA gate through the varactor and leaves about
        2 mV at the strobe.
      - medium
      - R_b of 20 kOhm settles the gate in about 10 ns.
      - approach bench: hold at the strobe reached from 4 codes below and above.
-     - see 4
+     - 0.084 mV at tt against 0.1 mV
    * - R9
      - At ss_cold a minimum-length switch barely conducts at the held level.
      - medium
      - Transmission-gate switches with long-channel nMOS.
      - copy bench at ss_cold.
-     - judged at the corners
+     - 0.013 mV at ss_cold
    * - R10
      - Only cal_loss is judged under mismatch.
      - medium
      - Rows s11_mismatch and cal_time_mismatch on the same 8 seeds.
      - signoff sim calibrate --samples 8.
-     - see 4
+     - rows in place, judged by signoff run
    * - R11
      - Twelve closed loops of 6 minutes take 13 minutes on 8 cores, and the
        solver tolerance exceeded the detector steps.
      - medium
      - Transient ends at done plus 100 ns; reltol of 1e-4.
      - calibrate prints run_time_s; .ci/run prints the total.
-     - see 4
+     - 21 to 27 minutes a run against 6, listed as open
    * - R12
      - The plan's time budget disagreed with its own text.
      - low
@@ -166,11 +168,14 @@ The table below lists the cases of the second reading.
      - medium
      - Closed-loop rows with the input network detuned each way, so that the
        end codes differ by well over 0.5 dB with the peaks on opposite sides.
-     - rows cal_loss_lg_low and cal_loss_lg_high at tt.
-     - see 4
+     - closed-loop rows at tt with Lg detuned each way.
+     - not built yet, listed in signoff/pending; the bench already takes
+       --lg
 
-4 State
-=======
+4 Runs
+======
 
-The state of each finding after the runs of this design is given in the
-README's table of results and in the design notes.
+The states above come from the runs recorded in the design notes (calibrate
+at each corner, power-up and reset in mid-search) and from single-bench runs
+at tt: varactor, copy, comparator with 30 seeds, approach and iip3. All are on
+the schematic.
