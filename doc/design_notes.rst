@@ -205,3 +205,14 @@ release (29 minutes of wall time).
 while C_prev holds an earlier level. The search restarted and ended at code 30
 with 18.44 dB, the same code as the run without the reset, done 1.72 us after
 the second release (27 minutes of wall time).
+
+4.3 Continuous integration
+--------------------------
+
+One run of .ci/run on a fresh clone with an empty HOME took 2024 s on 8 cores:
+84 pytest cases passed in 112 s and `signoff run` ended SIGNOFF OPEN after
+1853 s, with 17 of 21 spec items passed and the model and flow rows open. The
+twelve calibrate runs (four corners and eight seeds) ran in two waves of about
+22 minutes. Under the eight seeds the loop landed at codes 23 to 28 with S11 of
+-13.3 to -16.2 dB and calibration loss of 0.15 dB at most. The 30-minute aim is
+missed by 3.7 minutes and stays open with the calibrate run time.
