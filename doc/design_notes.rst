@@ -155,7 +155,7 @@ with the tt corner:
    detector level is larger than the detector steps near the gain peak.
 4. A DAC of 20 transistors in place of 113 (Section 2.6).
 
-The best figure is 20 minutes of wall time for the tt run with 8 simulations
+The best figure is 19 minutes of wall time for the tt run with 8 simulations
 sharing the machine (calibrate bench, tt, with benches/calibrate.py run
 directly). The row stays open in signoff/pending.
 
