@@ -88,6 +88,15 @@ resistance, it is monotonic while a switch stays under one unit. It settles in
 29.7, 36.0, 34.7 and 24.3 ns at tt, ss_hot, ss_cold and ff_cold with 139 uA at
 tt, from 20 transistors (dac bench at each corner).
 
+2.6.1 Switch tree details met on the way
+---------------------------------------
+
+While the tree was being sized, pMOS fingers wider than 10 um lost most of
+their conductance in the model (a 42 um single finger measured about 20 times
+worse than expected), so every pMOS switch here keeps fingers of 4 um. One kit
+buffer could not drive the tree's 3 pF of switch gates, which the present DAC
+avoids with 1.1 pF a bit behind a local inverter.
+
 2.7 Operating point at ss_cold
 ------------------------------
 
