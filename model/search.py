@@ -14,10 +14,15 @@ import numpy as np
 # Search constants
 # ------------------------------------------------------------------------------
 
-CODES     = 32
-TOP_CODE  = CODES - 1
-DECISIONS = 6
-PROBES    = 2 * DECISIONS
+CODES      = 32
+TOP_CODE   = CODES - 1
+DECISIONS  = 6
+PROBES     = 2 * DECISIONS
+RESET_CODE = 10
+
+# Codes stepped down (toward more capacitance) after the search, by the code
+# the search ends on. The present design takes no step.
+STEP = (0,) * CODES
 
 
 @dataclass(frozen=True)
@@ -105,6 +110,13 @@ def search(curve=None, compare=ideal):
         high -= 1
     code = (low + high) // 2
     return Search(tuple(probes), tuple(answers), code)
+
+
+def landing_code(code):
+    """Code held after the post-search step from the code the search ended on."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= TOP_CODE:
+        raise ValueError(f"code must be an integer from 0 to {TOP_CODE}, not {code!r}")
+    return max(0, code - STEP[code])
 
 
 def _level_function(curve):
