@@ -10,7 +10,7 @@
 * vdd and track the supply.
 
 .subckt dac c0 c1 c2 c3 c4 vtune vdd vss
-.param lu = 1.25u
+.param lu = 1.82u
 
 * ------------------------------------------------------------------------------
 * Complements
@@ -39,12 +39,12 @@ XRB1  b2   b1   vss  rppd w=4u l={2*lu}  b=0
 XSB1  b2   n1   b1   vss  sg13_lv_nmos w=32u l=0.13u ng=8
 XRB0  b1   b0   vss  rppd w=4u l={lu}    b=0
 XSB0  b1   n0   b0   vss  sg13_lv_nmos w=32u l=0.13u ng=8
-XR0   b0   vtune vss rppd w=4u l={47*lu} b=0
+XR0   b0   vtune vss rppd w=4u l={28*lu} b=0
 
 * ------------------------------------------------------------------------------
 * Upper string, pMOS shorts near vdd
 * ------------------------------------------------------------------------------
-XR1   vtune t0  vss  rppd w=4u l={25*lu} b=0
+XR1   vtune t0  vss  rppd w=4u l={12*lu} b=0
 XRT0  t0   t1   vss  rppd w=4u l={lu}    b=0
 XST0  t0   n0   t1   vdd  sg13_lv_pmos w=64u l=0.13u ng=16    $ closed when c0 is high; 4 um fingers
 XRT1  t1   t2   vss  rppd w=4u l={2*lu}  b=0

@@ -13,7 +13,7 @@
 * ------------------------------------------------------------------------------
 XLg    rfin   in       inductor_q10 ind={lg}
 Xlna   in     gate     src out vbias vdd vss lna
-XLs    src    vss      inductor_q10 ind=0.9n
+XLs    src    vss      inductor_q10 ind=2.4n
 XLd    vdd    out      inductor_q10 ind=11n
 
 * ------------------------------------------------------------------------------
@@ -47,6 +47,8 @@ Xbck   clk_b     cmp_clk    vdd vss sg13g2_buf_2
 * ------------------------------------------------------------------------------
 * Equal on hold and prev, so the comparator sees no wiring imbalance.
 Cw_gate  gate   vss  20f
+Cp_dc    gate   vss  35f
+Cp_c     gate   vss  32f
 Cw_out   out    vss  20f
 Cw_vtune vtune  vss  10f
 Cw_hold  hold   vss  5f

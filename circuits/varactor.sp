@@ -9,14 +9,14 @@
 * ------------------------------------------------------------------------------
 * The varactor and both capacitors scale with the total number of gate fingers.
 * Keep it even, since the varactor is built of two-finger cells.
-.param fingers = 24
+.param fingers = 20
 
 * ------------------------------------------------------------------------------
 * Coupling and gate bias
 * ------------------------------------------------------------------------------
 * C_c is 150 fF a finger, at least 12 times the code-0 capacitance at every
 * corner.
-XCc  gate   vg     cap_cmim  w={sqrt(fingers*100e-12)} l={sqrt(fingers*100e-12)}
+XCc  gate   vg     cap_cmim  w={sqrt(fingers*180e-12)} l={sqrt(fingers*180e-12)}
 
 * About 100 kOhm. Its loss lowers Q at code 16 by about 3 percent, and its
 * capacitance to the substrate adds about 8 fF at the gate port.
@@ -29,13 +29,13 @@ XRv  vdd    vg     vss       rppd      w=0.5u l=48u b=3
 * transition. It also gives each instance a fixed gate resistance that ng does
 * not divide, so the fingers are split into parallel cells of two. L = 0.32 um
 * trades the tuning ratio against Q, which is 17 at code 16 at 105 C.
-XMv  vtune  vg     vtune  vss  sg13_lv_nmos  w=4u l=0.32u ng=2 m={fingers/2} rfmode=1
+XMv  vtune  vg     vtune  vss  sg13_lv_nmos  w=8u l=0.24u ng=2 m={fingers/2} rfmode=1
 
 * ------------------------------------------------------------------------------
 * RF bypass
 * ------------------------------------------------------------------------------
 * C_b is 121.5 fF a finger, at least 10 times the code-0 capacitance at every
 * corner (ff_cold, with the cap corner 10 percent low, is the closest).
-XCb  vtune  vss    cap_cmim  w={sqrt(fingers*81e-12)} l={sqrt(fingers*81e-12)}
+XCb  vtune  vss    cap_cmim  w={sqrt(fingers*120e-12)} l={sqrt(fingers*120e-12)}
 
 .ends varactor
