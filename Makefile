@@ -7,9 +7,13 @@ VENV    := $(CURDIR)/.venv
 PYTHON  := $(VENV)/bin/python
 CORNERS := tt ss_hot ss_cold ff_cold
 
+CROSSINGS        := benches/crossings.toml
+CROSSING_CORNERS := ss_cold_1v32,ff_hot_1v08,ss_bcs,ff_wcs
+CROSSING_BENCHES := varactor dac copy comparator stability
+
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: setup sim-typ sim-corners test powerup reset-midway plots clean
+.PHONY: setup sim-typ sim-corners crossings test powerup reset-midway plots clean
 
 # ------------------------------------------------------------------------------
 # Environment
@@ -35,6 +39,11 @@ powerup: setup
 
 reset-midway: setup
 	signoff sim $(CONFIG) reset_midway --corner tt
+
+# Shortest bench of each block at the crossing corners, outside CI
+crossings: setup
+	signoff sim -j 2 --samples 0 --corner $(CROSSING_CORNERS) --out build/crossings \
+		$(CROSSINGS) $(CROSSING_BENCHES)
 
 plots: setup
 	$(PYTHON) doc/plots.py

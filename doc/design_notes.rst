@@ -225,3 +225,62 @@ twelve calibrate runs (four corners and eight seeds) ran in two waves of about
 22 minutes. Under the eight seeds the loop landed at codes 23 to 28 with S11 of
 -13.3 to -16.2 dB and calibration loss of 0.15 dB at most. The 30-minute aim is
 missed by 3.7 minutes and stays open with the calibrate run time.
+
+4.4 Block benches at the crossing corners
+-----------------------------------------
+
+Before the corners count as closed, the specification asks for the shortest
+bench of each block at the crossings that its ranges allow. They are defined in
+benches/crossings.toml, which includes signoff/niscal.toml and adds the four
+corners in the table below. The file lies outside signoff/ because CI must not
+run it.
+
+============  =======  =======  =====  =============
+corner        process  vdd      temp   res, cap, hbt
+============  =======  =======  =====  =============
+ss_cold_1v32  ss       1.32 V   -40 C  typical
+ff_hot_1v08   ff       1.08 V   105 C  typical
+ss_bcs        ss       1.2 V    27 C   bcs
+ff_wcs        ff       1.2 V    27 C   wcs
+============  =======  =======  =====  =============
+
+`make crossings` runs the varactor, dac, copy, comparator and stability
+benches once at each crossing with `signoff sim -j 2 --samples 0`, on the
+schematic with nominal devices and no mismatch. One run took 245 s. The table
+below gives its figures with the limit of each bench and whether it holds.
+
+==========  ==================  ============  =============  ============  ============  ====  =============
+bench       figure              ss_cold_1v32  ff_hot_1v08    ss_bcs        ff_wcs        unit  limit
+==========  ==================  ============  =============  ============  ============  ====  =============
+copy        copy_error_mv       0.016         0.015          0.032         0.022         mV    0.2 max, held
+copy        det_gain            0.685         0.594          0.647         0.646
+dac         settle_ns           29.3          30.3           24.4          35.4          ns    40 max, held
+dac         dac_current_ua      155           124            154           127           uA
+stability   mu_min              1.107         1.112          1.117         1.103               1.0 min, held
+varactor    c_ratio             2.81          1.92           2.66          2.40                reported
+varactor    C, codes 0, 16, 31  212, 150, 76  216, 190, 113  201, 139, 76  226, 198, 94  fF    reported
+varactor    Q, codes 0, 16, 31  37, 17, 42    33, 23, 18     33, 18, 38    37, 26, 24          reported
+comparator  offset_mv           -0.0011       0.0003         -0.0028       0.0018        mV    reported
+==========  ==================  ============  =============  ============  ============  ====  =============
+
+Every limit holds at the four crossings, so no block was changed. The slowest
+DAC settling is 35.4 ns at ff_wcs, close to the 36.0 ns of ss_hot
+(Section 2.6). Its string current there is 127 uA against 139 uA at tt, which
+points at the higher rppd resistance of the wcs models.
+
+The comparator offset at nominal devices is below one step of the bisection
+(30 mV over 4096, 7.3 uV). It shows only that the comparator decides both ways
+at each crossing, and the offset sigma remains the 30-seed figure at tt.
+
+The operating point of the whole top converged at every crossing. At ss_bcs
+gmin stepping and source stepping failed and ngspice reached it through its
+transient operating point, which made that run 17 s long against 2 to 3 s at
+the others. At tt, ss_hot, ss_cold and ff_cold the stability bench needs
+dynamic gmin stepping at most.
+
+The lna and varactor are being redesigned, so the stability and varactor
+figures are a first record that will be run again with the new circuits. The
+tuning range is narrowest at ff_hot_1v08 (c_ratio 1.92 against 2.64 at tt),
+where code 31 leaves 113 fF against 81 fF at tt. The gain peak already lies at
+or beyond the low-capacitance end (Section 4.1), and the calibrate bench was
+not run at the crossings, so the effect on the closed loop is not known.
