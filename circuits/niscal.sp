@@ -45,7 +45,10 @@ Xbck   clk_b     cmp_clk    vdd vss sg13g2_buf_2
 * ------------------------------------------------------------------------------
 * Estimated wire loads
 * ------------------------------------------------------------------------------
-* Equal on hold and prev, so the comparator sees no wiring imbalance.
+* The gate node also carries the cap_cmim bottom plates that the kit's model
+* leaves out and extraction adds, about 7 aF/um^2 and 27 aF/um of edge: C_dc's
+* (63 um square) and C_c's (60 um square). Hold and prev get equal loads, so the
+* comparator sees no wiring imbalance.
 Cw_gate  gate   vss  20f
 Cp_dc    gate   vss  35f
 Cp_c     gate   vss  32f

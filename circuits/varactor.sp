@@ -14,8 +14,8 @@
 * ------------------------------------------------------------------------------
 * Coupling and gate bias
 * ------------------------------------------------------------------------------
-* C_c is 150 fF a finger, at least 12 times the code-0 capacitance at every
-* corner.
+* C_c is 270 fF a finger, 20 times the code-0 capacitance, so that its series
+* loss of tuning range stays near 5 percent. Its bottom plate sits on vg.
 XCc  gate   vg     cap_cmim  w={sqrt(fingers*180e-12)} l={sqrt(fingers*180e-12)}
 
 * About 100 kOhm. Its loss lowers Q at code 16 by about 3 percent, and its
@@ -27,15 +27,17 @@ XRv  vdd    vg     vss       rppd      w=0.5u l=48u b=3
 * ------------------------------------------------------------------------------
 * Only the RF model (rfmode=1) has the channel resistance that sets Q in the
 * transition. It also gives each instance a fixed gate resistance that ng does
-* not divide, so the fingers are split into parallel cells of two. L = 0.32 um
-* trades the tuning ratio against Q, which is 17 at code 16 at 105 C.
+* not divide, so the fingers are split into parallel cells of two. L = 0.24 um
+* and 4 um fingers keep Q near 30 through the transition (29 at code 16 at
+* 105 C), because a lossier varactor tilts the gain toward code 31 and pushes
+* the gain peak out of the range. The tuning ratio is 2.5 at tt.
 XMv  vtune  vg     vtune  vss  sg13_lv_nmos  w=8u l=0.24u ng=2 m={fingers/2} rfmode=1
 
 * ------------------------------------------------------------------------------
 * RF bypass
 * ------------------------------------------------------------------------------
-* C_b is 121.5 fF a finger, at least 10 times the code-0 capacitance at every
-* corner (ff_cold, with the cap corner 10 percent low, is the closest).
+* C_b is 180 fF a finger, 13 times the code-0 capacitance at ff_cold, the
+* corner of the largest varactor capacitance.
 XCb  vtune  vss    cap_cmim  w={sqrt(fingers*120e-12)} l={sqrt(fingers*120e-12)}
 
 .ends varactor

@@ -20,15 +20,19 @@ DECISIONS  = 6
 PROBES     = 2 * DECISIONS
 RESET_CODE = 10
 
-# Codes stepped down (toward more capacitance) after the search, by the code
-# the search ends on. The present design takes no step.
-STEP = (0,) * CODES
+# Codes stepped down after the search, by the code that it ends on: about
+# 60 fF more varactor capacitance at tt, clamped at code 0. The gain peak lies
+# below the best input match in capacitance, so the step moves the held code
+# toward the match.
+STEP = (0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15,
+        11, 8, 6, 5, 5, 5, 6, 6, 7, 8, 9, 9, 10, 11, 12, 13)
 
 
 @dataclass(frozen=True)
 class Search:
     probes:  tuple[int, ...]
     answers: tuple[bool, ...]
+    peak:    int
     code:    int
 
 
@@ -108,8 +112,8 @@ def search(curve=None, compare=ideal):
         low += 1
     else:
         high -= 1
-    code = (low + high) // 2
-    return Search(tuple(probes), tuple(answers), code)
+    peak = (low + high) // 2
+    return Search(tuple(probes), tuple(answers), peak, landing_code(peak))
 
 
 def landing_code(code):
@@ -158,7 +162,7 @@ def peak_distances():
     for answers in product((False, True), repeat=DECISIONS):
         result = search(None, replay(answers))
         for peak in consistent_peaks(result):
-            distance = abs(result.code - peak)
+            distance = abs(result.peak - peak)
             counts[distance] = counts.get(distance, 0) + 1
     return dict(sorted(counts.items()))
 

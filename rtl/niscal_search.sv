@@ -46,6 +46,31 @@ module niscal_search (
     endcase
   endfunction
 
+  // The held code lies about 60 fF of varactor capacitance (at tt) below the
+  // code that the search ends on, clamped at code 0, because the best input
+  // match needs more capacitance than the gain peak.
+  function automatic logic [4:0] landing(input logic [4:0] peak);
+    case (peak)
+      5'd16:   landing = 5'd5;
+      5'd17:   landing = 5'd9;
+      5'd18:   landing = 5'd12;
+      5'd19:   landing = 5'd14;
+      5'd20:   landing = 5'd15;
+      5'd21,
+      5'd22:   landing = 5'd16;
+      5'd23,
+      5'd24,
+      5'd25,
+      5'd26:   landing = 5'd17;
+      5'd27,
+      5'd28,
+      5'd29,
+      5'd30,
+      5'd31:   landing = 5'd18;
+      default: landing = 5'd0;
+    endcase
+  endfunction
+
   // ----------------------------------------------------------------------------
   // State
   // ----------------------------------------------------------------------------
@@ -148,7 +173,7 @@ module niscal_search (
                 track  <= 1'b1;
               end else if (decision == LAST_DECISION) begin
                 stage <= HOLDING;
-                code  <= final_code;
+                code  <= landing(final_code);
                 done  <= 1'b1;
               end else begin
                 second        <= 1'b0;

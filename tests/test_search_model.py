@@ -13,6 +13,7 @@ from model.search import (
     PROBES,
     consistent_peaks,
     ideal,
+    landing_code,
     peak_distances,
     probe_pair,
     replay,
@@ -58,21 +59,21 @@ def test_skewed_curve():
     result = search(skewed_curve())
     assert result.probes == (10, 21, 14, 7, 5, 9, 11, 8, 7, 9, 10, 8)
     assert result.answers == (False, True, True, True, True, True)
-    assert result.code == 8
+    assert result.peak == 8
 
 
 def test_stuck_comparators():
     high = search(None, replay([True] * DECISIONS))
     assert high.probes == (10, 21, 24, 17, 15, 19, 21, 18, 17, 19, 20, 18)
-    assert high.code == 18
+    assert high.peak == 18
     low = search(None, replay([False] * DECISIONS))
     assert low.probes == (10, 21, 14, 7, 12, 16, 13, 10, 12, 14, 13, 11)
-    assert low.code == 13
+    assert low.peak == 13
 
 
 def test_monotonic_curves():
-    assert search(list(range(CODES))).code == 30
-    assert search(list(range(CODES, 0, -1))).code == 1
+    assert search(list(range(CODES))).peak == 30
+    assert search(list(range(CODES, 0, -1))).peak == 1
 
 
 def test_probe_order_alternates():
@@ -87,12 +88,12 @@ def test_probes_stay_inside():
     for answers in product((False, True), repeat=DECISIONS):
         result = search(None, replay(answers))
         assert len(result.probes) == PROBES
-        assert all(0 <= code < CODES for code in result.probes + (result.code,))
+        assert all(0 <= code < CODES for code in result.probes + (result.peak, result.code))
 
 
 def test_function_and_array_curves():
-    assert search(lambda code: -abs(code - 20)).code in (19, 20, 21)
-    assert search(np.array(skewed_curve())).code == 8
+    assert search(lambda code: -abs(code - 20)).peak in (19, 20, 21)
+    assert search(np.array(skewed_curve())).peak == 8
 
 
 # ------------------------------------------------------------------------------
@@ -113,10 +114,10 @@ def test_second_probe_kept_when_better():
 
 
 def test_swapped_sign_misses_the_peak():
-    assert search(skewed_curve(), swapped).code != 8
+    assert search(skewed_curve(), swapped).peak != 8
     rising = list(range(CODES))
-    assert search(rising, swapped).code < 5
-    assert search(rising[::-1], swapped).code > CODES - 6
+    assert search(rising, swapped).peak < 5
+    assert search(rising[::-1], swapped).peak > CODES - 6
 
 
 # ------------------------------------------------------------------------------
@@ -138,24 +139,24 @@ def test_every_consistent_peak_is_found():
         result = search(None, replay(answers))
         for peak in consistent_peaks(result):
             curve = [-abs(code - peak) * (1.0 if code < peak else 0.37) for code in range(CODES)]
-            assert abs(search(curve).code - peak) <= 1
+            assert abs(search(curve).peak - peak) <= 1
 
 
 def test_random_single_peaked_curves():
     rng = np.random.default_rng(2441)
-    distances = [distance_to_top(curve, search(curve).code) for curve in (random_curve(rng) for _ in range(2000))]
+    distances = [distance_to_top(curve, search(curve).peak) for curve in (random_curve(rng) for _ in range(2000))]
     assert max(distances) == worst_peak_distance()
 
 
 def test_random_flat_topped_curves():
     rng = np.random.default_rng(2442)
     curves = [random_curve(rng, top_width=int(rng.integers(2, 6))) for _ in range(500)]
-    assert max(distance_to_top(curve, search(curve).code) for curve in curves) <= worst_peak_distance()
+    assert max(distance_to_top(curve, search(curve).peak) for curve in curves) <= worst_peak_distance()
 
 
 def test_swapped_sign_breaks_the_bound():
     rng = np.random.default_rng(2443)
-    distances = [distance_to_top(curve, search(curve, swapped).code) for curve in (random_curve(rng) for _ in range(200))]
+    distances = [distance_to_top(curve, search(curve, swapped).peak) for curve in (random_curve(rng) for _ in range(200))]
     assert max(distances) > worst_peak_distance()
 
 
@@ -215,3 +216,32 @@ def test_replay_length_raises(answers):
 def test_replay_non_boolean_raises():
     with pytest.raises(TypeError):
         replay([True, False, 1, True, False, True])
+
+
+# ------------------------------------------------------------------------------
+# Post-search step
+# ------------------------------------------------------------------------------
+
+def test_landing_moves_toward_more_capacitance():
+    assert landing_code(20) == 15
+    assert landing_code(31) == 18
+    assert landing_code(16) == 5
+    assert all(0 <= landing_code(code) <= code for code in range(CODES))
+
+
+def test_landing_clamps_at_code_zero():
+    assert [landing_code(code) for code in range(16)] == [0] * 16
+
+
+def test_search_holds_the_landing_code():
+    result = search(skewed_curve())
+    assert result.peak == 8
+    assert result.code == landing_code(8) == 0
+    high = search(None, replay([True] * DECISIONS))
+    assert (high.peak, high.code) == (18, 12)
+
+
+@pytest.mark.parametrize("code", [-1, 32, 3.0, True, "7", None])
+def test_landing_refuses_a_code_out_of_range(code):
+    with pytest.raises(ValueError):
+        landing_code(code)
