@@ -6,8 +6,7 @@
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "tests" / "logic"))
+sys.path.insert(0, str(Path(__file__).resolve().parent / "logic"))
 
 import logic_runner  # noqa: E402
 

@@ -116,14 +116,53 @@ def db20(ratio):
     return 20 * math.log10(ratio)
 
 
-def code_sweep_figures(gain_db, s11_max_db, cal_code, plateau_db=0.3):
-    """Calibration loss, peak and best-match codes and the plateau's worst S11."""
+def parse_sweep(text):
+    """Gain and worst S11 of every code from the 'sweep code gain s11' lines."""
+    rows = {}
+    for line in text.splitlines():
+        if line.startswith("sweep "):
+            fields = line.split()
+            if len(fields) != 4:
+                raise MeasureError(f"garbled sweep line: {line!r}")
+            try:
+                code, gain, s11 = float(fields[1]), float(fields[2]), float(fields[3])
+            except ValueError as error:
+                raise MeasureError(f"garbled sweep line: {line!r}") from error
+            if not code.is_integer() or int(code) in rows:
+                raise MeasureError(f"sweep line with a bad or repeated code: {line!r}")
+            rows[int(code)] = (gain, s11)
+    if sorted(rows) != list(range(32)):
+        raise MeasureError(f"sweep has codes {sorted(rows)}")
+    return [rows[c][0] for c in range(32)], [rows[c][1] for c in range(32)]
+
+
+def sweep_arrays(gain_db, s11_max_db):
     gain = np.asarray(gain_db, dtype=float)
     s11 = np.asarray(s11_max_db, dtype=float)
     if gain.shape != (32,) or s11.shape != (32,):
         raise MeasureError("a sweep needs 32 codes of gain and of S11")
-    if not 0 <= cal_code < 32:
-        raise MeasureError(f"code {cal_code} out of range")
+    if not (np.all(np.isfinite(gain)) and np.all(np.isfinite(s11))):
+        raise MeasureError("the sweep holds non-finite values")
+    return gain, s11
+
+
+def checked_code(code):
+    if isinstance(code, (bool, np.bool_)) or not isinstance(code, (int, np.integer)) or not 0 <= code < 32:
+        raise MeasureError(f"a code is an integer from 0 to 31, not {code!r}")
+    return int(code)
+
+
+def sweep_at(gain_db, s11_max_db, code):
+    """Gain and worst S11 of the sweep at one code."""
+    gain, s11 = sweep_arrays(gain_db, s11_max_db)
+    code = checked_code(code)
+    return float(gain[code]), float(s11[code])
+
+
+def code_sweep_figures(gain_db, s11_max_db, cal_code, plateau_db=0.3):
+    """Calibration loss, peak and best-match codes and the plateau's worst S11."""
+    gain, s11 = sweep_arrays(gain_db, s11_max_db)
+    cal_code = checked_code(cal_code)
     peak = int(np.argmax(gain))
     plateau = gain >= gain[peak] - plateau_db
     return {

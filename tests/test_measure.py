@@ -122,9 +122,52 @@ def test_sweep_short_or_bad_code_fails():
         measure.code_sweep_figures(gain, s11, 32)
 
 
+def test_sweep_at_known_answer():
+    gain, s11 = sweep()
+    assert measure.sweep_at(gain, s11, 10) == pytest.approx((17.8, -19.8))
+    assert measure.sweep_at(gain, s11, 0) == pytest.approx((17.2, -16.8))
+    assert measure.sweep_at(gain, s11, 31) == pytest.approx((17.758, 6.45))
+
+
+def test_sweep_at_bad_code_or_sweep_fails():
+    gain, s11 = sweep()
+    for code in (-1, 32, 10.0, True, None):
+        with pytest.raises(measure.MeasureError):
+            measure.sweep_at(gain, s11, code)
+    with pytest.raises(measure.MeasureError):
+        measure.sweep_at(gain[:31], s11, 10)
+    gain[4] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.sweep_at(gain, s11, 10)
+
+
 # ------------------------------------------------------------------------------
 # Parsing
 # ------------------------------------------------------------------------------
+
+def sweep_text(codes):
+    return "".join(f"sweep {code} {18 - 0.01 * code:.6g} {-20 + 0.1 * code:.6g}\n" for code in codes)
+
+
+def test_parse_sweep_known_answer():
+    text = "nf_db = 2.1\n" + sweep_text(reversed(range(32))) + "sweeping done\n"
+    gain, s11 = measure.parse_sweep(text)
+    assert gain[0] == 18 and gain[31] == pytest.approx(17.69)
+    assert s11[0] == -20 and s11[31] == pytest.approx(-16.9)
+
+
+@pytest.mark.parametrize("text", [sweep_text(range(31)), sweep_text(range(32)) + "sweep 32 1 1\n",
+                                  sweep_text(range(32)) + "sweep 5 18.0 -19\n",
+                                  sweep_text(range(31)) + "sweep 30.5 18.0 -19\n",
+                                  sweep_text(range(32)) + "sweep 5 18.0\n",
+                                  sweep_text(range(32)) + "sweep 5 18.0 -1x\n", ""],
+                         ids=["code_missing", "code_extra", "code_repeated", "code_fractional", "short_line",
+                              "garbled_value", "empty"])
+def test_parse_sweep_missing_or_garbled_fails(text):
+    with pytest.raises(measure.MeasureError):
+        measure.parse_sweep(text)
+
+
 
 def test_parse_results_takes_last_value():
     text = "gain_db = 17.5\nnoise\ngain_db = 17.9\nnf_db = 2.1\n"

@@ -4,13 +4,16 @@
 
 import shutil
 import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from logic_runner import BUILD, ROOT
-from model.search import DECISIONS, replay, search
-from search_timing import TRACE_CLOCKS, expected_trace, first_difference, reset_state
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches" / "logic"))
+from logic_runner import BUILD, ROOT  # noqa: E402
+from model.search import DECISIONS, replay, search  # noqa: E402
+from search_timing import TRACE_CLOCKS, expected_trace, first_difference, reset_state  # noqa: E402
 
 DECK      = ROOT / "tests" / "cases" / "cosim_map.sp"
 SOURCES   = (ROOT / "rtl" / "niscal_cosim.sv", ROOT / "rtl" / "niscal_search.sv")

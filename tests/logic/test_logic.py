@@ -3,11 +3,14 @@
 # ==============================================================================
 
 import json
+import sys
+from pathlib import Path
 
 import pytest
 
-import logic_runner
-from logic_runner import BenchError, count_failures, read_unknowns
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches" / "logic"))
+import logic_runner  # noqa: E402
+from logic_runner import BenchError, count_failures, read_unknowns  # noqa: E402
 
 BUILD = logic_runner.BUILD / "pytest"
 

@@ -1,0 +1,77 @@
+* niscal small signal
+* ==============================================================================
+* calibrate_ac.sp  Noise at the calibrated code and the 32-code sweep
+* ==============================================================================
+* calibrate.py fills in the placeholders and runs the copy in its run folder.
+* S11 and gain at the calibrated code are taken from the sweep.
+
+.include @{header}
+.include @{netlist}
+
+.include @{root}/circuits/inductor_q10.sp
+.include @{root}/circuits/niscal.sp
+
+* ------------------------------------------------------------------------------
+* Top and mixer load
+* ------------------------------------------------------------------------------
+Xtop   rfin out iref lc0 lc1 lc2 lc3 lc4 len ltr lsa lck better vdd 0 niscal lg=@{lg}
+Vdd    vdd  0    @{vdd}
+Iref   vdd  iref @{reference}
+Cmix   out  vdd  200f
+Rmix   out  vdd  2k noisy=0
+
+* ------------------------------------------------------------------------------
+* Source and logic pins
+* ------------------------------------------------------------------------------
+* Rs is held at 290 K so that the noise figure has the standard source.
+Vs     emf  0    dc 0 ac 1
+Rs     emf  rfin 50 temp=16.85
+
+Vc0    lc0  0    @{bit0}
+Vc1    lc1  0    @{bit1}
+Vc2    lc2  0    @{bit2}
+Vc3    lc3  0    @{bit3}
+Vc4    lc4  0    @{bit4}
+Ven    len  0    0
+Vtr    ltr  0    0
+Vsa    lsa  0    0
+Vck    lck  0    0
+
+* ------------------------------------------------------------------------------
+* Runs
+* ------------------------------------------------------------------------------
+.options sparse rshunt=1e12
+
+.control
+op
+print @n.xtop.xlna.xm1.nsg13_lv_nmos[delvto]
+print @n.xtop.xcmp.xmip.nsg13_lv_nmos[delvto]
+print @n.xtop.xcmp.xmin.nsg13_lv_nmos[delvto]
+print @n.xtop.xvar.xmv.nsg13_lv_nmos[delvto]
+
+noise v(out) vs lin 1 2.44e9 2.44e9
+let nf = 20 * log10(inoise_spectrum / sqrt(4 * 1.380649e-23 * 290 * 50))
+echo nf_db = $&nf
+
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+    let level = @{vdd} * (floor($code / 1) - 2 * floor($code / 2))
+    alter vc0 dc = $&level
+    let level = @{vdd} * (floor($code / 2) - 2 * floor($code / 4))
+    alter vc1 dc = $&level
+    let level = @{vdd} * (floor($code / 4) - 2 * floor($code / 8))
+    alter vc2 dc = $&level
+    let level = @{vdd} * (floor($code / 8) - 2 * floor($code / 16))
+    alter vc3 dc = $&level
+    let level = @{vdd} * (floor($code / 16) - 2 * floor($code / 32))
+    alter vc4 dc = $&level
+
+    ac lin 9 2.4e9 2.48e9
+    let zin = v(rfin) / (-i(vs))
+    let s11 = db((zin - 50) / (zin + 50))
+    let s11max = vecmax(s11)
+    let gain = db(v(out)[4])
+    echo sweep $code $&gain $&s11max
+end
+.endc
+
+.end

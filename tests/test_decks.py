@@ -1,0 +1,119 @@
+# ==============================================================================
+# test_decks.py  Placeholder filling and the calibrate decks
+# ==============================================================================
+
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import calibrate  # noqa: E402
+import decks  # noqa: E402
+
+SPICE_SCALE = {"": 1.0, "p": 1e-12, "n": 1e-9, "u": 1e-6, "g": 1e9}
+
+
+def template(tmp_path, text):
+    path = tmp_path / "deck.sp"
+    path.write_text(text)
+    return path
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)([pnug]?)", text.lower())
+    assert match, f"not a SPICE number: {text!r}"
+    return float(match.group(1)) * SPICE_SCALE[match.group(2)]
+
+
+# ------------------------------------------------------------------------------
+# Filling
+# ------------------------------------------------------------------------------
+
+def test_fill_replaces_every_placeholder(tmp_path):
+    path = template(tmp_path, "* title\nVdd vdd 0 @{supply}\nR1 a b @{load} ; @{supply}\n")
+    assert decks.fill(path, {"supply": 1.2, "load": "2k"}) == "* title\nVdd vdd 0 1.2\nR1 a b 2k ; 1.2\n"
+
+
+def test_fill_leaves_spice_syntax_alone(tmp_path):
+    text = "* title\nR1 a b {rval}\n.control\nprint @n.xtop.xm1[delvto]\necho $code $&gain\n.endc\n"
+    path = template(tmp_path, text + "V1 a 0 @{vdd}\n")
+    assert decks.fill(path, {"vdd": 1.08}) == text + "V1 a 0 1.08\n"
+
+
+def test_fill_missing_value_fails(tmp_path):
+    path = template(tmp_path, "* title\nV1 a 0 @{vdd}\nR1 a 0 @{load}\n")
+    with pytest.raises(decks.DeckError, match="load"):
+        decks.fill(path, {"vdd": 1.2})
+
+
+def test_fill_unknown_value_fails(tmp_path):
+    path = template(tmp_path, "* title\nV1 a 0 @{vdd}\n")
+    with pytest.raises(decks.DeckError, match="stop"):
+        decks.fill(path, {"vdd": 1.2, "stop": 1e-6})
+
+
+@pytest.mark.parametrize("line", ["V1 a 0 @{vdd", "V1 a 0 @{}", "V1 a 0 @{v dd}", "V1 a 0 @{2vdd}"])
+def test_fill_malformed_placeholder_fails(tmp_path, line):
+    path = template(tmp_path, f"* title\n{line}\nV2 b 0 @{{vdd}}\n")
+    with pytest.raises(decks.DeckError, match="line 2"):
+        decks.fill(path, {"vdd": 1.2})
+
+
+def test_fill_missing_deck_fails(tmp_path):
+    with pytest.raises(decks.DeckError):
+        decks.fill(tmp_path / "absent.sp", {})
+
+
+# ------------------------------------------------------------------------------
+# Calibrate decks
+# ------------------------------------------------------------------------------
+
+def loop_deck(powerup=False, midway=False):
+    return calibrate.transient_deck("/run/header.sp", "/run/netlist.sp", 1.2, Path("/run/niscal_cosim.vvp"),
+                                    2e-6, "8n", calibrate.RESET_END, powerup, midway)
+
+
+def ac_deck(code):
+    return calibrate.small_signal_deck("/run/header.sp", "/run/netlist.sp", 1.2, code, "8n")
+
+
+@pytest.mark.parametrize("text", [loop_deck(), loop_deck(powerup=True), loop_deck(midway=True), ac_deck(30)],
+                         ids=["loop", "powerup", "midway", "ac"])
+def test_filled_deck_has_no_placeholder_left(text):
+    assert "@{" not in text
+    assert text.startswith("* niscal ")
+    assert text.rstrip().endswith(".end")
+    assert ".include /run/header.sp\n.include /run/netlist.sp\n" in text
+    for device in calibrate.PROBES:
+        assert f"print @n.{device}.nsg13_lv_nmos[delvto]\n" in text
+
+
+def test_loop_deck_variations():
+    plain, powerup, midway = loop_deck(), loop_deck(powerup=True), loop_deck(midway=True)
+    assert re.search(r"(?m)^Vdd +vdd +0 +1\.2$", plain)
+    assert re.search(r"(?m)^Vdd +vdd +0 +pwl\(0 0 1e-06 1\.2\)$", powerup)
+    assert re.search(r"(?m)^Iref +vdd +iref +pwl\(0 0 1e-06 8\.8e-05\)$", powerup)
+    assert len(re.search(r"(?m)^Vrst .*pwl\(([^)]*)\)", plain).group(1).split()) == 6
+    assert len(re.search(r"(?m)^Vrst .*pwl\(([^)]*)\)", midway).group(1).split()) == 14
+    assert 'sim_args=["/run/niscal_cosim.vvp"]' in plain
+    assert "in_low=0.6 in_high=0.6" in plain
+
+
+@pytest.mark.parametrize("code, levels", [(30, ["0", "1.2", "1.2", "1.2", "1.2"]),
+                                          (1, ["1.2", "0", "0", "0", "0"])])
+def test_ac_deck_sets_code_lsb_first(code, levels):
+    text = ac_deck(code)
+    found = [re.search(rf"(?m)^Vc{bit} +lc{bit} +0 +(\S+)$", text).group(1) for bit in range(5)]
+    assert found == levels
+
+
+def test_loop_deck_tone_and_clock_match_the_script():
+    text = calibrate.LOOP_DECK.read_text()
+    tone = re.search(r"(?m)^Vtone .*sin\(0 (\S+) (\S+)\)", text)
+    clock = re.search(r"(?m)^Vclk .*pulse\(0 \S+ 0 (\S+) (\S+) (\S+) (\S+)\)", text)
+    assert spice_number(tone.group(2)) == pytest.approx(calibrate.F_TONE, rel=1e-12)
+    assert spice_number(clock.group(4)) == pytest.approx(calibrate.CLOCK, rel=1e-12)
+    high = spice_number(clock.group(3)) + spice_number(clock.group(1))
+    assert high == pytest.approx(calibrate.CLOCK / 2, rel=1e-9)
