@@ -10,7 +10,7 @@ import numpy as np
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge, Timer
 
-from model.search import CODES, DECISIONS, ideal, replay, search, worst_peak_distance
+from model.search import CODES, DECISIONS, ideal, landing_code, replay, search, worst_peak_distance
 from search_timing import (
     CLOCK_NS,
     DONE_CLOCK,
@@ -164,10 +164,12 @@ def check(name, trace, reference, peak=None):
         problems.append(f"{name}: final code {final!r} out of range")
     if probe_codes(trace) != reference.probes:
         problems.append(f"{name}: probes {probe_codes(trace)}, model {reference.probes}")
-    if peak is not None and isinstance(final, int):
-        distance = min(abs(final - code) for code in peak)
+    if isinstance(final, int) and final != landing_code(reference.peak):
+        problems.append(f"{name}: held code {final}, the step from {reference.peak} gives {landing_code(reference.peak)}")
+    if peak is not None:
+        distance = min(abs(reference.peak - code) for code in peak)
         if distance > PEAK_BOUND:
-            problems.append(f"{name}: code {final} is {distance} from the peak, bound {PEAK_BOUND}")
+            problems.append(f"{name}: search ends at {reference.peak}, {distance} from the peak, bound {PEAK_BOUND}")
     return problems
 
 
@@ -237,9 +239,10 @@ async def test_skewed_curve(dut):
     curve = skewed_curve()
     comparator.load(curve=curve, seed=1)
     trace = await fresh_run(dut, comparator)
-    problems = check("skewed", trace, search(curve), peak_codes(curve))
-    if trace[-1][1][0] != 8:
-        problems.append(f"skewed: final code {trace[-1][1][0]}, peak at 8")
+    reference = search(curve)
+    problems = check("skewed", trace, reference, peak_codes(curve))
+    if reference.peak != 8 or trace[-1][1][0] != landing_code(8):
+        problems.append(f"skewed: search ends at {reference.peak}, held code {trace[-1][1][0]}, peak at 8")
     report(problems, 1)
 
 
