@@ -13,7 +13,7 @@ CROSSING_BENCHES := varactor dac copy comparator stability
 
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: setup sim-typ sim-corners crossings test powerup reset-midway plots clean
+.PHONY: setup sim-typ sim-corners crossings detuned test powerup reset-midway plots clean
 
 # ------------------------------------------------------------------------------
 # Environment
@@ -29,10 +29,10 @@ $(VENV)/installed: requirements.txt
 # Simulation
 # ------------------------------------------------------------------------------
 sim-typ: setup
-	signoff sim $(CONFIG) calibrate --corner tt
+	signoff sim --samples 0 $(CONFIG) calibrate --corner tt
 
 sim-corners: setup
-	for corner in $(CORNERS); do signoff sim $(CONFIG) calibrate --corner $$corner || exit 1; done
+	for corner in $(CORNERS); do signoff sim --samples 0 $(CONFIG) calibrate --corner $$corner || exit 1; done
 
 powerup: setup
 	signoff sim $(CONFIG) powerup --corner tt
@@ -44,6 +44,10 @@ reset-midway: setup
 crossings: setup
 	signoff sim -j 2 --samples 0 --corner $(CROSSING_CORNERS) --out build/crossings \
 		$(CROSSINGS) $(CROSSING_BENCHES)
+
+detuned: setup
+	signoff sim -j 2 --samples 0 --corner tt --out build/detuned \
+		benches/detuned.toml calibrate_lg080 calibrate_lg120
 
 plots: setup
 	$(PYTHON) doc/plots.py

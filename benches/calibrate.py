@@ -36,6 +36,7 @@ CLOCK       = 31.25e-9      # 32 MHz
 RESET_END   = 2 * CLOCK
 CAL_CLOCKS  = 56
 AFTER_DONE  = 100e-9
+STEP_SETTLE = 40e-9         # DAC and gate after the post-search step
 IREF        = 88e-6
 PROBES      = ["xtop.xlna.xm1", "xtop.xcmp.xmip", "xtop.xcmp.xmin", "xtop.xvar.xmv"]
 
@@ -117,14 +118,14 @@ def closed_loop(folder, header, netlist, vdd, lg, powerup=False, midway=False):
 
     release = RESET_END + (RAMP if powerup else 0)
     start = release + ((MIDWAY + 2) * CLOCK if midway else 0)
-    stop = start + CAL_CLOCKS * CLOCK + AFTER_DONE + 2 * CLOCK
+    stop = start + CAL_CLOCKS * CLOCK + AFTER_DONE
     deck = transient_deck(header, netlist, vdd, vvp, stop, lg, release, powerup, midway)
     text = run_ngspice(folder, "transient", deck)
     names = ["out", "emf", "idd", "done", "c0", "c1", "c2", "c3", "c4"]
     t, wave = measure.read_wrdata(folder / "tran.txt", names)
 
     t_done = measure.first_crossing(t, wave["done"], vdd / 2, after=start)
-    window = (t_done, t_done + AFTER_DONE)
+    window = (t_done + STEP_SETTLE, t_done + AFTER_DONE)
     if window[1] > t[-1]:
         raise measure.MeasureError("the record ends before done plus 100 ns")
     out = measure.tone_amplitude(t, wave["out"], F_TONE, *window)
