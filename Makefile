@@ -9,7 +9,7 @@ CORNERS := tt ss_hot ss_cold ff_cold
 
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: setup sim-typ sim-corners test powerup reset-midway plots clean
+.PHONY: setup sim-typ sim-corners test powerup reset-midway plots layout clean
 
 # ------------------------------------------------------------------------------
 # Environment
@@ -38,6 +38,12 @@ reset-midway: setup
 
 plots: setup
 	$(PYTHON) doc/plots.py
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/niscal_core.py
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
