@@ -13,7 +13,7 @@ CROSSING_BENCHES := varactor dac copy comparator stability
 
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: setup sim-typ sim-corners crossings detuned test powerup reset-midway plots clean
+.PHONY: setup sim-typ sim-corners crossings detuned test powerup reset-midway plots layout clean
 
 # ------------------------------------------------------------------------------
 # Environment
@@ -51,6 +51,12 @@ detuned: setup
 
 plots: setup
 	$(PYTHON) doc/plots.py
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/niscal_core.py
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
