@@ -38,7 +38,7 @@ CAL_CLOCKS  = 56
 AFTER_DONE  = 100e-9
 STEP_SETTLE = 40e-9         # DAC and gate after the post-search step
 IREF        = 88e-6
-PROBES      = ["xtop.xlna.xm1", "xtop.xcmp.xmip", "xtop.xcmp.xmin", "xtop.xvar.xmv"]
+PROBES      = ["xtop.xbias.xm1r", "xtop.xcmp.xmip", "xtop.xcmp.xmin", "xtop.xdac.xsb4"]
 
 RAMP        = 1e-6          # supply and reference ramp of the power-up run
 MIDWAY      = 24            # clock at which the reset-midway run asserts reset

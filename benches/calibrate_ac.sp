@@ -44,10 +44,10 @@ Vck    lck  0    0
 
 .control
 op
-print @n.xtop.xlna.xm1.nsg13_lv_nmos[delvto]
+print @n.xtop.xbias.xm1r.nsg13_lv_nmos[delvto]
 print @n.xtop.xcmp.xmip.nsg13_lv_nmos[delvto]
 print @n.xtop.xcmp.xmin.nsg13_lv_nmos[delvto]
-print @n.xtop.xvar.xmv.nsg13_lv_nmos[delvto]
+print @n.xtop.xdac.xsb4.nsg13_lv_nmos[delvto]
 
 noise v(out) vs lin 1 2.44e9 2.44e9
 let nf = 20 * log10(inoise_spectrum / sqrt(4 * 1.380649e-23 * 290 * 50))

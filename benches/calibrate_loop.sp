@@ -54,10 +54,10 @@ save v(out) v(emf) i(vdd) v(done) v(lc0) v(lc1) v(lc2) v(lc3) v(lc4)
 tran 10p @{stop} 0 10p
 wrdata tran.txt v(out) v(emf) i(vdd) v(done) v(lc0) v(lc1) v(lc2) v(lc3) v(lc4)
 
-print @n.xtop.xlna.xm1.nsg13_lv_nmos[delvto]
+print @n.xtop.xbias.xm1r.nsg13_lv_nmos[delvto]
 print @n.xtop.xcmp.xmip.nsg13_lv_nmos[delvto]
 print @n.xtop.xcmp.xmin.nsg13_lv_nmos[delvto]
-print @n.xtop.xvar.xmv.nsg13_lv_nmos[delvto]
+print @n.xtop.xdac.xsb4.nsg13_lv_nmos[delvto]
 .endc
 
 .end

@@ -6,12 +6,12 @@
 * upper one, so the total stays 31 units plus R0 and R1 and vtune rises by one
 * unit a code. A code step only moves segments that the carry passes, and each
 * closed switch adds resistance, so the output is monotonic while a switch's
-* on-resistance stays under one unit (118 Ohm). The taps span 0.394 to 0.831
+* on-resistance stays under one unit (91 Ohm). The taps span 0.394 to 0.831
 * of vdd and track the supply. The window is that wide because the varactor's
 * C-V transition moves by about 0.07 of vdd between ss_cold and ff_cold.
 
 .subckt dac c0 c1 c2 c3 c4 vtune vdd vss
-.param lu = 1.82u
+.param lu = 1.4u
 
 * ------------------------------------------------------------------------------
 * Complements
@@ -30,8 +30,8 @@ XP4   n4   c4   vdd  vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
 * ------------------------------------------------------------------------------
 * Lower string, nMOS shorts near vss
 * ------------------------------------------------------------------------------
-XRB4  vss  b4   vss  rppd w=4u l={16*lu} b=0                 $ unit of 118 Ohm: 8.4 kOhm string
-XSB4  vss  n4   b4   vss  sg13_lv_nmos w=32u l=0.13u ng=8     $ closed when c4 is low; 20 Ohm, a sixth of a unit
+XRB4  vss  b4   vss  rppd w=4u l={16*lu} b=0                 $ unit of 91 Ohm: 6.5 kOhm string, 178 uA, 29 ns to a quarter step at tt
+XSB4  vss  n4   b4   vss  sg13_lv_nmos w=32u l=0.13u ng=8     $ closed when c4 is low; 20 Ohm, a fifth of a unit
 XRB3  b4   b3   vss  rppd w=4u l={8*lu}  b=0
 XSB3  b4   n3   b3   vss  sg13_lv_nmos w=32u l=0.13u ng=8
 XRB2  b3   b2   vss  rppd w=4u l={4*lu}  b=0

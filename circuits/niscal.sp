@@ -12,7 +12,7 @@
 * Signal path
 * ------------------------------------------------------------------------------
 XLg    rfin   in       inductor_q10 ind={lg}
-Xlna   in     gate     src out vbias vdd vss lna
+Xcore  in     gate     src out vbias vtune en_b track_b sample_b hold prev det_bias vdd vss niscal_core
 XLs    src    vss      inductor_q10 ind=2.4n
 XLd    vdd    out      inductor_q10 ind=11n
 
@@ -20,13 +20,11 @@ XLd    vdd    out      inductor_q10 ind=11n
 * Bias and tuning
 * ------------------------------------------------------------------------------
 Xbias  iref   vbias    det_bias vdd vss bias
-Xvar   gate   vtune    vdd vss varactor
 Xdac   c0 c1 c2 c3 c4  vtune vdd vss dac
 
 * ------------------------------------------------------------------------------
-* Detector and comparator
+* Comparator
 * ------------------------------------------------------------------------------
-Xdet   out    en_b     track_b sample_b hold prev det_bias vdd vss peakdet
 Xcmp   hold   prev     clk_b better vdd vss comparator
 
 * ------------------------------------------------------------------------------
@@ -45,10 +43,11 @@ Xbck   clk_b     cmp_clk    vdd vss sg13g2_buf_2
 * ------------------------------------------------------------------------------
 * Estimated wire loads
 * ------------------------------------------------------------------------------
-* The gate node also carries the cap_cmim bottom plates that the kit's model
-* leaves out and extraction adds, about 7 aF/um^2 and 27 aF/um of edge: C_dc's
-* (63 um square) and C_c's (60 um square). Hold and prev get equal loads, so the
-* comparator sees no wiring imbalance.
+* The gate node is inside the drawn core. Its three loads stand for the wiring
+* and the cap_cmim bottom plates of C_dc and C_c (about 7 aF/um^2 and 27 aF/um
+* of edge), which the kit's model leaves out and extraction adds, and they go
+* once the extracted core is simulated here. Hold and prev get equal loads, so
+* the comparator sees no wiring imbalance.
 Cw_gate  gate   vss  20f
 Cp_dc    gate   vss  35f
 Cp_c     gate   vss  32f

@@ -89,7 +89,7 @@ resistance, it is monotonic while a switch stays under one unit. It settles in
 tt, from 20 transistors (dac bench at each corner).
 
 2.6.1 Switch tree details met on the way
----------------------------------------
+----------------------------------------
 
 While the tree was being sized, pMOS fingers wider than 10 um lost most of
 their conductance in the model (a 42 um single finger measured about 20 times
@@ -143,6 +143,63 @@ analysis. A `.control` section does not evaluate braces, so times in it are
 written as numbers. The copy bench stopped with "timestep too small" on the
 track edge at ss_hot until chgtol was set to 1e-16.
 
+2.11 The loop did not track the input network
+---------------------------------------------
+
+In the first whole circuit the gain at 2.44 GHz rose toward code 31 at every
+Lg from 6.4 to 9.6 nH and at every corner, so the search ended near code 30
+whatever the network was. With Lg 15% low S11 there was -8.6 dB, where a fixed
+code 17 gave -12.0 dB (32-code sweep of the calibrate bench, tt). Two causes
+acted together. The fixed susceptance at the gate node (M1 of 40 fingers of
+5 um with Ls of 0.9 nH, and wiring) left the gain peak below the varactor's
+least capacitance. The varactor's loss also tilted the gain toward code 31,
+because its conductance rises by about 150 uS from code 31 to code 16 at a Q
+near 20, which costs about 0.25 dB, while the resonance itself drops by only
+0.05 dB over 40 fF.
+
+A hand model of the input network shows the trade. The gain peaks where the
+total gate susceptance is wLg / ((Rs + R_Lg)^2 + (wLg)^2), whatever M1 is. The
+match needs wLg / ((Rs - R_Lg)^2 + (wLg)^2) and, in addition, a real part of
+M1's input admittance near (Rs - R_Lg) / ((Rs - R_Lg)^2 + (wLg)^2), which is
+3.2, 2.3 and 1.7 mS at 6.8, 8.0 and 9.2 nH. The varactor moves only the
+susceptance. A smaller M1 leaves more susceptance to the varactor, which puts
+the peak inside the range, but lowers the real part, so the match at 0.85 Lg is
+lost. With a varactor ratio near 2.5 the design sits at the edge of what Lg
+15% off each way allows.
+
+The candidates were compared by AC sweeps of the whole top over the 32 codes
+at Lg of 6.8, 8.0 and 9.2 nH and the four corners (throwaway decks, not kept):
+
+1. M1 of 16 fingers of 10 um, Ls 1.8 nH, varactor of 10 fingers of 8 um at
+   L = 0.32 um: peaks at codes 23, 29 and beyond 31 at tt. The 9.2 nH peak is
+   not inside the range.
+2. M1 of 18 fingers of 10 um, varactor of 20 fingers of 4 um at 0.24 um: S11
+   at 6.8 nH no better than -10.1 dB at any code.
+3. M1 of 10 fingers of 20 um and 10 varactor fingers of 8 um, to halve the
+   non-quasi-static instances: -10.3 dB at best at 6.8 nH.
+4. M1 of 20 fingers of 10 um, Ls 2.4 nH, varactor of 20 fingers of 4 um at
+   0.24 um, kept.
+
+Fix: M1 of 20 fingers of 10 um (200 um) with Ls of 2.4 nH, which sets the real
+part near its optimum and leaves room for the varactor, and a plain cascode.
+The varactor is 20 fingers of 4 um at L = 0.24 um. Its Q stays near 30 through
+the transition, which halves the tilt. C_c is 5.4 pF. The DAC window was
+widened to 0.394 to 0.831 of vdd, because the C-V transition moves by about
+0.07 of vdd between ss_cold and ff_cold. The estimated bottom plates of C_dc
+and C_c (35 and 32 fF) and 20 fF of wiring sit on the gate node of the
+schematic. After the search the logic steps toward more capacitance by about
+60 fF at tt (a table by code, clamped at code 0), which is the distance from
+the gain peak to the start of the 0.85 Lg window with some margin. The gain
+peak then lies at codes 20, 19, 14 and 22 at tt, ss_hot, ss_cold and ff_cold,
+and the detuned loops land inside their windows (Sections 4.1 and 4.5).
+
+The top of the gain curve stays flat. Over all 32 codes the gain spans 0.29 dB
+at nominal Lg and 0.13 dB at 6.8 nH (tt), so the detector levels of two probes
+near the peak differ by well under the comparator's offset sigma of 1.2 mV.
+The runs above have no mismatch. An offset cancellation (each pair compared in
+both orders in the last decisions) was not built, and no detuned loop was run
+under mismatch.
+
 3 Figures still missed
 ======================
 
@@ -164,9 +221,44 @@ with the tt corner:
    detector level is larger than the detector steps near the gain peak.
 4. A DAC of 20 transistors in place of 113 (Section 2.6).
 
-The best figure is 19 minutes of wall time for the tt run with 8 simulations
-sharing the machine (calibrate bench, tt, with benches/calibrate.py run
-directly). The row stays open in signoff/pending.
+The best figure of the first circuit was 19 minutes of wall time for the tt
+run with 8 simulations sharing the machine (calibrate bench, tt, with
+benches/calibrate.py run directly). With the re-centred core (Section 2.11) a
+tt run took 632 s with about nine simulations sharing the machine, and the old
+circuit took 625 s in a run beside it. The row stays open in signoff/pending.
+
+3.2 Cost of the extracted closed loop
+-------------------------------------
+
+Extraction simulates every RF finger as its own non-quasi-static instance, so
+an extracted closed loop costs more than the schematic, where M1 and the
+varactor are each one instance with m. The aim is an extracted calibrate run
+within 2 times the first circuit's schematic run. Three 400 ns slices of the tt
+closed-loop deck ran side by side on one machine (Lg 8 nH, /usr/bin/time, with
+about eight other simulations running):
+
+=====================================================  ======  =====
+deck                                                   time    ratio
+=====================================================  ======  =====
+first circuit, schematic                               126 s   1.00
+present circuit, schematic                             138 s   1.10
+present circuit with M1 and the varactor split into
+their 40 fingers (RF) and M2 into its 4 (plain)        293 s   2.33
+=====================================================  ======  =====
+
+The attempts:
+
+1. The cascode is a plain device, since its gate is on vdd. This removes its
+   40 non-quasi-static fingers, kept.
+2. Fewer and wider fingers. M1 of 16 fingers of 12.5 um with a varactor of 16
+   fingers of 5 um saves 8 of the 40 instances (about 10%) at a loss of 0.5 dB
+   of S11 at 6.8 nH, not kept. M1 and the varactor at half the fingers lose the
+   match at 6.8 nH (Section 2.11, attempt 3).
+3. A shorter record. The two clocks after done plus 100 ns were cut, which
+   saves 62.5 ns of 1.975 us (3%), kept.
+
+The split deck stays at about 2.3 times the first circuit's schematic, and the
+aim stays open in signoff/pending.
 
 4 Recorded runs
 ===============
