@@ -56,14 +56,18 @@ plots: setup
 # Layout
 # ------------------------------------------------------------------------------
 layout:
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE (a Python with the klayout module) is not set"; exit 1; }
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/niscal_core.py
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: setup
+test: setup layout
 	$(PYTHON) -m pytest -q tests
-	signoff run -j $(shell nproc) $(CONFIG)
+	for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		signoff run -j $(shell nproc) $$config || exit 1; \
+	done
 
 clean:
 	rm -rf build sim_build
