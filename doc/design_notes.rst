@@ -200,6 +200,36 @@ The runs above have no mismatch. An offset cancellation (each pair compared in
 both orders in the last decisions) was not built, and no detuned loop was run
 under mismatch.
 
+2.12 DAC settling after the window was widened
+----------------------------------------------
+
+With the window widened to 0.394 to 0.831 of vdd and the varactor bypass at
+3.6 pF, the string of 118 Ohm units settled to a quarter step in 45.3 ns at
+ss_hot and 43.9 ns at ss_cold, against 40 ns (dac bench).
+
+Fix: a unit of 91 Ohm (lu = 1.4 um), which gives 35.4, 34.3 and 28.9 ns at
+ss_hot, ss_cold and tt for 178 uA of string current at tt.
+
+2.13 The match narrows on the extracted core
+--------------------------------------------
+
+With the extracted niscal_core in place of its schematic (and the estimated
+gate loads taken out), a 32-code AC sweep of the whole circuit at tt gave a
+best S11 of -7.6 dB at Lg 6.8 nH, -12.2 dB at 8 nH and -19.4 dB at 9.2 nH,
+with the gain peak at codes 1, 15 and 20 (throwaway deck on the netlist that
+signoff extracts). On the schematic the same sweep gives a best of -11.5 dB
+at 6.8 nH and peaks at 15, 20 and 29. The extracted RF devices take their gate
+resistance and gate capacitance from the layout rather than from the model's
+estimate, and the layout adds about 60 fF from the input node to ground under
+C_dc (its Metal4 shield) and 41 fF at the varactor gate. Ls of 3.0 nH made it
+worse (-6.7 dB at 6.8 nH), so the real part of M1's input is now too high
+rather than too low. A run with Ls of 1.8 nH did not finish.
+
+Not fixed yet. The whole-circuit rows still run on the core's schematic, and
+the step, Ls and the DAC window must be set again on the extracted core. The
+C_dc shield can go if C_dc is written with the gate first, which puts its
+bottom plate on the input.
+
 3 Figures still missed
 ======================
 
@@ -266,38 +296,43 @@ aim stays open in signoff/pending.
 4.1 Closed loop at the corners
 ------------------------------
 
-The calibrate bench was run once at each corner with benches/calibrate.py
-called directly on the signoff header of that corner (schematic, nominal
-devices, no mismatch). The table below gives its figures.
+The calibrate bench was run once at each corner with `signoff sim --samples 0`
+on the schematic (nominal devices, no mismatch, the DAC unit at 118 Ohm of
+Section 2.12, before it was lowered). The table below gives its figures.
 
-============  ========  ========  ========  =========
-figure        ss_hot    ss_cold   ff_cold   unit
-============  ========  ========  ========  =========
-cal_code      20        28        30
-loop_gain_db  18.10     18.93     18.31     dB
-gain_db       18.13     18.95     18.33     dB
-s11_max_db    -15.69    -13.52    -14.50    dB
-nf_db         2.63      1.77      1.77      dB
-cal_loss_db   0.147     0.000     0.013     dB
-peak_code     31        30        31
-best_s11_code 11        8         23
-plateau S11   -12.19    -13.51    -14.13    dB
-power_mw      3.51      3.31      5.07      mW
-cal_time_us   1.72      1.72      1.72      us
-============  ========  ========  ========  =========
+==================  ======  ======  =======  =======  ====
+figure              tt      ss_hot  ss_cold  ff_cold  unit
+==================  ======  ======  =======  =======  ====
+peak_code           20      19      14       22
+predicted_code      15      14      0        16
+cal_code            12      12      0        16
+best_s11_code       1       0       0        7
+s11 at reset code   -19.15  -18.01  -14.77   -19.65   dB
+s11_max_db          -18.37  -16.59  -20.81   -18.13   dB
+gain_db             14.96   15.12   15.43    14.63    dB
+loop_gain_db        14.92   15.10   15.37    14.59    dB
+nf_db               2.37    2.79    1.98     2.00     dB
+cal_loss_db         0.158   0.093   0.235    0.157    dB
+plateau S11         -8.82   -9.21   -8.96    -8.65    dB
+power_mw            4.57    3.84    3.63     5.35     mW
+cal_time_us         1.72    1.72    1.72     1.72     us
+run_time_s          632     623     638      647      s
+==================  ======  ======  =======  =======  ====
 
-The gain rises toward code 31 at every corner, so the peak lies at or beyond
-the low-capacitance end of the varactor and the loop lands on the upper codes.
-The best match lies 8 to 22 codes lower. S11 at the landing code still meets
-the specification's -10 dB with 3.5 dB to spare at the worst corner. Moving the
-gain peak inside the range (a smaller M1 or less fixed gate capacitance) and
-then adding the post-search code offset that the plan allows would land nearer
-the best match; neither is done yet.
+The gain peak lies inside the range at every corner. Over the codes the gain
+spans only 0.2 to 0.3 dB, so every code within 0.3 dB of the best gain
+includes codes whose S11 is -8.6 to -9.2 dB, and the plan's -12 dB design rule
+for that set is not met. The post-search step is what lands the loop inside
+the S11 window. Five of the eight mismatch seeds at tt (the other three were
+voided by an edit of the top made while they ran) ended at code 0 or 12, with
+S11 of -18.1 to -19.8 dB and calibration loss of 0.15 to 0.30 dB, and the
+peak at code 20 in every one.
 
 4.2 Power-up and reset in mid-search
 ------------------------------------
 
-`make powerup` ramps vdd and iref from zero over 1 us, releases reset 62.5 ns
+These two runs are of the first circuit and were not repeated on the present
+one. `make powerup` ramps vdd and iref from zero over 1 us, releases reset 62.5 ns
 later and runs the loop. At tt it ended at code 30, the code of the run from the
 operating point, with 18.55 dB of closed-loop gain and done 1.72 us after
 release (29 minutes of wall time).
@@ -318,7 +353,41 @@ twelve calibrate runs (four corners and eight seeds) ran in two waves of about
 -13.3 to -16.2 dB and calibration loss of 0.15 dB at most. The 30-minute aim is
 missed by 3.7 minutes and stays open with the calibrate run time.
 
-4.4 Block benches at the crossing corners
+4.4 Input network detuned
+-------------------------
+
+The calibrate bench ran at tt with Lg at 0.85 and 1.15 times nominal (benches
+calibrate_lg085 and calibrate_lg115, schematic, `signoff sim --samples 0`).
+The table below gives S11 before calibration (the reset code 10) and after.
+
+================  ======  ======  ======  ====
+figure            6.8 nH  8.0 nH  9.2 nH  unit
+================  ======  ======  ======  ====
+peak_code         15      20      29
+cal_code          0       12      17
+S11, code 10      -10.76  -19.15  -14.86  dB
+S11, held code    -11.45  -18.37  -24.75  dB
+cal_loss_db       0.045   0.158   0.232   dB
+gain span         0.14    0.29    0.77    dB
+nf_db             2.28    2.37    2.46    dB
+================  ======  ======  ======  ====
+
+At 9.2 nH the calibration gains 10 dB of match over the reset code. At
+6.8 nH it gains 0.7 dB, and the window of -10 dB holds only for codes 0 to
+14. The same comparator with its inputs exchanged ended 0.77 dB below the
+best code at 9.2 nH, which is the planted fault of signoff/niscal.toml.
+
+`make detuned` runs the same bench with Lg at 0.8 and 1.2 times nominal
+(benches/detuned.toml, outside CI). Both runs were made on the schematic with
+the lna, varactor and peakdet as separate cells, before the top instantiated
+niscal_core, with the same circuits. At 6.4 nH the loop held code 0 with S11
+of -9.72 dB, which misses -10 dB (it was -9.18 dB at the reset code, and no
+code reaches -10 dB), with the gain peak at code 12 and a span of 0.02 dB
+near it. At 9.6 nH it held code 17 with S11 of -18.87 dB (-12.48 dB at the
+reset code) and a calibration loss of 0.32 dB, and the gain peak lay at code
+31, outside the interior.
+
+4.5 Block benches at the crossing corners
 -----------------------------------------
 
 Before the corners count as closed, the specification asks for the shortest

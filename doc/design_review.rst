@@ -34,13 +34,16 @@ The table below lists the findings of the first review.
        codes near the peak.
      - high
      - Lg kept at 8 nH. The gain peak lies where the gate susceptance cancels
-       that of the source network, and the match needs about 1 mS more, so the
-       logic adds a fixed code offset toward higher capacitance after the
-       search (Section 4 of the datasheet).
-     - calibrate prints peak_code, best_s11_code and plateau_s11_max_db; the
-       README plots gain and S11 against code at tt.
-     - S11 at the landing code -13.2 to -15.7 dB at the four corners; the
-       gain peak sits at the upper end of the codes, so no offset is used yet
+       that of the source network, and the match needs more, so the logic
+       steps toward more capacitance by about 60 fF after the search (design
+       notes, Section 2.11).
+     - calibrate prints peak_code, best_s11_code, plateau_s11_max_db and the
+       S11 at the reset and predicted codes; the README plots gain and S11
+       against code at three values of Lg.
+     - S11 at the held code -16.6 to -20.8 dB at the four corners. The worst
+       S11 over the codes within 0.3 dB of the best gain is -8.6 to -9.2 dB,
+       so the plan's -12 dB rule is not met; the step is what lands the loop
+       in the window
    * - R2
      - Move-while-better with neighbour steps walked the whole range on a
        0.3 mV bias and could run past the transient.
@@ -148,8 +151,11 @@ The table below lists the cases of the second reading.
      - high
      - Draw and extract lna, varactor and peakdet as one core cell, with S11,
        gain and NF rows at every corner at the calibrated code.
-     - rows on the extracted core cell.
-     - not built yet, listed in signoff/pending
+     - niscal_core's gain row on the extracted core at every corner; the
+       whole-circuit rows with the core extracted.
+     - niscal_core is drawn and passes signoff/niscal_core.toml (gain 15.6
+       to 16.4 dB extracted). S11, gain and NF of the whole circuit still run
+       on the core's schematic, listed in signoff/pending (see D6)
    * - S2
      - A comparison of k - m with k + m discards the half that holds the peak
        when the gain curve is skewed: on relative gains of -0.9, 0, -0.6,
@@ -158,8 +164,9 @@ The table below lists the cases of the second reading.
      - high
      - Ternary search of six decisions that discards only the part beyond the
        worse probe; the peak of any single-peaked curve stays in the interval.
-     - cocotb on skewed curves (this one ends at code 8, the peak); the model
-       shows a worst distance of one code over all answer sequences.
+     - cocotb on skewed curves (the search ends at code 8, the peak, before
+       the post-search step); the model shows a worst distance of one code
+       over all answer sequences.
      - fixed, passes
    * - S3
      - With the plan's flat gain curve a stuck comparator or a dead detector
@@ -169,10 +176,101 @@ The table below lists the cases of the second reading.
      - Closed-loop rows with the input network detuned each way, so that the
        end codes differ by well over 0.5 dB with the peaks on opposite sides.
      - closed-loop rows at tt with Lg detuned each way.
-     - not built yet, listed in signoff/pending; the bench already takes
-       --lg
+     - built. At 1.15 Lg the gain spans 0.77 dB over the codes and a loop
+       with exchanged comparator inputs misses cal_loss (D3). At 0.85 Lg the
+       span is 0.14 dB, so a stuck comparator would still pass there
 
-4 Runs
+4 Review of the first whole circuit
+===================================
+
+The first whole circuit was read with its runs, and the plan changes that
+followed were read again against the specification. The table below lists the
+findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 20 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - D1
+     - A calibrate run takes 7 to 27 minutes, and extraction splits M1, M2
+       and the varactor into about 100 non-quasi-static fingers, which would
+       take the fourteen closed loops of CI past its time.
+     - high
+     - A plain cascode, fingers of 10 um for M1 and 4 um for the varactor
+       (40 RF fingers in all), and a record 62.5 ns shorter.
+     - calibrate prints run_time_s; .ci/run prints its wall and CPU time; a
+       400 ns slice split as extraction splits it, beside the first circuit's.
+     - the split slice takes 2.33 times the first circuit's schematic slice,
+       against 2; listed as open
+   * - D2
+     - The gain rises toward code 31 at every Lg and corner, so the loop lands
+       near code 30 whatever the network is, worse than a fixed code.
+     - high
+     - Input network set again (200 um M1, Ls 2.4 nH, a varactor of Q near
+       30, a wider DAC window), then a step of about 60 fF toward more
+       capacitance after the search (design notes, Section 2.11).
+     - rows peak_interior at every corner and under 8 seeds; closed loops
+       with Lg at 0.85 and 1.15 times nominal at tt (rows s11, cal_loss and
+       peak_interior of each); make detuned at 0.8 and 1.2.
+     - peak at codes 20, 19, 14 and 22 at the four corners; at 0.85 and 1.15
+       Lg S11 -11.5 and -24.8 dB after calibration (schematic). No offset
+       cancellation is built, and no detuned loop was run under mismatch
+   * - D3
+     - A comparator with exchanged inputs seeks the gain minimum and still
+       meets S11 and loop gain at nominal Lg.
+     - medium
+     - A planted fault, hold and prev exchanged, aimed at the Lg 1.15 loop.
+     - [[fault]] on cal_loss_lg115.
+     - the patched loop ends 0.77 dB below the best code against 0.5 dB, so
+       the fault is caught (signoff sim of the patched copy, tt)
+   * - D4
+     - calibrate.py writes its decks as Python strings, and the logic bench
+       imports its runner from tests/.
+     - medium
+     - Plain ngspice decks (benches/calibrate_loop.sp and calibrate_ac.sp)
+       filled in by the script; the runner and cocotb benches under
+       benches/logic/.
+     - tests/test_decks.py; the logic bench.
+     - fixed
+   * - D5
+     - A comment in lna.sp said that Cgs puts the gain peak mid-range, which
+       no run showed.
+     - low
+     - Comments follow the runs; this table cites only documents that exist.
+     - reading.
+     - fixed
+   * - D6
+     - Extraction adds gate-node capacitance that the schematic lacks, which
+       can push the Lg 1.15 case out of its window.
+     - high
+     - The estimated bottom plates of C_dc and C_c and 20 fF of wiring sit on
+       the gate node of the schematic; the core is drawn and extracted.
+     - niscal_core signed off extracted (signoff/niscal_core.toml); an AC
+       sweep of the whole circuit with the extracted core.
+     - open. On the extracted core the match narrows (best S11 -7.6 dB at
+       Lg 6.8 nH and -12.2 dB at 8 nH, AC sweep at tt) and the gain peak moves
+       about five codes lower, so the step and the network must be set again
+       there; the whole-circuit rows still run on the schematic core
+   * - D7
+     - At 64 to 70 MHz the approach error reaches the whole decision budget.
+     - high
+     - The clock stays at 32 MHz.
+     - approach bench at tt.
+     - no faster clock is used
+   * - D8
+     - A golden-section search holds one level through up to seven probes.
+     - medium
+     - The ternary search is kept.
+     - copy bench.
+     - kept
+
+5 Runs
 ======
 
 The states above come from the runs recorded in the design notes (calibrate

@@ -7,13 +7,16 @@ on-chip mixer (2 kOhm in parallel with 200 fF). At power-up a -30 dBm tone at
 2.44 GHz is applied, a source-follower peak detector turns the output amplitude
 into a DC level, a StrongARM comparator compares it with the level sampled at
 the previous probe, and a search state machine sets a gate-node varactor
-through a 5-bit rppd string DAC. The search takes 56 clocks of 32 MHz
-(1.75 us) whatever the comparator answers and holds its code when done rises.
+through a 5-bit rppd string DAC. A ternary search of six decisions finds the
+code of highest gain, and the logic then steps toward more varactor
+capacitance by about 60 fF, because the best input match lies there. The
+whole calibration takes 56 clocks of 32 MHz (1.75 us) whatever the comparator
+answers, and the code is held when done rises.
 
 ```
           Lg 8 nH (Q=10)          gate
  rfin ──────LLLL──────┤C_dc├───────┬────────────────┐
-                                    │                M1 ── src ── Ls 0.9 nH ── vss
+                                    │                M1 ── src ── Ls 2.4 nH ── vss
                                  C_c│                │
                              varactor gate           M2 (gate on vdd)
                      vtune ─────┘   (R_v to vdd)     │
@@ -24,51 +27,61 @@ through a 5-bit rppd string DAC. The search takes 56 clocks of 32 MHz
                    └──► det_bias          track, sample, det_en ◄─────────┴── cmp_clk, code, done
 ```
 
-## 1 Results at tt
+lna, varactor and peakdet are drawn as one cell, niscal_core, shown below
+(doc/niscal_core_layout.png, written by layout/niscal_core.py through
+`make layout`). M1 is the array of ten two-finger cells at the bottom, the
+varactor the column of cells at the right of C_c, and the detector's track
+and sample paths are mirrored at the top.
 
-The figures below come from the schematic at the typical corner (tt, 1.2 V,
-27 C). The calibrate figures are from one run of the calibrate bench
-(benches/calibrate.py) at tt; the others are from `signoff sim` of the named
-bench at tt. Limits are the specification's, or the project's own where the
-row is marked so.
+![Layout of niscal_core](doc/niscal_core_layout.png)
 
-| bench | figure | value | limit |
-|---|---|---|---|
-| calibrate | loop_gain_db, closed-loop gain at 2.44 GHz | 18.44 dB | 13 dB min |
-| calibrate | cal_time_us, reset release to done | 1.72 us | 2 us max |
-| calibrate | cal_code, calibrated code | 30 | |
-| calibrate | s11_max_db, 2.40 to 2.48 GHz at cal_code | -13.17 dB | -10 dB max |
-| calibrate | gain_db, small signal at cal_code | 18.46 dB | 13 dB min |
-| calibrate | nf_db at 2.44 GHz | 2.13 dB | 4.0 dB max |
-| calibrate | cal_loss_db against the best of 32 codes | 0.005 dB | 0.5 dB max |
-| calibrate | power_mw after calibration, iref included | 4.26 mW | 8 mW max |
-| calibrate | peak_code, best_s11_code | 31, 17 | |
-| calibrate | plateau_s11_max_db, codes within 0.3 dB of the best | -13.04 dB | (plan: -12 dB) |
-| calibrate | run_time_s | 1156 s | (project: 360 s), missed |
-| stability | mu_min, 0.05 to 20 GHz, codes 0, 16, 31 | 1.11 | 1.0 min |
-| iip3 | iip3_dbm, two tones of -35 dBm at code 30 | -3.4 dBm | -10 dBm min (stretch) |
-| comparator | offset_mv, sigma of 30 seeds | 1.22 mV | stretch, no limit |
-| varactor | c_ratio, code 0 over code 31 | 2.64 | stretch, no limit |
-| varactor | C and Q at codes 0, 16, 31 | 214, 173, 81 fF; Q 35, 21, 34 | |
-| copy | copy_error_mv, prev less hold at the strobe after the copy | 0.021 mV | 0.2 mV max (project) |
-| approach | approach_error_mv, code 20 from 16 and from 24 | 0.084 mV | 0.1 mV max (project) |
-| dac | settle_ns, 16-code steps into the varactor | 29.7 ns | 40 ns max (project) |
-| dac | dac_current_ua | 139 uA | |
-| logic | failures, reset_unknowns | 0, 0 | 0 max |
+## 1 Results
 
-The plot below shows the 32-code sweep of the same calibrate run: gain at
-2.44 GHz and worst S11 over the band against code, with the calibrated code
-dashed. The gain rises by 0.56 dB toward code 31, so the loop lands at the
-upper end, 13 codes from the best match.
+The figures below come from the schematic unless the row says extracted. The
+calibrate figures are from `signoff sim --samples 0` of the named bench,
+one run at each corner (design notes, Sections 4.1 and 4.4). The whole-circuit
+rows still run on the core's schematic: on the extracted core the input match
+narrows, and the network is not yet set again there (design notes,
+Section 2.13). Limits are the specification's, or the project's own where the
+row says so.
 
-![Gain and S11 against code at tt](doc/gain_s11_tt.png)
+| bench | figure | tt | worst corner | limit |
+|---|---|---|---|---|
+| calibrate | loop_gain_db, closed-loop gain at 2.44 GHz | 14.92 dB | 14.59 dB (ff_cold) | 13 dB min |
+| calibrate | cal_time_us, reset release to done | 1.72 us | 1.72 us | 2 us max |
+| calibrate | s11_max_db, 2.40 to 2.48 GHz at the held code | -18.37 dB | -16.59 dB (ss_hot) | -10 dB max |
+| calibrate | gain_db, small signal at the held code | 14.96 dB | 14.63 dB (ff_cold) | 13 dB min |
+| calibrate | nf_db at 2.44 GHz | 2.37 dB | 2.79 dB (ss_hot) | 4.0 dB max |
+| calibrate | cal_loss_db against the best of 32 codes | 0.158 dB | 0.235 dB (ss_cold) | 0.5 dB max |
+| calibrate | peak_code, code of highest gain | 20 | 14 to 22 | 2 to 29 (project) |
+| calibrate | power_mw after calibration, iref included | 4.57 mW | | 8 mW max |
+| calibrate_lg085 | S11 at the held code, Lg 6.8 nH | -11.45 dB | | -10 dB max (project) |
+| calibrate_lg115 | S11 at the held code, Lg 9.2 nH | -24.75 dB | | -10 dB max (project) |
+| calibrate_lg085, lg115 | cal_loss_db | 0.045, 0.232 dB | | 0.5 dB max (project) |
+| core (extracted) | gain of niscal_core alone, code-16 level | 15.98 dB | 15.63 dB (ff_cold) | 13 dB min |
+| varactor | c_ratio, code 0 over code 31 | 2.48 | | stretch, no limit |
+| dac | settle_ns, 16-code steps into the varactor | 28.9 ns | 35.4 ns (ss_hot) | 40 ns max (project) |
 
-doc/gain_s11_tt.png is generated by doc/plots.py (`make plots`) from the
-printed figures of that run.
+Calibration is judged by what it does to the match. The table below gives S11
+at the reset code (10) and at the code held after calibration, at tt with Lg
+at and around its nominal 8 nH (calibrate benches, schematic; 6.4 and 9.6 nH
+from `make detuned`).
 
-The same bench at ss_hot, ss_cold and ff_cold lands at codes 20, 28 and 30
-with S11 of -15.7, -13.5 and -14.5 dB, gain of 18.1 to 19.0 dB and NF of 2.63,
-1.77 and 1.77 dB; doc/design_notes.rst keeps these runs.
+| Lg | 6.4 nH | 6.8 nH | 8.0 nH | 9.2 nH | 9.6 nH |
+|---|---|---|---|---|---|
+| gain peak at code | 12 | 15 | 20 | 29 | 31 |
+| held code | 0 | 0 | 12 | 17 | 17 |
+| S11 at the reset code | -9.18 dB | -10.76 dB | -19.15 dB | -14.86 dB | -12.48 dB |
+| S11 at the held code | -9.72 dB | -11.45 dB | -18.37 dB | -24.75 dB | -18.87 dB |
+
+The plot below shows the 32-code sweeps of the three calibrate benches at tt:
+gain less its peak, and worst S11 over the band, against code, with the held
+code starred. The gain top is flat (0.14 to 0.77 dB over all codes), so the
+loop finds the side of the resonance rather than an exact peak, and the step
+then lands it inside the window of -10 dB. doc/gain_s11_tt.png is written by
+doc/plots.py (`make plots`) from the printed figures of those runs.
+
+![Gain and S11 against code at three values of Lg, tt](doc/gain_s11_tt.png)
 
 ## 2 Blocks
 
@@ -78,43 +91,51 @@ them with their ports in order.
 
 | cell | ports | content |
 |---|---|---|
-| lna | in gate src out vbias vdd vss | C_dc, R_b, M1 (40 fingers of 5 um), cascode M2, R_L of 300 Ohm, decoupling |
-| bias | iref vbias det_bias vdd vss | diode-connected M1 finger fed by iref (88 uA), detector reference mirror |
-| varactor | gate vtune vdd vss | C_c, R_v to vdd, nMOS varactor in two-finger RF cells, bypass on vtune |
-| dac | c0 c1 c2 c3 c4 vtune vdd vss | rppd string of binary-weighted segments shorted by nMOS and pMOS switches |
+| niscal_core | in gate src out vbias vtune en track sample hold prev det_bias vdd vss | lna, varactor and peakdet, the drawn cell |
+| lna | in gate src out vbias vdd vss | C_dc, R_b, M1 (20 fingers of 10 um, RF model), plain cascode M2, R_L of 300 Ohm, decoupling |
+| bias | iref vbias det_bias vdd vss | diode-connected 5 um finger fed by iref (88 uA, M1 at 40 times), detector reference mirror |
+| varactor | gate vtune vdd vss | C_c of 5.4 pF, R_v to vdd, nMOS varactor of 20 fingers of 4 um at 0.24 um, 3.6 pF bypass on vtune |
+| dac | c0 c1 c2 c3 c4 vtune vdd vss | rppd string of binary-weighted segments shorted by nMOS and pMOS switches, 0.394 to 0.831 of vdd |
 | peakdet | in en track sample hold prev det_bias vdd vss | source follower, gated active load, track and sample switches onto equal caps |
 | comparator | inp inn clk outp vdd vss | StrongARM latch and NAND SR latch |
 
 circuits/niscal.sp joins them with the lumped coils (circuits/inductor_q10.sp)
 and the kit buffers (sg13g2_buf_2) through which each logic output reaches its
-analog pin. The search is rtl/niscal_search.sv; rtl/niscal_cosim.sv wraps it
-for ngspice's d_cosim with Icarus, and model/search.py is the same search in
-Python, used as the reference of the cocotb bench.
+analog pin. The search is rtl/niscal_search.sv, with the post-search step as a
+table of landing codes; rtl/niscal_cosim.sv wraps it for ngspice's d_cosim
+with Icarus, and model/search.py is the same search in Python, used as the
+reference of the cocotb bench (benches/logic/).
 
 ## 3 Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine
-(`signoff help`). `signoff run signoff/niscal.toml` runs every bench at the
-corners of the specification and holds each figure to its limit. Its last line
+(`signoff help`). There are two configurations. `signoff run
+signoff/niscal.toml` runs every bench of the whole circuit at the corners of
+the specification and holds each figure to its limit. `signoff run
+signoff/niscal_core.toml` checks the drawn core (DRC, LVS, capacitance
+extraction) and its gain row on the extracted netlist. The last line of each
 is the verdict, and only SIGNOFF PASS is signed off. Rows not met yet, and the
 parts not built yet, are listed with their reasons in signoff/pending, which
-the run prints. The limits and corners are the locked file
-signoff/niscal.limits.toml, which the project never edits.
+the run prints. The limits and corners are the locked files
+signoff/niscal.limits.toml and signoff/niscal_core.limits.toml, which the
+project never edits.
 
 ## 4 Set-up
 
 On a fresh machine of this kind, from the project's root:
 
     make sim-typ     # closed loop, small-signal runs and 32-code sweep at tt
-    make test        # pytest, then the whole sign-off
+    make test        # layout, pytest, then signoff run on each configuration
 
 Both create the Python environment (.venv, from requirements.txt) on first
-use. ngspice 45, Icarus Verilog 13, signoff and the IHP SG13G2 kit under
-PDK_ROOT must be on the machine. `make sim-corners`, `make powerup` and
-`make reset-midway` run longer records that are kept in doc/design_notes.rst.
+use. ngspice 45, Icarus Verilog 13, Magic, netgen, KLayout, signoff and the
+IHP SG13G2 kit under PDK_ROOT must be on the machine, and PYTHON_EXE must name
+a Python with the klayout module. `make sim-corners`, `make detuned`,
+`make crossings`, `make powerup` and `make reset-midway` run longer records
+that are kept in doc/design_notes.rst.
 
 ## 5 Documents
 
-doc/design_review.rst holds the review of the plan, with the test or run of
+doc/design_review.rst holds the reviews of the plan, with the test or run of
 each finding. doc/design_notes.rst holds each design failure with its cause and
-fix, and each attempt at a figure still missed.
+fix, each attempt at a figure still missed, and the recorded runs.
