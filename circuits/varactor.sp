@@ -18,9 +18,11 @@
 * loss of tuning range stays near 5 percent. Its bottom plate sits on vg.
 XCc  gate   vg     cap_cmim  w={sqrt(fingers*180e-12)} l={sqrt(fingers*180e-12)}
 
-* About 100 kOhm. Its loss lowers Q at code 16 by about 3 percent, and its
-* capacitance to the substrate adds about 8 fF at the gate port.
-XRv  vdd    vg     vss       rppd      w=0.5u l=48u b=3
+* About 12 kOhm. A code step moves vg through the divider of the varactor and
+* C_c, and vg returns through R_v. At 100 kOhm that took 550 ns and left 0.31 mV
+* between a code reached from below and from above at the strobe (approach
+* bench, tt), so R_v is low, at the cost of some Q.
+XRv  vdd    vg     vss       rppd      w=0.5u l=4.8u b=3
 
 * ------------------------------------------------------------------------------
 * Varactor
