@@ -30,9 +30,10 @@ XRv  vdd    vg     vss       rppd      w=0.5u l=4.8u b=3
 * Only the RF model (rfmode=1) has the channel resistance that sets Q in the
 * transition. It also gives each instance a fixed gate resistance that ng does
 * not divide, so the fingers are split into parallel cells of two. L = 0.24 um
-* and 4 um fingers keep Q near 30 through the transition (29 at code 16 at
-* 105 C), because a lossier varactor tilts the gain toward code 31 and pushes
-* the gain peak out of the range. The tuning ratio is 2.5 at tt.
+* and 4 um fingers keep the device's own Q near 30 through the transition (29
+* at code 16 at 105 C), because a lossier varactor tilts the gain toward code
+* 31 and pushes the gain peak out of the range. With R_v the Q at the gate
+* port is 16 at code 16 and the tuning ratio 2.6 (varactor bench, tt).
 XMv  vtune  vg     vtune  vss  sg13_lv_nmos  w=8u l=0.24u ng=2 m={fingers/2} rfmode=1
 
 * ------------------------------------------------------------------------------

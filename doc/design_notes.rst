@@ -213,8 +213,9 @@ ss_hot, ss_cold and tt for 178 uA of string current at tt.
 2.13 The match narrows on the extracted core
 --------------------------------------------
 
-With the extracted niscal_core in place of its schematic (and the estimated
-gate loads taken out), a 32-code AC sweep of the whole circuit at tt gave a
+With the extracted niscal_core in place of its schematic and the estimated
+gate loads taken out (before R_v and R_b were lowered, Section 2.14), a
+32-code AC sweep of the whole circuit at tt gave a
 best S11 of -7.6 dB at Lg 6.8 nH, -12.2 dB at 8 nH and -19.4 dB at 9.2 nH,
 with the gain peak at codes 1, 15 and 20 (throwaway deck on the netlist that
 signoff extracts). On the schematic the same sweep gives a best of -11.5 dB
@@ -229,6 +230,28 @@ Not fixed yet. The whole-circuit rows still run on the core's schematic, and
 the step, Ls and the DAC window must be set again on the extracted core. The
 C_dc shield can go if C_dc is written with the gate first, which puts its
 bottom plate on the input.
+
+2.14 A code reached from above held a different level
+-----------------------------------------------------
+
+In the first CI run of the re-centred design the approach bench read 0.371 mV
+between code 20 reached from 16 and from 24, against 0.1 mV (tt). The first
+circuit read 0.084 mV. A code step moves the varactor gate vg through the
+divider of the varactor and C_c by about 2 mV, and vg returns through R_v,
+whose 100 kOhm with C_c made a time constant of about 550 ns. The varactor's
+bias therefore still depended on the direction of the last step at the strobe.
+
+The attempts, each a run of the approach deck at tt:
+
+1. R_b of 5 kOhm in place of 20 kOhm, so that the gate bias settles in 30 ns:
+   0.313 mV, kept because it costs little.
+2. R_v of 50 and 30 kOhm: 0.272 and 0.207 mV.
+3. R_v of about 12 kOhm (l = 4.8 um, three bends): 0.038 mV, kept.
+
+The lower R_v adds loss at vg, which lowers the gain by about 0.3 dB and
+raises the input's real part, so the match at 6.8 nH improved slightly (best
+S11 -12.2 dB against -12.1 dB, AC sweep at tt). The layout was changed with
+the schematic and passes signoff/niscal_core.toml.
 
 3 Figures still missed
 ======================
@@ -255,7 +278,9 @@ The best figure of the first circuit was 19 minutes of wall time for the tt
 run with 8 simulations sharing the machine (calibrate bench, tt, with
 benches/calibrate.py run directly). With the re-centred core (Section 2.11) a
 tt run took 632 s with about nine simulations sharing the machine, and the old
-circuit took 625 s in a run beside it. The row stays open in signoff/pending.
+circuit took 625 s in a run beside it. In the CI run of 2026-12-22, with eight
+runs sharing the machine, each took 699 to 825 s. The row stays open in
+signoff/pending.
 
 3.2 Cost of the extracted closed loop
 -------------------------------------
@@ -265,7 +290,7 @@ an extracted closed loop costs more than the schematic, where M1 and the
 varactor are each one instance with m. The aim is an extracted calibrate run
 within 2 times the first circuit's schematic run. Three 400 ns slices of the tt
 closed-loop deck ran side by side on one machine (Lg 8 nH, /usr/bin/time, with
-about eight other simulations running):
+about eight other simulations running, before R_v and R_b were lowered):
 
 =====================================================  ======  =====
 deck                                                   time    ratio
@@ -296,37 +321,38 @@ aim stays open in signoff/pending.
 4.1 Closed loop at the corners
 ------------------------------
 
-The calibrate bench was run once at each corner with `signoff sim --samples 0`
-on the schematic (nominal devices, no mismatch, the DAC unit at 118 Ohm of
-Section 2.12, before it was lowered). The table below gives its figures.
+The table below gives the calibrate figures of the CI run of 2026-12-22
+(`signoff run` of signoff/niscal.toml, schematic, nominal devices at each
+corner).
 
 ==================  ======  ======  =======  =======  ====
 figure              tt      ss_hot  ss_cold  ff_cold  unit
 ==================  ======  ======  =======  =======  ====
-peak_code           20      19      14       22
-predicted_code      15      14      0        16
-cal_code            12      12      0        16
-best_s11_code       1       0       0        7
-s11 at reset code   -19.15  -18.01  -14.77   -19.65   dB
-s11_max_db          -18.37  -16.59  -20.81   -18.13   dB
-gain_db             14.96   15.12   15.43    14.63    dB
-loop_gain_db        14.92   15.10   15.37    14.59    dB
-nf_db               2.37    2.79    1.98     2.00     dB
-cal_loss_db         0.158   0.093   0.235    0.157    dB
-plateau S11         -8.82   -9.21   -8.96    -8.65    dB
-power_mw            4.57    3.84    3.63     5.35     mW
+peak_code           19      18      13       22
+predicted_code      14      12      0        16
+cal_code            15      12      0        16
+best_s11_code       0       0       0        3
+s11 at reset code   -20.91  -18.61  -14.91   -22.89   dB
+s11_max_db          -17.11  -16.90  -23.46   -19.52   dB
+gain_db             14.72   14.86   15.19    14.32    dB
+loop_gain_db        14.71   14.84   15.17    14.31    dB
+nf_db               2.59    3.05    2.17     2.22     dB
+cal_loss_db         0.063   0.058   0.168    0.107    dB
+plateau S11         -8.89   -9.21   -8.97    -8.79    dB
+power_mw            4.69    3.91    3.75     5.51     mW
 cal_time_us         1.72    1.72    1.72     1.72     us
-run_time_s          632     623     638      647      s
+run_time_s          805     699     761      706      s
 ==================  ======  ======  =======  =======  ====
 
 The gain peak lies inside the range at every corner. Over the codes the gain
-spans only 0.2 to 0.3 dB, so every code within 0.3 dB of the best gain
-includes codes whose S11 is -8.6 to -9.2 dB, and the plan's -12 dB design rule
-for that set is not met. The post-search step is what lands the loop inside
-the S11 window. Five of the eight mismatch seeds at tt (the other three were
-voided by an edit of the top made while they ran) ended at code 0 or 12, with
-S11 of -18.1 to -19.8 dB and calibration loss of 0.15 to 0.30 dB, and the
-peak at code 20 in every one.
+spans only 0.2 to 0.3 dB, so the codes within 0.3 dB of the best gain include
+codes whose S11 is -8.8 to -9.2 dB, and the plan's -12 dB design rule for that
+set is not met. The post-search step is what lands the loop inside the S11
+window. Under the eight mismatch seeds at tt of the same run the gain peak lay
+at code 19 or 20, and the loop held code 0 (two seeds) or 12 (six), with S11
+of -19.1 to -22.7 dB and calibration loss of 0.10 to 0.20 dB. Which of the two
+codes is held follows the comparator's offset, because the detector levels of
+the last probes differ by less than the offset sigma.
 
 4.2 Power-up and reset in mid-search
 ------------------------------------
@@ -345,37 +371,42 @@ the second release (27 minutes of wall time).
 4.3 Continuous integration
 --------------------------
 
-One run of .ci/run on a fresh clone with an empty HOME took 2024 s on 8 cores:
-84 pytest cases passed in 112 s and `signoff run` ended SIGNOFF OPEN after
-1853 s, with 17 of 21 spec items passed and the model and flow rows open. The
-twelve calibrate runs (four corners and eight seeds) ran in two waves of about
-22 minutes. Under the eight seeds the loop landed at codes 23 to 28 with S11 of
--13.3 to -16.2 dB and calibration loss of 0.15 dB at most. The 30-minute aim is
-missed by 3.7 minutes and stays open with the calibrate run time.
+One run of .ci/run on a fresh clone with an empty HOME, on 2026-12-22 on this
+machine (8 cores, AMD EPYC), took 2727 s of wall time and 217 minutes of CPU
+time (bash's `times`). pytest passed 120 cases in about 95 s. `signoff run
+signoff/niscal.toml` ended SIGNOFF OPEN with 25 of 29 spec items passed (the
+model and flow rows open) after 1865 s for the benches, in two waves of eight
+closed loops of 700 to 825 s each, and 717 s for the planted fault, which was
+caught. `signoff run signoff/niscal_core.toml` ended SIGNOFF PASS in under a
+minute. The 30-minute aim is missed and stays open.
+
+A first run of the same day failed on the approach row (0.371 mV against
+0.1 mV), which led to Section 2.14.
 
 4.4 Input network detuned
 -------------------------
 
 The calibrate bench ran at tt with Lg at 0.85 and 1.15 times nominal (benches
-calibrate_lg085 and calibrate_lg115, schematic, `signoff sim --samples 0`).
-The table below gives S11 before calibration (the reset code 10) and after.
+calibrate_lg085 and calibrate_lg115 of the same CI run, schematic). The table
+below gives S11 before calibration (the reset code 10) and after.
 
 ================  ======  ======  ======  ====
 figure            6.8 nH  8.0 nH  9.2 nH  unit
 ================  ======  ======  ======  ====
-peak_code         15      20      29
-cal_code          0       12      17
-S11, code 10      -10.76  -19.15  -14.86  dB
-S11, held code    -11.45  -18.37  -24.75  dB
-cal_loss_db       0.045   0.158   0.232   dB
-gain span         0.14    0.29    0.77    dB
-nf_db             2.28    2.37    2.46    dB
+peak_code         14      19      28
+cal_code          0       15      17
+S11, code 10      -11.37  -20.91  -15.40  dB
+S11, held code    -12.19  -17.11  -21.06  dB
+cal_loss_db       0.025   0.063   0.173   dB
+nf_db             2.48    2.59    2.75    dB
 ================  ======  ======  ======  ====
 
-At 9.2 nH the calibration gains 10 dB of match over the reset code. At
-6.8 nH it gains 0.7 dB, and the window of -10 dB holds only for codes 0 to
-14. The same comparator with its inputs exchanged ended 0.77 dB below the
-best code at 9.2 nH, which is the planted fault of signoff/niscal.toml.
+At 9.2 nH the calibration gains 5.7 dB of match over the reset code, and at
+6.8 nH 0.8 dB, where the window of -10 dB holds only for codes 0 to 15 (AC
+sweep). At nominal Lg the reset code matches better than the held code, and
+both hold with 7 dB to spare. The planted fault of signoff/niscal.toml (the
+comparator's inputs exchanged) must miss cal_loss at 9.2 nH, and did in the
+same run.
 
 `make detuned` runs the same bench with Lg at 0.8 and 1.2 times nominal
 (benches/detuned.toml, outside CI). Both runs were made on the schematic with
@@ -407,41 +438,31 @@ ff_wcs        ff       1.2 V    27 C   wcs
 
 `make crossings` runs the varactor, dac, copy, comparator and stability
 benches once at each crossing with `signoff sim -j 2 --samples 0`, on the
-schematic with nominal devices and no mismatch. One run took 245 s. The table
-below gives its figures with the limit of each bench and whether it holds.
+schematic with nominal devices and no mismatch. The table below gives the
+figures of its run on 2026-12-22 with the present circuits, with the limit of
+each bench and whether it holds.
 
-==========  ==================  ============  =============  ============  ============  ====  =============
-bench       figure              ss_cold_1v32  ff_hot_1v08    ss_bcs        ff_wcs        unit  limit
-==========  ==================  ============  =============  ============  ============  ====  =============
-copy        copy_error_mv       0.016         0.015          0.032         0.022         mV    0.2 max, held
-copy        det_gain            0.685         0.594          0.647         0.646
-dac         settle_ns           29.3          30.3           24.4          35.4          ns    40 max, held
-dac         dac_current_ua      155           124            154           127           uA
-stability   mu_min              1.107         1.112          1.117         1.103               1.0 min, held
-varactor    c_ratio             2.81          1.92           2.66          2.40                reported
-varactor    C, codes 0, 16, 31  212, 150, 76  216, 190, 113  201, 139, 76  226, 198, 94  fF    reported
-varactor    Q, codes 0, 16, 31  37, 17, 42    33, 23, 18     33, 18, 38    37, 26, 24          reported
-comparator  offset_mv           -0.0011       0.0003         -0.0028       0.0018        mV    reported
-==========  ==================  ============  =============  ============  ============  ====  =============
+==========  ==================  =============  =============  =============  =============  ====  =============
+bench       figure              ss_cold_1v32   ff_hot_1v08    ss_bcs         ff_wcs         unit  limit
+==========  ==================  =============  =============  =============  =============  ====  =============
+copy        copy_error_mv       0.016          0.015          0.032          0.022          mV    0.2 max, held
+dac         settle_ns           28.5           29.5           24.0           34.5           ns    40 max, held
+dac         dac_current_ua      197            158            195            163            uA
+stability   mu_min              1.096          1.102          no op          1.093                1.0 min
+varactor    c_ratio             2.67           2.46           2.57           2.65                 reported
+varactor    C, codes 0, 16, 31  246, 147, 92   250, 206, 101  235, 138, 91   261, 215, 99   fF    reported
+varactor    Q, codes 0, 16, 31  22, 14, 13     21, 17, 14     20, 13, 12     23, 19, 15           reported
+comparator  offset_mv           -0.0011        0.0003         -0.0028        0.0018         mV    reported
+==========  ==================  =============  =============  =============  =============  ====  =============
 
-Every limit holds at the four crossings, so no block was changed. The slowest
-DAC settling is 35.4 ns at ff_wcs, close to the 36.0 ns of ss_hot
-(Section 2.6). Its string current there is 127 uA against 139 uA at tt, which
-points at the higher rppd resistance of the wcs models.
+At ss_bcs the stability deck, which holds six copies of the whole top, found
+no operating point: gmin and source stepping failed and the transient
+operating point stopped with "timestep too small". In the first record of the
+same crossing (first circuit) ngspice reached it only through the transient
+operating point. The LNA and bias are therefore not shown at that crossing,
+which stays open in signoff/pending. Every other limit holds at the four
+crossings.
 
 The comparator offset at nominal devices is below one step of the bisection
 (30 mV over 4096, 7.3 uV). It shows only that the comparator decides both ways
 at each crossing, and the offset sigma remains the 30-seed figure at tt.
-
-The operating point of the whole top converged at every crossing. At ss_bcs
-gmin stepping and source stepping failed and ngspice reached it through its
-transient operating point, which made that run 17 s long against 2 to 3 s at
-the others. At tt, ss_hot, ss_cold and ff_cold the stability bench needs
-dynamic gmin stepping at most.
-
-The lna and varactor are being redesigned, so the stability and varactor
-figures are a first record that will be run again with the new circuits. The
-tuning range is narrowest at ff_hot_1v08 (c_ratio 1.92 against 2.64 at tt),
-where code 31 leaves 113 fF against 81 fF at tt. The gain peak already lies at
-or beyond the low-capacitance end (Section 4.1), and the calibrate bench was
-not run at the crossings, so the effect on the closed loop is not known.

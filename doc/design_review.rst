@@ -58,25 +58,25 @@ The table below lists the findings of the first review.
      - The varactor gate sat at M1's VGS, so only about 5 codes tuned and Q
        fell to about 4.
      - high
-     - The varactor gate is AC coupled through C_c (12 times its largest
-       capacitance) and held at vdd by R_v of about 100 kOhm; the DAC window
-       centres the C-V transition at tt.
+     - The varactor gate is AC coupled through C_c (20 times its largest
+       capacitance) and held at vdd by R_v of about 12 kOhm; the DAC window
+       spans the C-V transition at every corner.
      - varactor bench prints C and Q at every code; tuning_range row.
-     - c_ratio 2.64 and Q 21.4 at code 16 at tt
+     - c_ratio 2.50 to 2.67 at the four corners (CI run of 2026-12-22)
    * - R4
      - A matched input with a 1 kOhm load gives 28 to 31 dB and clips at
        -30 dBm.
      - medium
-     - R_L of 300 Ohm sets the gain near 18 dB.
+     - R_L of 300 Ohm sets the gain near 15 dB.
      - calibrate prints gain_db and loop_gain_db; iip3 row.
-     - 18.46 against 18.44 dB at tt; IIP3 -3.4 dBm
+     - 14.72 against 14.71 dB at tt; IIP3 -6.5 dBm (CI run of 2026-12-22)
    * - R5
      - At ss_hot every source is hotter than the 290 K source and the varactor
        loss adds about 0.4 dB.
      - medium
      - NF target 2.6 dB at tt; varactor Q above 15 at 105 C.
      - nf row at every corner.
-     - 2.63 dB at ss_hot, 2.13 dB at tt
+     - 3.05 dB at ss_hot, 2.59 dB at tt (CI run of 2026-12-22)
    * - R6
      - A small input pair gives 3.9 mV of offset, and kickback onto a floating
        C_prev against a driven C_hold biases the decision.
@@ -86,7 +86,7 @@ The table below lists the findings of the first review.
      - comparator_offset row (30 seeds); copy bench prints prev minus hold
        at the strobe after the copy.
      - offset sigma 1.22 mV, above the 0.7 mV of the input pair alone; copy
-       error 0.021 mV at tt
+       error 0.021 mV at tt, 0.044 mV at ff_cold
    * - R7
      - After a reset in mid-search C_prev kept the earlier level and the
        search froze; the transient never started from power-up.
@@ -94,33 +94,37 @@ The table below lists the findings of the first review.
      - The first probe of every decision is copied unconditionally and det_en
        is high from reset.
      - cocotb reset in mid-search; make powerup and make reset-midway.
-     - passes; both runs end at the code of the plain run
+     - cocotb passes; the two runs were made on the first circuit and end at
+       the code of its plain run, and were not repeated on the present one
    * - R8
      - A 4-code step kicks the LNA gate through the varactor and leaves about
        2 mV at the strobe.
      - medium
-     - R_b of 20 kOhm settles the gate in about 10 ns.
+     - R_b of 5 kOhm settles the gate bias in about 30 ns, and R_v of 12 kOhm
+       the varactor gate.
      - approach bench: hold at the strobe reached from 4 codes below and above.
-     - 0.084 mV at tt against 0.1 mV
+     - 0.038 mV at tt against 0.1 mV, after R_v was lowered (design notes,
+       Section 2.14)
    * - R9
      - At ss_cold a minimum-length switch barely conducts at the held level.
      - medium
      - Transmission-gate switches with long-channel nMOS.
      - copy bench at ss_cold.
-     - 0.013 mV at ss_cold
+     - 0.013 mV at ss_cold (CI run of 2026-12-22)
    * - R10
      - Only cal_loss is judged under mismatch.
      - medium
      - Rows s11_mismatch and cal_time_mismatch on the same 8 seeds.
      - signoff sim calibrate --samples 8.
-     - rows in place, judged by signoff run
+     - every seed met s11, cal_loss and cal_time in the CI run of 2026-12-22
    * - R11
      - Twelve closed loops of 6 minutes take 13 minutes on 8 cores, and the
        solver tolerance exceeded the detector steps.
      - medium
      - Transient ends at done plus 100 ns; reltol of 1e-4.
      - calibrate prints run_time_s; .ci/run prints the total.
-     - 21 to 27 minutes a run against 6, listed as open
+     - 700 to 825 s a run in the CI run of 2026-12-22 against 360 s, listed
+       as open
    * - R12
      - The plan's time budget disagreed with its own text.
      - low
@@ -273,7 +277,7 @@ findings.
 5 Runs
 ======
 
-The states above come from the runs recorded in the design notes (calibrate
-at each corner, power-up and reset in mid-search) and from single-bench runs
-at tt: varactor, copy, comparator with 30 seeds, approach and iip3. All are on
-the schematic.
+The states above come from the CI run of 2026-12-22 (every bench of
+signoff/niscal.toml and signoff/niscal_core.toml) and from the runs recorded
+in the design notes. All whole-circuit figures are on the schematic; the core
+gain is on the extracted layout.

@@ -3,7 +3,8 @@
 # plots.py  Gain and S11 against code from calibrate runs
 # ==============================================================================
 # Reads the "name = value" lines that the calibrate benches print (their
-# command.log files) and writes doc/gain_s11_tt.png.
+# command.log files under the folder that `signoff run` of signoff/niscal.toml
+# leaves) and writes doc/gain_s11_tt.png.
 
 import argparse
 import sys
@@ -18,13 +19,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
 
 ROOT  = Path(__file__).resolve().parents[1]
-RUNS  = ROOT / "build/signoff"
+RUNS  = ROOT / "build/signoff/niscal/spec"
 CODES = list(range(32))
 
 DEFAULT_RUNS = [
-    ("Lg 6.8 nH", RUNS / "niscal.sim.calibrate_lg085/spec/calibrate_lg085/tt/command.log"),
-    ("Lg 8.0 nH", RUNS / "niscal.sim.calibrate/spec/calibrate/tt/command.log"),
-    ("Lg 9.2 nH", RUNS / "niscal.sim.calibrate_lg115/spec/calibrate_lg115/tt/command.log"),
+    ("Lg 6.8 nH", RUNS / "calibrate_lg085/tt/command.log"),
+    ("Lg 8.0 nH", RUNS / "calibrate/tt/command.log"),
+    ("Lg 9.2 nH", RUNS / "calibrate_lg115/tt/command.log"),
 ]
 
 

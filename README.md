@@ -37,49 +37,60 @@ and sample paths are mirrored at the top.
 
 ## 1 Results
 
-The figures below come from the schematic unless the row says extracted. The
-calibrate figures are from `signoff sim --samples 0` of the named bench,
-one run at each corner (design notes, Sections 4.1 and 4.4). The whole-circuit
-rows still run on the core's schematic: on the extracted core the input match
-narrows, and the network is not yet set again there (design notes,
-Section 2.13). Limits are the specification's, or the project's own where the
-row says so.
+The figures below come from the schematic unless the row says extracted. They
+are from the CI run of .ci/run on 2026-12-22 (`signoff run` of both
+configurations, one run at each corner and eight mismatch seeds at tt). The
+whole-circuit rows still run on the core's schematic: on the extracted core
+the input match narrows, and the network is not yet set again there (design
+notes, Section 2.13). Limits are the specification's, or the project's own
+where the row says so.
 
-| bench | figure | tt | worst corner | limit |
+| bench | figure | tt | worst corner or seed | limit |
 |---|---|---|---|---|
-| calibrate | loop_gain_db, closed-loop gain at 2.44 GHz | 14.92 dB | 14.59 dB (ff_cold) | 13 dB min |
+| calibrate | loop_gain_db, closed-loop gain at 2.44 GHz | 14.71 dB | 14.31 dB (ff_cold) | 13 dB min |
 | calibrate | cal_time_us, reset release to done | 1.72 us | 1.72 us | 2 us max |
-| calibrate | s11_max_db, 2.40 to 2.48 GHz at the held code | -18.37 dB | -16.59 dB (ss_hot) | -10 dB max |
-| calibrate | gain_db, small signal at the held code | 14.96 dB | 14.63 dB (ff_cold) | 13 dB min |
-| calibrate | nf_db at 2.44 GHz | 2.37 dB | 2.79 dB (ss_hot) | 4.0 dB max |
-| calibrate | cal_loss_db against the best of 32 codes | 0.158 dB | 0.235 dB (ss_cold) | 0.5 dB max |
-| calibrate | peak_code, code of highest gain | 20 | 14 to 22 | 2 to 29 (project) |
-| calibrate | power_mw after calibration, iref included | 4.57 mW | | 8 mW max |
-| calibrate_lg085 | S11 at the held code, Lg 6.8 nH | -11.45 dB | | -10 dB max (project) |
-| calibrate_lg115 | S11 at the held code, Lg 9.2 nH | -24.75 dB | | -10 dB max (project) |
-| calibrate_lg085, lg115 | cal_loss_db | 0.045, 0.232 dB | | 0.5 dB max (project) |
-| core (extracted) | gain of niscal_core alone, code-16 level | 15.98 dB | 15.63 dB (ff_cold) | 13 dB min |
-| varactor | c_ratio, code 0 over code 31 | 2.48 | | stretch, no limit |
+| calibrate | s11_max_db, 2.40 to 2.48 GHz at the held code | -17.11 dB | -16.90 dB (ss_hot) | -10 dB max |
+| calibrate | gain_db, small signal at the held code | 14.72 dB | 14.32 dB (ff_cold) | 13 dB min |
+| calibrate | nf_db at 2.44 GHz | 2.59 dB | 3.05 dB (ss_hot) | 4.0 dB max |
+| calibrate | cal_loss_db against the best of 32 codes | 0.063 dB | 0.203 dB (seed 5) | 0.5 dB max |
+| calibrate | peak_code, code of highest gain | 19 | 13 (ss_cold) to 22 (ff_cold) | 2 to 29 (project) |
+| calibrate | power_mw after calibration, iref included | 4.69 mW | | 8 mW max |
+| calibrate_lg085 | S11 at the held code, Lg 6.8 nH | -12.19 dB | | -10 dB max (project) |
+| calibrate_lg115 | S11 at the held code, Lg 9.2 nH | -21.06 dB | | -10 dB max (project) |
+| calibrate_lg085, lg115 | cal_loss_db | 0.025, 0.173 dB | | 0.5 dB max (project) |
+| stability | mu_min, 0.05 to 20 GHz, codes 0, 16, 31 | 1.099 | 1.090 (ss_cold) | 1.0 min |
+| iip3 | iip3_dbm, two tones of -35 dBm | -6.5 dBm | | -10 dBm min (stretch) |
+| comparator | offset_mv, sigma of 30 seeds | 1.22 mV | | stretch, no limit |
+| varactor | c_ratio, code 0 over code 31 | 2.61 | 2.50 (ss_hot) | stretch, no limit |
+| copy | copy_error_mv | 0.021 mV | 0.044 mV (ff_cold) | 0.2 mV max (project) |
+| approach | approach_error_mv, code 20 from 16 and from 24 | 0.038 mV | | 0.1 mV max (project) |
 | dac | settle_ns, 16-code steps into the varactor | 28.9 ns | 35.4 ns (ss_hot) | 40 ns max (project) |
+| core (extracted) | gain of niscal_core alone, code-16 level | 16.0 dB | 15.2 dB (ff_cold) | 13 dB min |
 
 Calibration is judged by what it does to the match. The table below gives S11
 at the reset code (10) and at the code held after calibration, at tt with Lg
-at and around its nominal 8 nH (calibrate benches, schematic; 6.4 and 9.6 nH
-from `make detuned`).
+at 0.85, 1 and 1.15 times its nominal 8 nH (calibrate benches of the same CI
+run, schematic).
 
-| Lg | 6.4 nH | 6.8 nH | 8.0 nH | 9.2 nH | 9.6 nH |
-|---|---|---|---|---|---|
-| gain peak at code | 12 | 15 | 20 | 29 | 31 |
-| held code | 0 | 0 | 12 | 17 | 17 |
-| S11 at the reset code | -9.18 dB | -10.76 dB | -19.15 dB | -14.86 dB | -12.48 dB |
-| S11 at the held code | -9.72 dB | -11.45 dB | -18.37 dB | -24.75 dB | -18.87 dB |
+| Lg | 6.8 nH | 8.0 nH | 9.2 nH |
+|---|---|---|---|
+| gain peak at code | 14 | 19 | 28 |
+| held code | 0 | 15 | 17 |
+| S11 at the reset code | -11.37 dB | -20.91 dB | -15.40 dB |
+| S11 at the held code | -12.19 dB | -17.11 dB | -21.06 dB |
+
+At nominal Lg the reset code happens to match better than the held code, and
+both are well inside the specification. `make detuned` repeats the loop with
+Lg at 0.8 and 1.2 times nominal; its record is in the design notes
+(Section 4.4).
 
 The plot below shows the 32-code sweeps of the three calibrate benches at tt:
 gain less its peak, and worst S11 over the band, against code, with the held
 code starred. The gain top is flat (0.14 to 0.77 dB over all codes), so the
 loop finds the side of the resonance rather than an exact peak, and the step
 then lands it inside the window of -10 dB. doc/gain_s11_tt.png is written by
-doc/plots.py (`make plots`) from the printed figures of those runs.
+doc/plots.py (`make plots`, after `make test`) from the printed figures of
+those runs.
 
 ![Gain and S11 against code at three values of Lg, tt](doc/gain_s11_tt.png)
 
