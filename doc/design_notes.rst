@@ -409,14 +409,23 @@ comparator's inputs exchanged) must miss cal_loss at 9.2 nH, and did in the
 same run.
 
 `make detuned` runs the same bench with Lg at 0.8 and 1.2 times nominal
-(benches/detuned.toml, outside CI). Both runs were made on the schematic with
-the lna, varactor and peakdet as separate cells, before the top instantiated
-niscal_core, with the same circuits. At 6.4 nH the loop held code 0 with S11
-of -9.72 dB, which misses -10 dB (it was -9.18 dB at the reset code, and no
-code reaches -10 dB), with the gain peak at code 12 and a span of 0.02 dB
-near it. At 9.6 nH it held code 17 with S11 of -18.87 dB (-12.48 dB at the
-reset code) and a calibration loss of 0.32 dB, and the gain peak lay at code
-31, outside the interior.
+(benches/detuned.toml, outside CI). Its run of 2026-12-22 on the present
+schematic gave the figures below.
+
+================  ======  ======  ====
+figure            6.4 nH  9.6 nH  unit
+================  ======  ======  ====
+peak_code         9       30
+cal_code          0       18
+S11, code 10      -9.71   -12.87  dB
+S11, held code    -10.32  -18.13  dB
+cal_loss_db       0.006   0.187   dB
+nf_db             2.45    2.80    dB
+================  ======  ======  ====
+
+At 6.4 nH the held code meets -10 dB by 0.3 dB, and code 0 is the best the
+varactor can reach. At 9.6 nH the gain peak lies at code 30, outside the
+interior of codes 2 to 29, and the loop still lands at the best-matched code.
 
 4.5 Block benches at the crossing corners
 -----------------------------------------

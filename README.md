@@ -81,8 +81,9 @@ run, schematic).
 
 At nominal Lg the reset code happens to match better than the held code, and
 both are well inside the specification. `make detuned` repeats the loop with
-Lg at 0.8 and 1.2 times nominal; its record is in the design notes
-(Section 4.4).
+Lg at 0.8 and 1.2 times nominal (schematic, tt): S11 goes from -9.71 to
+-10.32 dB at 6.4 nH and from -12.87 to -18.13 dB at 9.6 nH (design notes,
+Section 4.4).
 
 The plot below shows the 32-code sweeps of the three calibrate benches at tt:
 gain less its peak, and worst S11 over the band, against code, with the held
@@ -144,6 +145,12 @@ IHP SG13G2 kit under PDK_ROOT must be on the machine, and PYTHON_EXE must name
 a Python with the klayout module. `make sim-corners`, `make detuned`,
 `make crossings`, `make powerup` and `make reset-midway` run longer records
 that are kept in doc/design_notes.rst.
+
+On this machine (8 cores, AMD EPYC) one run of .ci/run on 2026-12-22 took
+2727 s of wall time and 217 minutes of CPU time, which .ci/run prints at its
+end. Each calibrate run took 699 to 825 s there, with eight sharing the
+machine. Both figures are benchmarks, not tests, and both miss the project's
+aims (30 minutes for CI, 6 minutes a calibrate run), as signoff/pending says.
 
 ## 5 Documents
 
