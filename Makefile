@@ -28,24 +28,24 @@ $(VENV)/installed: requirements.txt
 # ------------------------------------------------------------------------------
 # Simulation
 # ------------------------------------------------------------------------------
-sim-typ: setup
+sim-typ: setup layout
 	signoff sim --samples 0 $(CONFIG) calibrate --corner tt
 
-sim-corners: setup
+sim-corners: setup layout
 	for corner in $(CORNERS); do signoff sim --samples 0 $(CONFIG) calibrate --corner $$corner || exit 1; done
 
-powerup: setup
+powerup: setup layout
 	signoff sim $(CONFIG) powerup --corner tt
 
-reset-midway: setup
+reset-midway: setup layout
 	signoff sim $(CONFIG) reset_midway --corner tt
 
 # Shortest bench of each block at the crossing corners, outside CI
-crossings: setup
+crossings: setup layout
 	signoff sim -j 2 --samples 0 --corner $(CROSSING_CORNERS) --out build/crossings \
 		$(CROSSINGS) $(CROSSING_BENCHES)
 
-detuned: setup
+detuned: setup layout
 	signoff sim -j 2 --samples 0 --corner tt --out build/detuned \
 		benches/detuned.toml calibrate_lg080 calibrate_lg120
 

@@ -32,9 +32,12 @@ Vc1    lc1  0    @{bit1}
 Vc2    lc2  0    @{bit2}
 Vc3    lc3  0    @{bit3}
 Vc4    lc4  0    @{bit4}
+* track and sample are high, so that hold and prev are driven and every code
+* has an operating point: with both low they float, and at Lg 6.8 nH code 15
+* found none (gmin and source stepping failed).
 Ven    len  0    0
-Vtr    ltr  0    0
-Vsa    lsa  0    0
+Vtr    ltr  0    @{vdd}
+Vsa    lsa  0    @{vdd}
 Vck    lck  0    0
 
 * ------------------------------------------------------------------------------

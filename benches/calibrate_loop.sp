@@ -46,7 +46,9 @@ Aout   [ddone dck dsa dtr den d4 d3 d2 d1 d0] [done lck lsa ltr len lc4 lc3 lc2 
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
-.options method=trap reltol=1e-4 rshunt=1e12
+* KLU solves the extracted netlist's matrix about a quarter faster than Sparse,
+* with the same waveform after the first 10 ns (0.1 uV at the output).
+.options method=trap reltol=1e-4 rshunt=1e12 klu
 
 .control
 set wr_singlescale

@@ -5,8 +5,8 @@
 .subckt lna in gate src out vbias vdd vss
 
 * Input coupling and gate bias
-XCdc  in    gate  cap_cmim w=63.2u l=63.2u           $ 6 pF, 11 ohm at 2.44 GHz, absorbed in Lg
-XRb   vbias gate  vss rppd w=0.5u l=9.75u b=0        $ 5 kOhm: with C_dc to the source, 30 ns for the gate bias
+XCdc  in    gate  cap_cmim w=74.8u l=74.8u           $ 8.4 pF, the largest single MIM (MIM.g): 7.8 ohm at 2.44 GHz, less to cancel at 0.85 Lg
+XRb   vbias gate  vss rppd w=0.5u l=9.75u b=0        $ 5 kOhm: with C_dc to the source, 42 ns for the gate bias
 
 * Common source, 20 fingers of 10 um in two-finger cells. The RF model gives
 * each instance one fixed gate resistance that ng does not divide, so the cells

@@ -13,7 +13,7 @@
 * ------------------------------------------------------------------------------
 XLg    rfin   in       inductor_q10 ind={lg}
 Xcore  in     gate     src out vbias vtune en_b track_b sample_b hold prev det_bias vdd vss niscal_core
-XLs    src    vss      inductor_q10 ind=2.4n
+XLs    src    vss      inductor_q10 ind=2.0n       $ real part for 0.85 to 1.15 Lg, extracted core
 XLd    vdd    out      inductor_q10 ind=11n
 
 * ------------------------------------------------------------------------------
@@ -43,14 +43,10 @@ Xbck   clk_b     cmp_clk    vdd vss sg13g2_buf_2
 * ------------------------------------------------------------------------------
 * Estimated wire loads
 * ------------------------------------------------------------------------------
-* The gate node is inside the drawn core. Its three loads stand for the wiring
-* and the cap_cmim bottom plates of C_dc and C_c (about 7 aF/um^2 and 27 aF/um
-* of edge), which the kit's model leaves out and extraction adds, and they go
-* once the extracted core is simulated here. Hold and prev get equal loads, so
-* the comparator sees no wiring imbalance.
-Cw_gate  gate   vss  20f
-Cp_dc    gate   vss  35f
-Cp_c     gate   vss  32f
+* The gate node is inside the drawn core, so its wiring and plate loads come
+* from extraction. These stand for the wiring outside the core, to the coil,
+* the mixer, the DAC and the comparator. Hold and prev get equal loads, so the
+* comparator sees no wiring imbalance.
 Cw_out   out    vss  20f
 Cw_vtune vtune  vss  10f
 Cw_hold  hold   vss  5f

@@ -14,9 +14,11 @@
 * ------------------------------------------------------------------------------
 * Coupling and gate bias
 * ------------------------------------------------------------------------------
-* C_c is 270 fF a finger, 20 times the code-0 capacitance, so that its series
-* loss of tuning range stays near 5 percent. Its bottom plate sits on vg.
-XCc  gate   vg     cap_cmim  w={sqrt(fingers*180e-12)} l={sqrt(fingers*180e-12)}
+* C_c is 200 fF a finger, about 10 times the code-0 capacitance, so that its
+* series loss of tuning range stays near 10 percent. Its bottom plate sits on
+* vg, where about 35 fF of plate to substrate (extracted) is a fixed load that
+* narrows the range, so C_c is no larger than that.
+XCc  gate   vg     cap_cmim  w={sqrt(fingers*135e-12)} l={sqrt(fingers*135e-12)}
 
 * About 12 kOhm. A code step moves vg through the divider of the varactor and
 * C_c, and vg returns through R_v. At 100 kOhm that took 550 ns and left 0.31 mV
@@ -30,17 +32,20 @@ XRv  vdd    vg     vss       rppd      w=0.5u l=4.8u b=3
 * Only the RF model (rfmode=1) has the channel resistance that sets Q in the
 * transition. It also gives each instance a fixed gate resistance that ng does
 * not divide, so the fingers are split into parallel cells of two. L = 0.24 um
-* and 4 um fingers keep the device's own Q near 30 through the transition (29
-* at code 16 at 105 C), because a lossier varactor tilts the gain toward code
-* 31 and pushes the gain peak out of the range. With R_v the Q at the gate
-* port is 16 at code 16 and the tuning ratio 2.6 (varactor bench, tt).
-XMv  vtune  vg     vtune  vss  sg13_lv_nmos  w=8u l=0.24u ng=2 m={fingers/2} rfmode=1
+* keeps the channel's own Q high through the transition, because a lossier
+* varactor tilts the gain toward code 31 and pushes the gain peak out of the
+* range. The fingers are 6 um wide rather than more of them, since extraction
+* makes each finger a non-quasi-static instance: the width buys the range that
+* puts the gain peak inside the codes from Lg 0.85 to 1.15 times nominal on the
+* extracted core, and the longer finger adds only gate resistance.
+XMv  vtune  vg     vtune  vss  sg13_lv_nmos  w=12u l=0.24u ng=2 m={fingers/2} rfmode=1
 
 * ------------------------------------------------------------------------------
 * RF bypass
 * ------------------------------------------------------------------------------
-* C_b is 180 fF a finger, 13 times the code-0 capacitance at ff_cold, the
-* corner of the largest varactor capacitance.
+* C_b is 180 fF a finger, 9 times the code-0 capacitance at ff_cold, the
+* corner of the largest varactor capacitance. At 270 fF a finger the DAC took
+* 52 ns to settle into it at ss_hot, against 40 ns (dac bench).
 XCb  vtune  vss    cap_cmim  w={sqrt(fingers*120e-12)} l={sqrt(fingers*120e-12)}
 
 .ends varactor

@@ -226,10 +226,75 @@ C_dc (its Metal4 shield) and 41 fF at the varactor gate. Ls of 3.0 nH made it
 worse (-6.7 dB at 6.8 nH), so the real part of M1's input is now too high
 rather than too low. A run with Ls of 1.8 nH did not finish.
 
-Not fixed yet. The whole-circuit rows still run on the core's schematic, and
-the step, Ls and the DAC window must be set again on the extracted core. The
-C_dc shield can go if C_dc is written with the gate first, which puts its
-bottom plate on the input.
+The estimated gate loads of the schematic (87 fF) were wrong in kind: C_dc's
+bottom plate sits over a Metal4 shield tied to the input, so its 60 fF lands
+on the input node, and C_c's bottom plate is on vg, not on the gate. The
+extracted gate node therefore had about 65 fF less fixed capacitance than the
+schematic, the gain peaks sat some 15 codes lower, and at Lg 6.8 nH the match
+wanted more capacitance than code 0 gives.
+
+The candidates were compared by 32-code AC sweeps of the whole circuit with
+the extracted core at tt, on the netlist that signoff extracts, with the
+varactor, C_c and C_dc scaled in that netlist (throwaway decks, not kept).
+Best S11 at 6.8 nH is at code 0 in every case:
+
+===============================================  =====================  ==================  ==============
+change (from the design above)                   S11 at 6.8 nH, code 0  peak at 6.8 / 8 nH  peak at 9.2 nH
+===============================================  =====================  ==================  ==============
+none (Ls 2.4 nH)                                 -8.2 dB                0 / 14              19
+Ls 2.0 nH, 30 fF more at the gate                -9.8 dB                14 / --             30
+C_dc written gate first, no shield, Ls 2.0 nH    -7.9 dB                0 / 10              17
+Ls 2.0 nH, 120 fF more at the input              -11.3 dB               31 / --             31
+varactor fingers 5 um, Ls 2.2 nH                 -10.1 dB               15 / 19             24
+varactor fingers 5 um, Ls 1.8 nH                 -10.9 dB               17 / --             30
+fingers 5 um, C_dc 9 pF, Ls 2.0 nH               -11.2 dB               16 / --             28
+fingers 5.5 um, C_c 0.62x, C_dc 9 pF, Ls 2.0 nH  -11.0 dB               15 / --             23
+fingers 6 um, C_c 0.75x, C_dc 9 pF, Ls 2.0 nH    -11.5 dB               17 / --             26
+fingers 6 um, C_c 0.75x, C_dc 12 pF, Ls 2.0 nH   -11.9 dB               17 / 20             26
+===============================================  =====================  ==================  ==============
+
+The 6.8 nH case of the design above is the first row; the first column's
+changes are from that design, and -- is a run not made.
+
+Three things set the trade. A lower Ls raises the conductance of M1's branch,
+which the match at 6.8 nH needs, at about 0.4 dB of S11 for each 0.2 nH, and
+moves every peak to higher codes. A larger C_dc has less series reactance to
+cancel, which acts as a longer Lg where it is shortest. The varactor must
+reach both ends: more width buys capacitance at code 0 for 6.8 nH, but raises
+the least capacitance, so the 9.2 nH peak runs to code 31 unless C_c, whose
+bottom plate is a fixed load at vg, shrinks with it. Moving C_dc's plate to
+the gate made 6.8 nH worse, so the shield stays. Ls of 1.6 nH, and Ls of
+2.0 nH at 6.8 nH with the design above, found no operating point in the sweep
+deck (Section 2.15).
+
+Fix: varactor fingers of 6 um (20 of them, as before, so no more
+non-quasi-static instances), C_c of 4.1 pF (200 fF a finger), C_b kept at
+3.6 pF (at 5.4 pF the DAC settled in 52 ns at ss_hot against 40 ns; 36 ns at
+3.6 pF), C_dc of 8.4 pF (the largest single MIM that the kit's MIM.g
+rule allows; 12 pF would need two plates), Ls of 2.0 nH, and the estimated
+gate loads removed from circuits/niscal.sp, since signoff/niscal.toml now
+simulates the extracted core. The DAC window stays; the step after the search
+is set again in Section 2.16. The results on the extracted core are in
+Sections 4.1 and 4.4.
+
+The drawn core (C_dc of 8.4 pF, since 12 pF broke MIM.g) put every peak two to
+five codes higher than the scaled netlists above: calibrate runs on the
+extracted core at tt gave the peak at code 19, 23 and 31 for 6.8, 8.0 and
+9.2 nH (2026-12-22, copies of the project). At 9.2 nH the gain is within
+0.01 dB from code 24 to 31 and still rising at 31, so the varactor's least
+capacitance lies above that network's optimum, and the row
+peak_interior_lg115 (2 to 29) is missed. The attempts, each a 32-code AC
+sweep at tt on that extracted netlist with the varactor scaled in it:
+
+1. Varactor fingers of 5 um (C_c and its plate scaled with them): peak at 28
+   at 9.2 nH, but the best S11 at 6.8 nH, at code 0, falls to -10.9 dB.
+2. Fingers of 5.5 um: peak at 31 at 9.2 nH, S11 at 6.8 nH -11.5 dB.
+3. Fingers of 6 um with Ls of 2.2 nH: peak at 31 at 9.2 nH, S11 at 6.8 nH
+   -11.4 dB.
+
+The two ends want a tuning ratio of about 3 where the varactor gives 2.6
+(varactor bench), so the row stays open in signoff/pending with the 6 um
+varactor, which keeps the match at 6.8 nH.
 
 2.14 A code reached from above held a different level
 -----------------------------------------------------
@@ -253,6 +318,47 @@ raises the input's real part, so the match at 6.8 nH improved slightly (best
 S11 -12.2 dB against -12.1 dB, AC sweep at tt). The layout was changed with
 the schematic and passes signoff/niscal_core.toml.
 
+2.15 No operating point at one code of the sweep
+------------------------------------------------
+
+The 32-code sweep of calibrate_ac.sp hung at code 15 with Lg 6.8 nH and
+Ls 2.0 nH on the extracted core: dynamic and true gmin stepping failed, and
+source stepping did not end in 20 minutes. The same sweep finished with
+Ls 2.4 nH, so the operating point was on the edge, not the circuit. The deck
+held track and sample low, which leaves hold and prev floating behind open
+switches.
+
+Fix: the sweep deck holds track and sample high, so that both nodes are
+driven. The same sweep then found every operating point, 30 of the 32 codes
+without gmin stepping, and the gain moved by under 0.01 dB. A run with
+rshunt of 1e9 also finished but was not kept, since it loads every node.
+
+2.16 The step after the search on the extracted core
+----------------------------------------------------
+
+The step table of Section 2.11 (a fixed 60 fF at tt) held codes that lost
+0.60 dB at ss_cold (search ending at 16, held 5) and 0.50 dB at ff_cold
+(ending at 23 or 25, held 17) on the extracted core, against 0.5 dB
+(calibrate runs of 2026-12-22 on a copy). The C-V curve moves with the corner
+and is flat over codes 0 to 10, so a capacitance counted at tt lands too far
+at the slow corner. The runs' own sweeps give the loss and S11 of every code,
+and the search's end code does not depend on the step, so each candidate was
+scored on the same 16 runs (four corners, seven seeds at tt, Lg 6.8, 9.2, 6.4
+and 9.6 nH):
+
+=====================  ================  ==================
+step after the search  worst cal_loss    worst S11 at 6.8 nH
+=====================  ================  ==================
+4 codes                0.34 dB           -10.3 dB
+5 codes                0.43 dB           -10.9 dB
+6 codes                0.50 dB           -11.1 dB
+=====================  ================  ==================
+
+Fix: a step of five codes toward more capacitance, clamped at code 0, in
+rtl/niscal_search.sv and model/search.py. The worst loss (0.43 dB) is the
+ff_cold run if its search ended at 23; its sweep puts the better probe at 25,
+which gives 0.24 dB.
+
 3 Figures still missed
 ======================
 
@@ -273,6 +379,12 @@ with the tt corner:
 3. reltol of 1e-3: 25% fewer iterations, not kept, because 1e-3 of the 0.8 V
    detector level is larger than the detector steps near the gain peak.
 4. A DAC of 20 transistors in place of 113 (Section 2.6).
+
+5. A clock of 40 MHz in place of 32 MHz, which shortens the record by a
+   fifth. The approach bench read 0.127 mV at tt against 0.1 mV (0.099 mV at
+   ss_hot and 0.052 mV at ss_cold), and the copy bench 0.044 mV at tt (runs on
+   a copy with the extracted core, 2026-12-22). Not kept: the clock stays at
+   32 MHz.
 
 The best figure of the first circuit was 19 minutes of wall time for the tt
 run with 8 simulations sharing the machine (calibrate bench, tt, with
@@ -301,6 +413,16 @@ present circuit with M1 and the varactor split into
 their 40 fingers (RF) and M2 into its 4 (plain)        293 s   2.33
 =====================================================  ======  =====
 
+With signoff's own extraction (before the retune of Section 2.13), three more
+400 ns slices ran side by side on 2026-12-22: the schematic core 191 s, the
+extracted core 481 s (2.52 times) and the extracted core with the varactor as
+a plain device 416 s. Every extracted run has the same time points as the
+schematic (45,000 in 400 ns), so the cost is in each point. A profile of an
+extracted closed loop (perf, 15 s) put 34% of the time in the plain PSP model
+(about 120 instances: comparator 28, kit buffers 36, DAC 20, bias 5 and the
+core's 30), 21% in the non-quasi-static one (40 instances), 13% in the maths
+library under both and 24% in ngspice itself.
+
 The attempts:
 
 1. The cascode is a plain device, since its gate is on vdd. This removes its
@@ -308,12 +430,24 @@ The attempts:
 2. Fewer and wider fingers. M1 of 16 fingers of 12.5 um with a varactor of 16
    fingers of 5 um saves 8 of the 40 instances (about 10%) at a loss of 0.5 dB
    of S11 at 6.8 nH, not kept. M1 and the varactor at half the fingers lose the
-   match at 6.8 nH (Section 2.11, attempt 3).
+   match at 6.8 nH (Section 2.11, attempt 3). The retune of Section 2.13 widens
+   the varactor's fingers rather than adding fingers, kept.
 3. A shorter record. The two clocks after done plus 100 ns were cut, which
    saves 62.5 ns of 1.975 us (3%), kept.
+4. KLU in place of Sparse as the matrix solver of the closed-loop deck: a
+   100 ns slice took 130 s against 174 s, and the waveforms agree within
+   0.1 uV after the first 10 ns, where the operating points differ (KLU's
+   operating point falls back to ngspice's transient start-up), kept.
+5. The varactor as a plain device: 14% less, not kept, since its channel
+   resistance, which only the RF model has, sets its Q (Section 2.11).
+6. reltol of 2e-4 in place of 1e-4: no faster on a 100 ns slice (90 s against
+   82 s), not kept. A 40 MHz clock is Section 3.1, attempt 5.
 
-The split deck stays at about 2.3 times the first circuit's schematic, and the
-aim stays open in signoff/pending.
+On the retuned design the extracted calibrate runs took 1755 to 1816 s each
+(run_time_s, six runs side by side with one or two shorter ones, 2026-12-22),
+against 699 to 825 s for the schematic runs of the first CI run of 2026-12-22
+with eight sharing the machine: about 2.3 times. The aim of 2 times stays open
+in signoff/pending.
 
 4 Recorded runs
 ===============
@@ -446,10 +580,12 @@ ff_wcs        ff       1.2 V    27 C   wcs
 ============  =======  =======  =====  =============
 
 `make crossings` runs the varactor, dac, copy, comparator and stability
-benches once at each crossing with `signoff sim -j 2 --samples 0`, on the
-schematic with nominal devices and no mismatch. The table below gives the
-figures of its run on 2026-12-22 with the present circuits, with the limit of
-each bench and whether it holds.
+benches once at each crossing with `signoff sim -j 2 --samples 0`, with
+nominal devices and no mismatch. The table below gives the figures of its run
+on 2026-12-22, with the limit of each bench and whether it holds. That run is
+of the design before the retune of Section 2.13 (varactor of 4 um fingers,
+C_c of 5.4 pF, Ls of 2.4 nH, the core as its schematic) and was not repeated
+on the retuned design.
 
 ==========  ==================  =============  =============  =============  =============  ====  =============
 bench       figure              ss_cold_1v32   ff_hot_1v08    ss_bcs         ff_wcs         unit  limit

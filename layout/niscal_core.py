@@ -37,12 +37,12 @@ SIZES = {
     "M2":   dict(w=128.0, l=0.13, ng=4),
     "Rb":   dict(w=0.5,   l=9.75, b=0),
     "RL":   dict(w=4.0,   l=4.35, b=0),
-    "Cdc":  dict(side=63.2),
+    "Cdc":  dict(side=74.8),
     "Cdec": dict(side=60.0),
     # varactor
-    "Mv":   dict(w=8.0,   l=0.24, ng=2, count=VARACTOR_FINGERS // 2),
+    "Mv":   dict(w=12.0,  l=0.24, ng=2, count=VARACTOR_FINGERS // 2),
     "Rv":   dict(w=0.5,   l=4.8,  b=3),
-    "Cc":   dict(side=math.sqrt(VARACTOR_FINGERS * 180.0)),
+    "Cc":   dict(side=math.sqrt(VARACTOR_FINGERS * 135.0)),
     "Cb":   dict(side=math.sqrt(VARACTOR_FINGERS * 120.0)),
     # peakdet
     "MF":   dict(w=8.0,   l=0.35, ng=4),

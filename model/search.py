@@ -20,12 +20,11 @@ DECISIONS  = 6
 PROBES     = 2 * DECISIONS
 RESET_CODE = 10
 
-# Codes stepped down after the search, by the code that it ends on: about
-# 60 fF more varactor capacitance at tt, clamped at code 0. The gain peak lies
+# Codes stepped down after the search, clamped at code 0: the gain peak lies
 # below the best input match in capacitance, so the step moves the held code
-# toward the match.
-STEP = (0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15,
-        11, 8, 6, 5, 5, 5, 6, 6, 7, 8, 9, 9, 10, 11, 12, 13)
+# toward the match. Five codes hold cal_loss and S11 at every corner of the
+# extracted core, where a fixed capacitance would not.
+STEP = 5
 
 
 @dataclass(frozen=True)
@@ -120,7 +119,7 @@ def landing_code(code):
     """Code held after the post-search step from the code the search ended on."""
     if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= TOP_CODE:
         raise ValueError(f"code must be an integer from 0 to {TOP_CODE}, not {code!r}")
-    return max(0, code - STEP[code])
+    return max(0, code - STEP)
 
 
 def _level_function(curve):

@@ -46,29 +46,15 @@ module niscal_search (
     endcase
   endfunction
 
-  // The held code lies about 60 fF of varactor capacitance (at tt) below the
-  // code that the search ends on, clamped at code 0, because the best input
-  // match needs more capacitance than the gain peak.
+  // The held code lies five codes below the code that the search ends on,
+  // toward more varactor capacitance, clamped at code 0, because the best
+  // input match needs more capacitance than the gain peak. On the extracted
+  // core that distance in codes holds at every corner, where a fixed
+  // capacitance would not, since the C-V curve moves with the corner.
+  localparam logic [4:0] STEP = 5'd5;
+
   function automatic logic [4:0] landing(input logic [4:0] peak);
-    case (peak)
-      5'd16:   landing = 5'd5;
-      5'd17:   landing = 5'd9;
-      5'd18:   landing = 5'd12;
-      5'd19:   landing = 5'd14;
-      5'd20:   landing = 5'd15;
-      5'd21,
-      5'd22:   landing = 5'd16;
-      5'd23,
-      5'd24,
-      5'd25,
-      5'd26:   landing = 5'd17;
-      5'd27,
-      5'd28,
-      5'd29,
-      5'd30,
-      5'd31:   landing = 5'd18;
-      default: landing = 5'd0;
-    endcase
+    landing = (peak > STEP) ? peak - STEP : 5'd0;
   endfunction
 
   // ----------------------------------------------------------------------------

@@ -110,3 +110,42 @@ def test_copy_bench_reports_an_error_when_hold_never_falls(tmp_path):
     assert re.search(r"(?m)^Error", log)
     with pytest.raises((KeyError, ValueError)):
         number(figures, "det_slew_mv_ns")
+
+
+# ------------------------------------------------------------------------------
+# Decision bench: wrong answers of the comparator in the whole circuit
+# ------------------------------------------------------------------------------
+
+def run_decision(tmp_path, top, params):
+    circuits = tmp_path / "circuits"
+    circuits.mkdir()
+    circuits.joinpath("inductor_q10.sp").write_text((ROOT / "circuits" / "inductor_q10.sp").read_text())
+    circuits.joinpath("niscal.sp").write_text(top.read_text())
+    return run_bench("decision.sp", [], params, tmp_path)
+
+
+def test_decision_right_answers_count_no_error(tmp_path):
+    code, log, figures = run_decision(tmp_path, CASES / "niscal_decision_ideal.sp", {"swap": 0, "stuck": 0})
+    assert code == 0, log[-2000:]
+    assert number(figures, "decision_errors") == 0
+    assert number(figures, "decision_first_v") == pytest.approx(1.2, abs=0.01)
+    assert number(figures, "decision_second_v") == pytest.approx(0.0, abs=0.01)
+
+
+def test_decision_exchanged_answers_count_two_errors(tmp_path):
+    code, log, figures = run_decision(tmp_path, CASES / "niscal_decision_ideal.sp", {"swap": 1, "stuck": 0})
+    assert number(figures, "decision_errors") == 2
+
+
+@pytest.mark.parametrize("stuck", [1, -1])
+def test_decision_stuck_answer_counts_one_error(tmp_path, stuck):
+    code, log, figures = run_decision(tmp_path, CASES / "niscal_decision_ideal.sp", {"swap": 0, "stuck": stuck})
+    assert number(figures, "decision_errors") == 1
+
+
+def test_decision_bench_gives_no_figure_without_a_top(tmp_path):
+    empty = tmp_path / "empty.sp"
+    empty.write_text("* no niscal subcircuit\n")
+    code, log, figures = run_decision(tmp_path, empty, {"swap": 0, "stuck": 0})
+    with pytest.raises((KeyError, ValueError)):
+        number(figures, "decision_errors")

@@ -224,21 +224,21 @@ def test_replay_non_boolean_raises():
 
 def test_landing_moves_toward_more_capacitance():
     assert landing_code(20) == 15
-    assert landing_code(31) == 18
-    assert landing_code(16) == 5
+    assert landing_code(31) == 26
+    assert landing_code(6) == 1
     assert all(0 <= landing_code(code) <= code for code in range(CODES))
 
 
 def test_landing_clamps_at_code_zero():
-    assert [landing_code(code) for code in range(16)] == [0] * 16
+    assert [landing_code(code) for code in range(6)] == [0] * 6
 
 
 def test_search_holds_the_landing_code():
     result = search(skewed_curve())
     assert result.peak == 8
-    assert result.code == landing_code(8) == 0
+    assert result.code == landing_code(8) == 3
     high = search(None, replay([True] * DECISIONS))
-    assert (high.peak, high.code) == (18, 12)
+    assert (high.peak, high.code) == (18, 13)
 
 
 @pytest.mark.parametrize("code", [-1, 32, 3.0, True, "7", None])

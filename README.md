@@ -8,15 +8,15 @@ on-chip mixer (2 kOhm in parallel with 200 fF). At power-up a -30 dBm tone at
 into a DC level, a StrongARM comparator compares it with the level sampled at
 the previous probe, and a search state machine sets a gate-node varactor
 through a 5-bit rppd string DAC. A ternary search of six decisions finds the
-code of highest gain, and the logic then steps toward more varactor
-capacitance by about 60 fF, because the best input match lies there. The
+code of highest gain, and the logic then steps five codes toward more
+varactor capacitance, because the best input match lies there. The
 whole calibration takes 56 clocks of 32 MHz (1.75 us) whatever the comparator
 answers, and the code is held when done rises.
 
 ```
           Lg 8 nH (Q=10)          gate
  rfin ──────LLLL──────┤C_dc├───────┬────────────────┐
-                                    │                M1 ── src ── Ls 2.4 nH ── vss
+                                    │                M1 ── src ── Ls 2.0 nH ── vss
                                  C_c│                │
                              varactor gate           M2 (gate on vdd)
                      vtune ─────┘   (R_v to vdd)     │
@@ -104,9 +104,9 @@ them with their ports in order.
 | cell | ports | content |
 |---|---|---|
 | niscal_core | in gate src out vbias vtune en track sample hold prev det_bias vdd vss | lna, varactor and peakdet, the drawn cell |
-| lna | in gate src out vbias vdd vss | C_dc, R_b, M1 (20 fingers of 10 um, RF model), plain cascode M2, R_L of 300 Ohm, decoupling |
+| lna | in gate src out vbias vdd vss | C_dc of 8.4 pF, R_b, M1 (20 fingers of 10 um, RF model), plain cascode M2, R_L of 300 Ohm, decoupling |
 | bias | iref vbias det_bias vdd vss | diode-connected 5 um finger fed by iref (88 uA, M1 at 40 times), detector reference mirror |
-| varactor | gate vtune vdd vss | C_c of 5.4 pF, R_v to vdd, nMOS varactor of 20 fingers of 4 um at 0.24 um, 3.6 pF bypass on vtune |
+| varactor | gate vtune vdd vss | C_c of 4.1 pF, R_v to vdd, nMOS varactor of 20 fingers of 6 um at 0.24 um, 5.4 pF bypass on vtune |
 | dac | c0 c1 c2 c3 c4 vtune vdd vss | rppd string of binary-weighted segments shorted by nMOS and pMOS switches, 0.394 to 0.831 of vdd |
 | peakdet | in en track sample hold prev det_bias vdd vss | source follower, gated active load, track and sample switches onto equal caps |
 | comparator | inp inn clk outp vdd vss | StrongARM latch and NAND SR latch |
@@ -136,11 +136,12 @@ project never edits.
 
 On a fresh machine of this kind, from the project's root:
 
-    make sim-typ     # closed loop, small-signal runs and 32-code sweep at tt
+    make sim-typ     # layout, then the closed loop, small-signal runs and 32-code sweep at tt
     make test        # layout, pytest, then signoff run on each configuration
 
 Both create the Python environment (.venv, from requirements.txt) on first
-use. ngspice 45, Icarus Verilog 13, Magic, netgen, KLayout, signoff and the
+use and draw the core (build/layout/niscal_core.gds), whose extracted netlist
+the whole-circuit benches simulate. ngspice 45, Icarus Verilog 13, Magic, netgen, KLayout, signoff and the
 IHP SG13G2 kit under PDK_ROOT must be on the machine, and PYTHON_EXE must name
 a Python with the klayout module. `make sim-corners`, `make detuned`,
 `make crossings`, `make powerup` and `make reset-midway` run longer records
