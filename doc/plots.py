@@ -48,7 +48,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("runs", nargs="*", type=parse_run, help="LABEL=PATH of a calibrate command.log")
     parser.add_argument("--out", default=str(ROOT / "doc/gain_s11_tt.png"))
-    parser.add_argument("--title", default="tt, schematic, calibrate benches")
+    parser.add_argument("--title", default="tt, extracted core, calibrate benches")
     options = parser.parse_args()
     runs = options.runs or DEFAULT_RUNS
 

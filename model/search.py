@@ -22,9 +22,12 @@ RESET_CODE = 10
 
 # Codes stepped down after the search, clamped at code 0: the gain peak lies
 # below the best input match in capacitance, so the step moves the held code
-# toward the match. Five codes hold cal_loss and S11 at every corner of the
-# extracted core, where a fixed capacitance would not.
-STEP = 5
+# toward the match. At 0.85 Lg the search ends near code 20 and needs five
+# codes for its match; an end below 20 at nominal Lg comes from the
+# comparator's offset, and three codes keep its gain within 0.5 dB of the best.
+SPLIT     = 20
+STEP_LOW  = 3
+STEP_HIGH = 5
 
 
 @dataclass(frozen=True)
@@ -119,7 +122,7 @@ def landing_code(code):
     """Code held after the post-search step from the code the search ended on."""
     if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= TOP_CODE:
         raise ValueError(f"code must be an integer from 0 to {TOP_CODE}, not {code!r}")
-    return max(0, code - STEP)
+    return max(0, code - (STEP_HIGH if code >= SPLIT else STEP_LOW))
 
 
 def _level_function(curve):

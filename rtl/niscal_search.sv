@@ -46,15 +46,24 @@ module niscal_search (
     endcase
   endfunction
 
-  // The held code lies five codes below the code that the search ends on,
-  // toward more varactor capacitance, clamped at code 0, because the best
-  // input match needs more capacitance than the gain peak. On the extracted
-  // core that distance in codes holds at every corner, where a fixed
-  // capacitance would not, since the C-V curve moves with the corner.
-  localparam logic [4:0] STEP = 5'd5;
+  // The held code lies below the code that the search ends on, toward more
+  // varactor capacitance, clamped at code 0, because the best input match
+  // needs more capacitance than the gain peak: three codes for an end below
+  // code 20 and five from 20 up. At 0.85 Lg the search ends near 20 and needs
+  // the five codes for its match; an end below 20 at nominal Lg comes from
+  // the comparator's offset, and three codes hold its gain within 0.5 dB of
+  // the best (extracted core, design notes).
+  localparam logic [4:0] SPLIT      = 5'd20;
+  localparam logic [4:0] STEP_LOW   = 5'd3;
+  localparam logic [4:0] STEP_HIGH  = 5'd5;
 
   function automatic logic [4:0] landing(input logic [4:0] peak);
-    landing = (peak > STEP) ? peak - STEP : 5'd0;
+    if (peak >= SPLIT)
+      landing = peak - STEP_HIGH;
+    else if (peak > STEP_LOW)
+      landing = peak - STEP_LOW;
+    else
+      landing = 5'd0;
   endfunction
 
   // ----------------------------------------------------------------------------

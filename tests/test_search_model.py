@@ -224,21 +224,22 @@ def test_replay_non_boolean_raises():
 
 def test_landing_moves_toward_more_capacitance():
     assert landing_code(20) == 15
+    assert landing_code(19) == 16
     assert landing_code(31) == 26
-    assert landing_code(6) == 1
+    assert landing_code(6) == 3
     assert all(0 <= landing_code(code) <= code for code in range(CODES))
 
 
 def test_landing_clamps_at_code_zero():
-    assert [landing_code(code) for code in range(6)] == [0] * 6
+    assert [landing_code(code) for code in range(4)] == [0] * 4
 
 
 def test_search_holds_the_landing_code():
     result = search(skewed_curve())
     assert result.peak == 8
-    assert result.code == landing_code(8) == 3
+    assert result.code == landing_code(8) == 5
     high = search(None, replay([True] * DECISIONS))
-    assert (high.peak, high.code) == (18, 13)
+    assert (high.peak, high.code) == (18, 15)
 
 
 @pytest.mark.parametrize("code", [-1, 32, 3.0, True, "7", None])
