@@ -339,25 +339,37 @@ rshunt of 1e9 also finished but was not kept, since it loads every node.
 The step table of Section 2.11 (a fixed 60 fF at tt) held codes that lost
 0.60 dB at ss_cold (search ending at 16, held 5) and 0.50 dB at ff_cold
 (ending at 23 or 25, held 17) on the extracted core, against 0.5 dB
-(calibrate runs of 2026-12-22 on a copy). The C-V curve moves with the corner
-and is flat over codes 0 to 10, so a capacitance counted at tt lands too far
-at the slow corner. The runs' own sweeps give the loss and S11 of every code,
-and the search's end code does not depend on the step, so each candidate was
-scored on the same 16 runs (four corners, seven seeds at tt, Lg 6.8, 9.2, 6.4
-and 9.6 nH):
+(calibrate runs of 2026-12-22 on a copy, C_b of 5.4 pF). The C-V curve moves
+with the corner and is flat over codes 0 to 10, so a capacitance counted at tt
+lands too far at the slow corner. Each run's own sweep gives the loss and S11
+of every code, and the search's end code does not depend on the step, so each
+candidate was scored on the same 14 runs (four corners, eight seeds at tt,
+Lg 6.8 and 9.2 nH) and the two of `make detuned` (Lg 6.4 and 9.6 nH). These
+runs had C_b of 5.4 pF; with the 3.6 pF kept (Section 2.13) a 32-code sweep at
+tt moves the gain by at most 0.06 dB and leaves the peak at code 23.
+Where the last two probes had the same landing code under the old table, both
+were scored and the worse kept:
 
-=====================  ================  ==================
-step after the search  worst cal_loss    worst S11 at 6.8 nH
-=====================  ================  ==================
-4 codes                0.34 dB           -10.3 dB
-5 codes                0.43 dB           -10.9 dB
-6 codes                0.50 dB           -11.1 dB
-=====================  ================  ==================
+=====================================  ===================  ====================
+step after the search                  worst cal_loss       S11 at 6.8 nH
+=====================================  ===================  ====================
+4 codes                                0.46 dB (seed 8)     -10.3 dB
+5 codes                                0.51 dB (seed 8)     -10.9 dB
+6 codes                                0.55 dB (seed 8)     -11.1 dB
+3 codes below code 20, 5 from 20 up    0.43 dB (ff_cold)    -10.9 dB
+=====================================  ===================  ====================
 
-Fix: a step of five codes toward more capacitance, clamped at code 0, in
-rtl/niscal_search.sv and model/search.py. The worst loss (0.43 dB) is the
-ff_cold run if its search ended at 23; its sweep puts the better probe at 25,
-which gives 0.24 dB.
+Seed 8 is the case that sets the step: its comparator offset ended the search
+at code 18, five codes below the gain peak (23), where every other tt run
+ended at 23 or 25. A search at 0.85 Lg ends at 20. The step is therefore
+three codes for an end below code 20 and five from 20 up, kept in
+rtl/niscal_search.sv and model/search.py. Its worst loss, 0.43 dB, is the
+ff_cold run if its search ended at 23; that run's sweep puts the better of
+its last two probes at 25, which gives 0.24 dB. Seed 8 loses 0.41 dB. The
+margins, 0.07 dB of cal_loss and 0.9 dB of S11 at 6.8 nH, are thin because
+the comparator's offset moves the end of the search by up to five codes; the
+offset cancellation that would remove that is not built. At 6.4 nH (outside
+CI) no step meets -10 dB: the best is -9.7 dB.
 
 3 Figures still missed
 ======================
@@ -455,38 +467,45 @@ in signoff/pending.
 4.1 Closed loop at the corners
 ------------------------------
 
-The table below gives the calibrate figures of the CI run of 2026-12-22
-(`signoff run` of signoff/niscal.toml, schematic, nominal devices at each
-corner).
+The table below gives the calibrate figures of the CI run of 2026-12-22 on
+the extracted core (`signoff run` of signoff/niscal.toml from .ci/run on a
+fresh clone, nominal devices at each corner, the step of Section 2.16).
 
 ==================  ======  ======  =======  =======  ====
 figure              tt      ss_hot  ss_cold  ff_cold  unit
 ==================  ======  ======  =======  =======  ====
-peak_code           19      18      13       22
-predicted_code      14      12      0        16
-cal_code            15      12      0        16
-best_s11_code       0       0       0        3
-s11 at reset code   -20.91  -18.61  -14.91   -22.89   dB
-s11_max_db          -17.11  -16.90  -23.46   -19.52   dB
-gain_db             14.72   14.86   15.19    14.32    dB
-loop_gain_db        14.71   14.84   15.17    14.31    dB
-nf_db               2.59    3.05    2.17     2.22     dB
-cal_loss_db         0.063   0.058   0.168    0.107    dB
-plateau S11         -8.89   -9.21   -8.97    -8.79    dB
-power_mw            4.69    3.91    3.75     5.51     mW
+peak_code           23      23      16       25
+predicted_code      18      18      13       20
+cal_code            18      15      13       20
+best_s11_code       15      12      9        19
+s11 at reset code   -14.32  -16.35  -17.54   -12.97   dB
+s11_max_db          -15.49  -16.44  -13.42   -17.37   dB
+gain_db             16.62   16.65   17.31    16.20    dB
+loop_gain_db        16.61   16.64   17.29    16.18    dB
+nf_db               2.37    2.81    1.94     2.03     dB
+cal_loss_db         0.136   0.218   0.058    0.218    dB
+plateau S11         -9.10   -9.20   -9.16    -9.20    dB
+power_mw            4.80    4.00    3.85     5.65     mW
 cal_time_us         1.72    1.72    1.72     1.72     us
-run_time_s          805     699     761      706      s
+run_time_s          2508    2445    2501     2529     s
 ==================  ======  ======  =======  =======  ====
 
-The gain peak lies inside the range at every corner. Over the codes the gain
-spans only 0.2 to 0.3 dB, so the codes within 0.3 dB of the best gain include
-codes whose S11 is -8.8 to -9.2 dB, and the plan's -12 dB design rule for that
-set is not met. The post-search step is what lands the loop inside the S11
-window. Under the eight mismatch seeds at tt of the same run the gain peak lay
-at code 19 or 20, and the loop held code 0 (two seeds) or 12 (six), with S11
-of -19.1 to -22.7 dB and calibration loss of 0.10 to 0.20 dB. Which of the two
-codes is held follows the comparator's offset, because the detector levels of
-the last probes differ by less than the offset sigma.
+The gain peak lies inside the range at every corner. predicted_code is the
+step applied to the sweep's peak; at ss_hot the search ended at 20 or 18,
+below the peak at 23, and either gives the held code 15. Over the codes the gain spans 0.8 to 1.0 dB,
+and the codes within 0.3 dB of the best gain include codes whose S11 is about
+-9.2 dB, so the plan's -12 dB design rule for that set is not met; the step
+is what lands the loop inside the S11 window. Under the eight mismatch seeds
+at tt of the same run the gain peak lay at code 23, the loop held code 18 or
+20, with S11 of -12.6 to -15.5 dB and calibration loss of 0.03 to 0.15 dB
+(seeds 1 to 7), and seed 8, whose search ended at 18, held 15 with 0.376 dB
+of loss and S11 of -17.4 dB. At Lg 6.8 nH the loop held code 15 with S11 of
+-10.76 dB (-11.45 dB at the reset code) and at 9.2 nH code 25 with -14.50 dB
+(-9.75 dB at the reset code), the gain peak of the latter at code 31. The
+whole CI run took 6180 s of wall time and 568 CPU-minutes on this machine
+(8 cores), SIGNOFF OPEN for signoff/niscal.toml (25 of 30 spec items, the
+open ones pending) and SIGNOFF PASS for signoff/niscal_core.toml. Sections
+4.3 and 4.4 below are records of the first design, on the schematic.
 
 4.2 Power-up and reset in mid-search
 ------------------------------------

@@ -35,15 +35,15 @@ The table below lists the findings of the first review.
      - high
      - Lg kept at 8 nH. The gain peak lies where the gate susceptance cancels
        that of the source network, and the match needs more, so the logic
-       steps toward more capacitance by about 60 fF after the search (design
-       notes, Section 2.11).
+       steps toward more capacitance after the search: three codes, five from
+       code 20 up (design notes, Sections 2.11 and 2.16).
      - calibrate prints peak_code, best_s11_code, plateau_s11_max_db and the
        S11 at the reset and predicted codes; the README plots gain and S11
        against code at three values of Lg.
-     - S11 at the held code -16.6 to -20.8 dB at the four corners. The worst
-       S11 over the codes within 0.3 dB of the best gain is -8.6 to -9.2 dB,
-       so the plan's -12 dB rule is not met; the step is what lands the loop
-       in the window
+     - S11 at the held code -13.4 to -17.4 dB at the four corners (extracted
+       core). The worst S11 over the codes within 0.3 dB of the best gain is
+       -9.1 to -9.2 dB, so the plan's -12 dB rule is not met; the step is
+       what lands the loop in the window
    * - R2
      - Move-while-better with neighbour steps walked the whole range on a
        0.3 mV bias and could run past the transient.
@@ -157,9 +157,10 @@ The table below lists the cases of the second reading.
        gain and NF rows at every corner at the calibrated code.
      - niscal_core's gain row on the extracted core at every corner; the
        whole-circuit rows with the core extracted.
-     - niscal_core is drawn and passes signoff/niscal_core.toml (gain 15.6
-       to 16.4 dB extracted). S11, gain and NF of the whole circuit still run
-       on the core's schematic, listed in signoff/pending (see D6)
+     - niscal_core is drawn and passes signoff/niscal_core.toml, and every
+       whole-circuit bench that lists it simulates its extracted netlist: S11,
+       gain and NF rows met at the four corners and eight seeds (CI run of
+       2026-12-22)
    * - S2
      - A comparison of k - m with k + m discards the half that holds the peak
        when the gain curve is skewed: on relative gains of -0.9, 0, -0.6,
@@ -206,33 +207,45 @@ findings.
        and the varactor into about 100 non-quasi-static fingers, which would
        take the fourteen closed loops of CI past its time.
      - high
-     - A plain cascode, fingers of 10 um for M1 and 4 um for the varactor
-       (40 RF fingers in all), and a record 62.5 ns shorter.
-     - calibrate prints run_time_s; .ci/run prints its wall and CPU time; a
-       400 ns slice split as extraction splits it, beside the first circuit's.
-     - the split slice takes 2.33 times the first circuit's schematic slice,
-       against 2; listed as open
+     - A plain cascode, fingers of 10 um for M1 and 6 um for the varactor
+       (40 RF fingers in all), a record 62.5 ns shorter, KLU as the solver of
+       the closed loop, and the planted comparator fault aimed at a 625 ns
+       bench rather than a closed loop.
+     - calibrate prints run_time_s; .ci/run prints its wall and CPU time;
+       slices split as extraction splits them, beside the schematic's.
+     - an extracted calibrate run takes about 2.3 times a schematic one
+       (design notes, Section 3.2), against 2; CI took 6180 s and 568 CPU-minutes; listed as
+       open
    * - D2
      - The gain rises toward code 31 at every Lg and corner, so the loop lands
        near code 30 whatever the network is, worse than a fixed code.
      - high
-     - Input network set again (200 um M1, Ls 2.4 nH, a varactor of Q near
-       30, a wider DAC window), then a step of about 60 fF toward more
-       capacitance after the search (design notes, Section 2.11).
+     - Input network set again (200 um M1, a wider DAC window), and again on
+       the extracted core (varactor of 20 fingers of 6 um, C_c 4.1 pF, C_dc
+       8.4 pF, Ls 2.0 nH), then a step of three or five codes toward more
+       capacitance after the search (design notes, Sections 2.11, 2.13 and
+       2.16).
      - rows peak_interior at every corner and under 8 seeds; closed loops
        with Lg at 0.85 and 1.15 times nominal at tt (rows s11, cal_loss and
        peak_interior of each); make detuned at 0.8 and 1.2.
-     - peak at codes 20, 19, 14 and 22 at the four corners; at 0.85 and 1.15
-       Lg S11 -11.5 and -24.8 dB after calibration (schematic). No offset
+     - peak at codes 23, 23, 16 and 25 at the four corners and 23 under the
+       eight seeds; at 0.85 and 1.15 Lg S11 -10.76 and -14.50 dB after
+       calibration (extracted core). At 1.15 Lg the peak lies at code 31,
+       so peak_interior_lg115 is open after three attempts. No offset
        cancellation is built, and no detuned loop was run under mismatch
    * - D3
      - A comparator with exchanged inputs seeks the gain minimum and still
        meets S11 and loop gain at nominal Lg.
      - medium
-     - A planted fault, hold and prev exchanged, aimed at the Lg 1.15 loop.
-     - [[fault]] on cal_loss_lg115.
-     - the patched loop ends 0.77 dB below the best code against 0.5 dB, so
-       the fault is caught (signoff sim of the patched copy, tt)
+     - A planted fault, hold and prev exchanged. It was aimed at the Lg 1.15
+       loop; on the extracted core a closed loop takes about 40 minutes and a
+       fault reruns its row after the main run, so it now aims at the
+       decision bench (codes 0 and 20 compared in both orders in the whole
+       circuit, 625 ns at tt).
+     - [[fault]] on decision_errors.
+     - the patched copy gives 2 wrong answers against 0 (signoff sim, tt,
+       extracted core); on the schematic the patched Lg 1.15 loop ended
+       0.77 dB below its best code (CI run of the first 2026-12-22 design)
    * - D4
      - calibrate.py writes its decks as Python strings, and the logic bench
        imports its runner from tests/.
@@ -253,19 +266,18 @@ findings.
      - Extraction adds gate-node capacitance that the schematic lacks, which
        can push the Lg 1.15 case out of its window.
      - high
-     - The estimated bottom plates of C_dc and C_c and 20 fF of wiring sit on
-       the gate node of the schematic; the core is drawn and extracted.
-     - niscal_core signed off extracted (signoff/niscal_core.toml); an AC
-       sweep of the whole circuit with the extracted core.
-     - open. On the extracted core the match narrows (best S11 -7.6 dB at
-       Lg 6.8 nH and -12.2 dB at 8 nH, AC sweep at tt) and the gain peak moves
-       about five codes lower, so the step and the network must be set again
-       there; the whole-circuit rows still run on the schematic core
+     - The core is drawn, signoff/niscal.toml simulates its extracted
+       netlist, and the network and the step are set again on it (design
+       notes, Sections 2.13 and 2.16).
+     - niscal_core signed off extracted (signoff/niscal_core.toml); every
+       whole-circuit row on the extracted core.
+     - fixed but for peak_interior_lg115 (D2)
    * - D7
      - At 64 to 70 MHz the approach error reaches the whole decision budget.
      - high
      - The clock stays at 32 MHz.
-     - approach bench at tt.
+     - approach bench at tt; at 40 MHz, tried for run time, 0.127 mV against
+       0.1 mV (design notes, Section 3.1).
      - no faster clock is used
    * - D8
      - A golden-section search holds one level through up to seven probes.
@@ -277,7 +289,8 @@ findings.
 5 Runs
 ======
 
-The states above come from the CI run of 2026-12-22 (every bench of
+The states above come from the last CI run of 2026-12-22 (every bench of
 signoff/niscal.toml and signoff/niscal_core.toml) and from the runs recorded
-in the design notes. All whole-circuit figures are on the schematic; the core
-gain is on the extracted layout.
+in the design notes. The whole-circuit figures are on the extracted core,
+except where a row or note names the schematic (the block benches of the
+comparator, DAC, copy and varactor, and the records of the first design).

@@ -8,8 +8,9 @@ on-chip mixer (2 kOhm in parallel with 200 fF). At power-up a -30 dBm tone at
 into a DC level, a StrongARM comparator compares it with the level sampled at
 the previous probe, and a search state machine sets a gate-node varactor
 through a 5-bit rppd string DAC. A ternary search of six decisions finds the
-code of highest gain, and the logic then steps five codes toward more
-varactor capacitance, because the best input match lies there. The
+code of highest gain, and the logic then steps three codes (five from code
+20 up) toward more varactor capacitance, because the best input match lies
+there. The
 whole calibration takes 56 clocks of 32 MHz (1.75 us) whatever the comparator
 answers, and the code is held when done rises.
 
@@ -37,13 +38,17 @@ and sample paths are mirrored at the top.
 
 ## 1 Results
 
-The figures below come from the schematic unless the row says extracted. They
-are from the CI run of .ci/run on 2026-12-22 (`signoff run` of both
-configurations, one run at each corner and eight mismatch seeds at tt). The
-whole-circuit rows still run on the core's schematic: on the extracted core
-the input match narrows, and the network is not yet set again there (design
-notes, Section 2.13). Limits are the specification's, or the project's own
-where the row says so.
+Update of 2026-12-22: the whole-circuit benches now simulate the extracted
+core, after the network was set again on it (design notes, Sections 2.13 and
+2.16). In the last CI run (6180 s, 568 CPU-minutes, 8 cores) the calibrate
+runs on the extracted core gave S11 of -13.4 to -17.4 dB, gain of 16.2 to
+17.3 dB, NF of 1.9 to 2.8 dB and cal_loss of 0.06 to 0.22 dB at the four
+corners, cal_loss of 0.03 to 0.38 dB under the eight seeds, and S11 of -10.76
+and -14.50 dB at 0.85 and 1.15 Lg; the gain peak at 1.15 Lg lies at code 31
+(open in signoff/pending). Those figures are in the design notes, Section
+4.1. The table below is still the earlier CI run of the same day, on the
+core's schematic, and is kept until the datasheet replaces it. Limits are the
+specification's, or the project's own where the row says so.
 
 | bench | figure | tt | worst corner or seed | limit |
 |---|---|---|---|---|
@@ -113,8 +118,8 @@ them with their ports in order.
 
 circuits/niscal.sp joins them with the lumped coils (circuits/inductor_q10.sp)
 and the kit buffers (sg13g2_buf_2) through which each logic output reaches its
-analog pin. The search is rtl/niscal_search.sv, with the post-search step as a
-table of landing codes; rtl/niscal_cosim.sv wraps it for ngspice's d_cosim
+analog pin. The search is rtl/niscal_search.sv, with the post-search step of
+three or five codes; rtl/niscal_cosim.sv wraps it for ngspice's d_cosim
 with Icarus, and model/search.py is the same search in Python, used as the
 reference of the cocotb bench (benches/logic/).
 
