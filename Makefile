@@ -6,6 +6,7 @@ CONFIG  := signoff/niscal.toml
 VENV    := $(CURDIR)/.venv
 PYTHON  := $(VENV)/bin/python
 CORNERS := tt ss_hot ss_cold ff_cold
+comma   := ,
 
 CROSSINGS        := benches/crossings.toml
 CROSSING_CORNERS := ss_cold_1v32,ff_hot_1v08,ss_bcs,ff_wcs
@@ -13,7 +14,7 @@ CROSSING_BENCHES := varactor dac copy comparator stability
 
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: setup sim-typ sim-corners crossings detuned test powerup reset-midway plots layout clean
+.PHONY: setup sim-typ sim-corners crossings detuned touchstone flow test powerup reset-midway plots layout clean
 
 # ------------------------------------------------------------------------------
 # Environment
@@ -35,10 +36,10 @@ sim-corners: setup layout
 	for corner in $(CORNERS); do signoff sim --samples 0 $(CONFIG) calibrate --corner $$corner || exit 1; done
 
 powerup: setup layout
-	signoff sim $(CONFIG) powerup --corner tt
+	signoff sim benches/long_runs.toml powerup --corner tt
 
 reset-midway: setup layout
-	signoff sim $(CONFIG) reset_midway --corner tt
+	signoff sim benches/long_runs.toml reset_midway --corner tt
 
 # Shortest bench of each block at the crossing corners, outside CI
 crossings: setup layout
@@ -49,6 +50,15 @@ detuned: setup layout
 	signoff sim -j 2 --samples 0 --corner tt --out build/detuned \
 		benches/detuned.toml calibrate_lg080 calibrate_lg120
 
+# S-parameters at the predicted landing code, committed under doc/touchstone
+touchstone: setup layout
+	signoff sim -j 4 --samples 0 --corner $(subst $(eval) ,$(comma),$(CORNERS)) --out build/touchstone \
+		benches/touchstone.toml touchstone
+	mkdir -p doc/touchstone
+	for corner in $(CORNERS); do \
+		cp build/touchstone/spec/touchstone/$$corner/niscal_$$corner.s2p doc/touchstone/ || exit 1; \
+	done
+
 plots: setup
 	$(PYTHON) doc/plots.py
 
@@ -58,6 +68,12 @@ plots: setup
 layout:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE (a Python with the klayout module) is not set"; exit 1; }
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/niscal_core.py
+
+# ------------------------------------------------------------------------------
+# Search logic through the stock OpenROAD flow
+# ------------------------------------------------------------------------------
+flow: setup
+	$(PYTHON) flow/flow.py
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -1,0 +1,284 @@
+=====================================
+NISCAL datasheet
+=====================================
+
+1 Description
+=============
+
+NISCAL is a self-calibrating 2.4 GHz low-noise amplifier for the Bluetooth LE
+receiver of a wearable health patch, on IHP SG13G2 with sg13_lv devices. An
+inductively degenerated nMOS cascode drives an on-chip mixer (2 kOhm in
+parallel with 200 fF). A shunt nMOS varactor on the gate node, set by a 5-bit
+rppd string DAC, tunes the input network. At power-up a -30 dBm tone at
+2.44 GHz is applied, a source-follower peak detector turns the output
+amplitude into a DC level, a StrongARM comparator compares it with the level
+sampled at the previous probe, and a search state machine finds the code of
+highest gain. The logic then steps toward more varactor capacitance, where the
+best input match lies, and holds the code. Calibration takes 1.75 us and
+keeps the input match within the specification when the input network is off
+its nominal value.
+
+The LNA, varactor and detector are drawn as one cell, niscal_core
+(234 x 152 um). The bias, DAC, comparator and the search logic are delivered
+as schematic and RTL. The coils Lg, Ls and Ld are off the core and are
+modelled with a Q of 10.
+
+2 Pins
+======
+
+The analog top is the subcircuit niscal in circuits/niscal.sp. The search
+logic is the module niscal_search in rtl/niscal_search.sv. The table below
+lists the pins that a user connects.
+
+============  =========  =========  ============================================
+pin           block      direction  function
+============  =========  =========  ============================================
+rfin          niscal     in         RF input, 50 Ohm source, through Lg
+out           niscal     out        LNA output into the mixer
+iref          niscal     in         bias reference, 88 uA sunk from vdd
+vdd, vss      niscal     supply     1.08 to 1.32 V
+lg            niscal     parameter  input coil, 8 nH nominal
+clk           logic      in         calibration clock, 32 MHz
+rst_n         logic      in         asynchronous reset, low active
+done          logic      out        high when the code is held
+range_end     logic      out        high with done when the gain peak lies
+                                    at an end of the code range
+============  =========  =========  ============================================
+
+The pins in the table below join the logic to the analog top. Each logic
+output reaches its analog pin through a kit buffer (sg13g2_buf_2) inside
+niscal.
+
+==================  ==========  ==============================================
+pin                 direction   function
+==================  ==========  ==============================================
+code0 to code4      to niscal   varactor code, code4 most significant
+det_en              to niscal   detector load on, high from reset to done
+track               to niscal   detector output onto C_hold
+sample              to niscal   C_hold level copied onto C_prev
+cmp_clk             to niscal   comparator strobe
+better              to logic    high when hold is above prev at the strobe
+==================  ==========  ==============================================
+
+3 Operating conditions
+======================
+
+The figures of Section 4 hold under the conditions below.
+
+=======================  ==========================================  ======
+condition                value                                       unit
+=======================  ==========================================  ======
+supply                   1.08 to 1.32                                V
+temperature              -40 to 105                                  C
+bias reference           88                                          uA
+source                   50                                          Ohm
+load                     2 kOhm in parallel with 200 fF, to vdd
+coils                    Lg 8 nH, Ls 2.0 nH, Ld 11 nH, Q = 10
+calibration tone         -30 dBm at 2.44 GHz
+calibration clock        32                                          MHz
+=======================  ==========================================  ======
+
+4 Results
+=========
+
+The table below gives the figures of the CI run of 2026-12-22 (the first on
+the extracted core, `signoff run signoff/niscal.toml`). Every whole-circuit
+figure comes from the extracted niscal_core with the bias, DAC, comparator
+and kit buffers on their schematics, and the closed loop from a transient of
+the whole circuit with the logic in cosimulation. Limits are the
+specification's, or the project's own where marked.
+
+==================================  ========  ==========================  ==============
+figure                              tt        worst corner or seed        limit
+==================================  ========  ==========================  ==============
+S11, 2.40 to 2.48 GHz, held code    -15.5 dB  -12.6 dB (a seed at tt)     -10 dB max
+gain, source EMF to mixer load      16.6 dB   16.2 dB (ff_cold)           13 dB min
+gain in the closed loop             16.6 dB   16.2 dB (ff_cold)           13 dB min
+noise figure at 2.44 GHz            2.37 dB   2.81 dB (ss_hot)            4.0 dB max
+calibration loss                    0.14 dB   0.38 dB (seed 8)            0.5 dB max
+calibration time                    1.72 us   1.72 us                     2 us max
+supply power, iref included         4.80 mW                               8 mW max
+stability, least mu                 1.06      1.06                        1.0 min
+gain peak code                      23        16 (ss_cold) to 25          2 to 29 (own)
+IIP3                                see 4.1                               -10 dBm (stretch)
+varactor C(code 0) / C(code 31)     2.5       2.43 to 2.55                reported
+DAC settling, 16-code step          see 4.1   36.3 ns                     40 ns max (own)
+copy error, prev less hold          see 4.1   0.044 mV                    0.2 mV max (own)
+approach error                      0.045 mV                              0.1 mV max (own)
+comparator decisions wrong          0                                     0 (own)
+==================================  ========  ==========================  ==============
+
+The table below gives the closed loop at each corner of the same run.
+
+==================  ======  ======  =======  =======  ====
+figure              tt      ss_hot  ss_cold  ff_cold  unit
+==================  ======  ======  =======  =======  ====
+gain peak code      23      23      16       25
+held code           18      15      13       20
+S11 at reset code   -14.32  -16.35  -17.54   -12.97   dB
+S11 at held code    -15.49  -16.44  -13.42   -17.37   dB
+gain                16.62   16.65   17.31    16.20    dB
+noise figure        2.37    2.81    1.94     2.03     dB
+calibration loss    0.136   0.218   0.058    0.218    dB
+supply power        4.80    4.00    3.85     5.65     mW
+==================  ======  ======  =======  =======  ====
+
+4.1 Block figures
+-----------------
+
+This section is completed from the CI run of the present design.
+
+4.2 Frequency response
+----------------------
+
+The plot below gives the gain from the source EMF to the mixer load and S11
+into the loaded LNA against frequency at each corner, at the code that the
+search and the step give for that corner's 32-code sweep (AC runs of the
+extracted core by `make touchstone`, ideal comparator, no mismatch). The
+closed loop held that code at tt, ss_cold and ff_cold, and code 15 in place
+of 18 at ss_hot.
+
+.. image:: gain_s11_frequency.png
+
+The same runs write doc/touchstone/niscal_CORNER.s2p, two-port S-parameters
+from 1 to 5 GHz in 10 MHz steps with a 50 Ohm reference. Port 1 is rfin ahead
+of Lg and port 2 the LNA output with the mixer load left out, so that a system
+simulation attaches its own mixer. Because the LNA has no 50 Ohm output, S11
+in the files (port 2 at 50 Ohm) differs from S11 with the mixer load (-13.7
+against -15.5 dB at tt).
+
+5 Calibration
+=============
+
+5.1 Sequence
+------------
+
+The table below gives the sequence after rst_n rises. Every clock is 31.25 ns.
+
+==========  =======  ==========================================================
+step        clocks   what happens
+==========  =======  ==========================================================
+wait        8        reset synchroniser, detector and gate bias settle at code 10
+search      48       six decisions of two probes, each probe four clocks
+step        0        the held code is written with done
+==========  =======  ==========================================================
+
+Each decision probes two codes a third of the interval in from its ends and
+drops the third beyond the worse probe (a ternary search over intervals of
+32, 22, 15, 10, 7 and 5 codes). The detector's output is sampled onto C_prev
+at the first probe of a decision and tracked onto C_hold at the second, and
+the comparator compares hold with prev. prev is sampled 2.5 clocks and hold
+3 clocks after a code step. The order of the two probes
+alternates from one decision to the next, so that a comparator offset does
+not favour one end of the range. done rises 56 clocks (1.75 us) after reset
+whatever the comparator answers, and det_en then falls, which turns the
+detector's load off.
+
+5.2 Step after the search
+-------------------------
+
+With Q = 10 coils the gain peak and the best input match are different codes:
+the match needs more gate capacitance than the gain peak. After the search
+the logic steps three codes toward more capacitance from an end below code
+20, five codes from code 20 up, clamped at code 0. The sizes were chosen on
+the extracted core from the 32-code sweeps of 16 closed loops (design notes,
+Section 2.16).
+
+5.3 What the calibration gains
+------------------------------
+
+The table below gives S11 at the reset code (10) and at the held code for Lg
+off its nominal value, at tt (calibrate benches of the same CI run, and
+`make detuned` for 0.8 and 1.2 times nominal, see Section 8).
+
+==================  =========  =========  =========
+figure              6.8 nH     8.0 nH     9.2 nH
+==================  =========  =========  =========
+gain peak code      19         23         31
+held code           15         18         25
+S11 at reset code   -11.45 dB  -14.32 dB  -9.75 dB
+S11 at held code    -10.76 dB  -15.49 dB  -14.50 dB
+==================  =========  =========  =========
+
+At 9.2 nH the calibration turns a missed match (-9.75 dB) into -14.5 dB. At
+6.8 nH the held code meets the limit by 0.76 dB, slightly worse than the
+reset code, because the step is sized for the comparator offset at nominal
+Lg. The plot below shows the 32-code sweeps of those three runs.
+
+.. image:: gain_s11_code.png
+
+The plot below shows a calibration at tt: the code and the detector levels
+on C_hold and C_prev against time.
+
+.. image:: calibration_transient.png
+
+5.4 Comparator offset
+---------------------
+
+The comparator has no trim. Its offset (sigma of 30 seeds, reported in
+Section 4.1) adds to the difference of two probes, which is below 1 mV near
+the gain peak because the top of the gain curve is flat. An offset therefore
+moves the end of the search by up to five codes, which the step of Section
+5.2 tolerates: the worst seed loses 0.38 dB of gain against 0.5 dB. No offset
+cancellation is built.
+
+6 Design choices
+================
+
+6.1 Input network and LNA
+-------------------------
+
+M1 is 20 fingers of 10 um at 0.13 um in the RF model, at 3.6 mA. Its width is
+the least that still gives the real part for a match at 0.85 Lg, and a smaller
+M1 leaves more of the gate susceptance to the varactor. Ls of 2.0 nH sets the
+real part for 0.85 to 1.15 Lg on the extracted core. The cascode M2 is a plain
+device, because its gate is on vdd and its gate resistance does not matter,
+which also keeps the closed-loop transient affordable. R_L of 300 Ohm from
+out to vdd sets the gain near 16 dB at every corner, so that a -30 dBm tone
+does not clip the output at 1.08 V. C_dc is 8.4 pF, the largest single MIM
+capacitor, so that its reactance is small at 0.85 Lg.
+
+6.2 Varactor and DAC
+--------------------
+
+The varactor is an inversion-mode nMOS of 20 fingers of 6 um at 0.24 um, in
+two-finger cells of the RF model, because only that model has the channel
+resistance that sets its Q, and each instance has one gate resistance that
+ng does not divide. L of 0.24 um keeps its Q near 30, since a lossier varactor
+tilts the gain toward code 31. Its gate is AC-coupled through C_c of 4.1 pF
+and biased from vdd through R_v of about 12 kOhm, so that vtune swings the
+channel through its whole C-V transition. R_v is low so that a code step
+recovers within a probe. The DAC is a string of binary-weighted rppd segments
+shorted by switches, monotonic by construction, over 0.394 to 0.831 of vdd,
+the window that covers the C-V transition at every corner. It settles into the
+3.6 pF bypass within 40 ns.
+
+6.3 Detector and comparator
+---------------------------
+
+The detector is an nMOS source follower on the LNA output with an active load
+that det_en turns off after calibration. Its track and sample switches are
+transmission gates whose nMOS is 1 um long, because its threshold is lower
+there and it conducts at the held level at ss_cold, while the pMOS carries
+the high levels at ff. C_hold and C_prev are equal MIM capacitors on mirrored
+paths, so that the comparator sees equal parasitics and equal switch charge. The comparator is a StrongARM latch
+with an input pair of 60 um^2 or more a device and a NAND latch.
+
+6.4 Search
+----------
+
+A ternary search keeps the peak of any single-peaked curve and takes a fixed
+56 clocks. A bisection on the slope discarded the peak on skewed curves, and a
+walk toward the better neighbour took up to 52 probes near a flat top.
+
+7 Model and logic implementation
+================================
+
+This section is completed with the model bench and the flow.
+
+8 Limits not met
+================
+
+The figures below are missed and stay open in signoff/pending.
+
+This section is completed from the CI run of the present design.
