@@ -600,33 +600,90 @@ ff_wcs        ff       1.2 V    27 C   wcs
 
 `make crossings` runs the varactor, dac, copy, comparator and stability
 benches once at each crossing with `signoff sim -j 2 --samples 0`, with
-nominal devices and no mismatch. The table below gives the figures of its run
-on 2026-12-22, with the limit of each bench and whether it holds. That run is
-of the design before the retune of Section 2.13 (varactor of 4 um fingers,
-C_c of 5.4 pF, Ls of 2.4 nH, the core as its schematic) and was not repeated
-on the retuned design.
+nominal devices and no mismatch. The stability bench simulates the extracted
+core, and the other four their blocks' schematics. The table below gives the
+figures of its run of 2026-12-22 on the present design (Sections 2.13 to
+2.16), with the limit of each bench and whether it holds.
 
 ==========  ==================  =============  =============  =============  =============  ====  =============
 bench       figure              ss_cold_1v32   ff_hot_1v08    ss_bcs         ff_wcs         unit  limit
 ==========  ==================  =============  =============  =============  =============  ====  =============
 copy        copy_error_mv       0.016          0.015          0.032          0.022          mV    0.2 max, held
-dac         settle_ns           28.5           29.5           24.0           34.5           ns    40 max, held
+dac         settle_ns           29.4           30.6           24.8           35.6           ns    40 max, held
 dac         dac_current_ua      197            158            195            163            uA
-stability   mu_min              1.096          1.102          no op          1.093                1.0 min
-varactor    c_ratio             2.67           2.46           2.57           2.65                 reported
-varactor    C, codes 0, 16, 31  246, 147, 92   250, 206, 101  235, 138, 91   261, 215, 99   fF    reported
-varactor    Q, codes 0, 16, 31  22, 14, 13     21, 17, 14     20, 13, 12     23, 19, 15           reported
+stability   mu_min              1.069          1.074          1.077          1.066                1.0 min, held
+varactor    c_ratio             2.57           2.35           2.47           2.55                 reported
+varactor    C, codes 0, 16, 31  333, 218, 129  337, 285, 143  316, 202, 128  353, 299, 139  fF    reported
+varactor    Q, codes 0, 16, 31  22, 16, 17     22, 19, 17     21, 16, 16     23, 20, 19           reported
 comparator  offset_mv           -0.0011        0.0003         -0.0028        0.0018         mV    reported
 ==========  ==================  =============  =============  =============  =============  ====  =============
 
-At ss_bcs the stability deck, which holds six copies of the whole top, found
-no operating point: gmin and source stepping failed and the transient
-operating point stopped with "timestep too small". In the first record of the
-same crossing (first circuit) ngspice reached it only through the transient
-operating point. The LNA and bias are therefore not shown at that crossing,
-which stays open in signoff/pending. Every other limit holds at the four
-crossings.
+Every limit holds at the four crossings. The earlier record of this section,
+on the design before the retune (varactor of 4 um fingers, C_c of 5.4 pF, Ls
+of 2.4 nH, the core as its schematic), found no operating point for the
+stability deck at ss_bcs: gmin and source stepping failed and the transient
+operating point stopped with "timestep too small". On the present design with
+the extracted core the same deck converged at ss_bcs (mu_min 1.077), so that
+case is closed by this run, with no change made for it.
 
 The comparator offset at nominal devices is below one step of the bisection
 (30 mV over 4096, 7.3 uV). It shows only that the comparator decides both ways
 at each crossing, and the offset sigma remains the 30-seed figure at tt.
+
+4.6 S-parameters at each corner
+-------------------------------
+
+`make touchstone` runs benches/touchstone.py at the four corners
+(benches/touchstone.toml, outside CI). Each run sweeps the 32 codes at
+2.44 GHz, takes the code that the search and the step give for that sweep
+with an ideal comparator, and simulates the two admittances of the LNA from
+1 to 5 GHz at that code (rfin ahead of Lg, and the output with the mixer load
+left out). It writes doc/touchstone/niscal_CORNER.s2p with scikit-rf and
+checks that the two-port, loaded by the source and the mixer, gives the gain
+of the sweep within 0.1 dB. The table below gives its run of 2026-12-22 on
+the extracted core.
+
+===================================  ======  ======  =======  =======  ====
+figure                               tt      ss_hot  ss_cold  ff_cold  unit
+===================================  ======  ======  =======  =======  ====
+gain peak code                       23      23      16       25
+code of the files                    18      18      13       20
+S11 with the mixer load, worst       -15.50  -12.71  -13.42   -17.37   dB
+S11 of the files (port 2 at 50 Ohm)  -13.71  -11.22  -12.16   -15.57   dB
+gain, source EMF to mixer load       16.62   16.83   17.31    16.20    dB
+===================================  ======  ======  =======  =======  ====
+
+The closed loop of the CI run held the same codes except at ss_hot, where the
+comparator's offset ended the search at 20 or 18 and the loop held code 15
+(S11 -16.44 dB).
+
+4.7 Search logic through the OpenROAD flow
+------------------------------------------
+
+flow/flow.py takes rtl/niscal_search.sv through the stock OpenROAD flow for
+ihp-sg13g2 to the finished layout (yosys with area mapping, floorplan,
+placement, clock tree, routing and fill, one thread). The routed layout is then
+extracted with the kit's OpenRCX rules and timed in one session at each of
+two corners. The slow corner uses the 1.08 V, 125 C Liberty with 1.12 times the
+extracted capacitance, and the fast corner the 1.32 V, -40 C Liberty with
+0.88 times. Both corners use 5% early and late derates. The table below gives
+the results of `signoff sim signoff/niscal.toml flow` on 2026-12-22.
+
+==========================  ===================  ==========
+figure                      value                unit
+==========================  ===================  ==========
+die                         159.33 x 159.33      um
+core utilization            33                   %
+standard cells (no fill)    413 (36 registers)
+wire length                 7878                 um
+setup slack, worst          8.237 (slow)         ns
+hold slack, worst           0.103 (fast)         ns
+route violations            0
+run time                    84                   s
+==========================  ===================  ==========
+
+The setup figure comes from the 6.25 ns output budget of cmp_clk, which is
+launched on the falling edge. The worst path between registers is the
+half-clock path into sample_gate, a falling-edge register, with 14.39 ns of
+slack at the slow corner. The hold figure is the path from better into the
+search range at the fast corner, which the flow repaired to its 0.1 ns margin.

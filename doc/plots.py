@@ -85,7 +85,7 @@ def plot_codes(runs, out, title):
     bottom.set_ylabel("worst S11, 2.40-2.48 GHz (dB)")
     bottom.set_xlabel("varactor code")
     bottom.legend(fontsize=7)
-    top.set_title(f"{title}; star: code held after calibration", fontsize=9)
+    top.set_title(f"{title}; star: held code", fontsize=9)
     figure.tight_layout()
     figure.savefig(out)
     plt.close(figure)
@@ -103,9 +103,10 @@ def plot_transient(path, vdd, out, title):
     done = measure.first_crossing(t, wave["done"], vdd / 2)
     for axis in (top, bottom):
         axis.axvline(done * 1e6, color="grey", linestyle=":", linewidth=1)
-    low = min(np.percentile(wave["hold"], 5), np.percentile(wave["prev"], 5)) * 1e3
-    high = max(np.percentile(wave["hold"], 99), np.percentile(wave["prev"], 99)) * 1e3
-    bottom.set_ylim(low - 5, high + 5)
+    # The levels differ by millivolts, so the axis spans the settled levels
+    # and leaves the switch transients and the start-up off the plot.
+    middle = np.median(wave["hold"][t > done / 4]) * 1e3
+    bottom.set_ylim(middle - 40, middle + 30)
     bottom.set_ylabel("detector level (mV)")
     bottom.set_xlabel("time from the start of the run (us); dotted: done")
     bottom.legend(fontsize=8)
@@ -167,7 +168,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--codes", nargs="*", type=parse_labelled, default=DEFAULT_CODE_RUNS,
                         help="LABEL=PATH of calibrate command.log files")
-    parser.add_argument("--codes-title", default="tt, extracted core, calibrate benches")
+    parser.add_argument("--codes-title", default="tt, extracted core, calibrate benches of signoff run")
     parser.add_argument("--transient", type=Path, default=RUNS / "calibrate/tt/tran.txt")
     parser.add_argument("--transient-title", default="tt, extracted core, calibrate bench")
     parser.add_argument("--vdd", type=float, default=1.2, help="supply of the transient run")

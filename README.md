@@ -38,67 +38,47 @@ and sample paths are mirrored at the top.
 
 ## 1 Results
 
-Update of 2026-12-22: the whole-circuit benches now simulate the extracted
-core, after the network was set again on it (design notes, Sections 2.13 and
-2.16). In the last CI run (6180 s, 568 CPU-minutes, 8 cores) the calibrate
-runs on the extracted core gave S11 of -13.4 to -17.4 dB, gain of 16.2 to
-17.3 dB, NF of 1.9 to 2.8 dB and cal_loss of 0.06 to 0.22 dB at the four
-corners, cal_loss of 0.03 to 0.38 dB under the eight seeds, and S11 of -10.76
-and -14.50 dB at 0.85 and 1.15 Lg; the gain peak at 1.15 Lg lies at code 31
-(open in signoff/pending). Those figures are in the design notes, Section
-4.1. The table below is still the earlier CI run of the same day, on the
-core's schematic, and is kept until the datasheet replaces it. Limits are the
-specification's, or the project's own where the row says so.
+The table below gives the main figures of the CI run of 2026-12-22 that first
+simulated the extracted core (`signoff run signoff/niscal.toml`). Every
+whole-circuit figure comes from the extracted niscal_core with the bias, DAC,
+comparator and kit buffers on their schematics; the closed loop is a transient
+of the whole circuit with the search logic in cosimulation. Limits are the
+specification's, or the project's own where marked. doc/datasheet.rst has
+every figure, the calibration sequence and the design choices.
 
-| bench | figure | tt | worst corner or seed | limit |
-|---|---|---|---|---|
-| calibrate | loop_gain_db, closed-loop gain at 2.44 GHz | 14.71 dB | 14.31 dB (ff_cold) | 13 dB min |
-| calibrate | cal_time_us, reset release to done | 1.72 us | 1.72 us | 2 us max |
-| calibrate | s11_max_db, 2.40 to 2.48 GHz at the held code | -17.11 dB | -16.90 dB (ss_hot) | -10 dB max |
-| calibrate | gain_db, small signal at the held code | 14.72 dB | 14.32 dB (ff_cold) | 13 dB min |
-| calibrate | nf_db at 2.44 GHz | 2.59 dB | 3.05 dB (ss_hot) | 4.0 dB max |
-| calibrate | cal_loss_db against the best of 32 codes | 0.063 dB | 0.203 dB (seed 5) | 0.5 dB max |
-| calibrate | peak_code, code of highest gain | 19 | 13 (ss_cold) to 22 (ff_cold) | 2 to 29 (project) |
-| calibrate | power_mw after calibration, iref included | 4.69 mW | | 8 mW max |
-| calibrate_lg085 | S11 at the held code, Lg 6.8 nH | -12.19 dB | | -10 dB max (project) |
-| calibrate_lg115 | S11 at the held code, Lg 9.2 nH | -21.06 dB | | -10 dB max (project) |
-| calibrate_lg085, lg115 | cal_loss_db | 0.025, 0.173 dB | | 0.5 dB max (project) |
-| stability | mu_min, 0.05 to 20 GHz, codes 0, 16, 31 | 1.099 | 1.090 (ss_cold) | 1.0 min |
-| iip3 | iip3_dbm, two tones of -35 dBm | -6.5 dBm | | -10 dBm min (stretch) |
-| comparator | offset_mv, sigma of 30 seeds | 1.22 mV | | stretch, no limit |
-| varactor | c_ratio, code 0 over code 31 | 2.61 | 2.50 (ss_hot) | stretch, no limit |
-| copy | copy_error_mv | 0.021 mV | 0.044 mV (ff_cold) | 0.2 mV max (project) |
-| approach | approach_error_mv, code 20 from 16 and from 24 | 0.038 mV | | 0.1 mV max (project) |
-| dac | settle_ns, 16-code steps into the varactor | 28.9 ns | 35.4 ns (ss_hot) | 40 ns max (project) |
-| core (extracted) | gain of niscal_core alone, code-16 level | 16.0 dB | 15.2 dB (ff_cold) | 13 dB min |
+| figure | tt | worst corner or seed | limit |
+|---|---|---|---|
+| S11, 2.40 to 2.48 GHz, at the held code | -15.5 dB | -12.6 dB (a seed at tt) | -10 dB max |
+| gain, source EMF to mixer load, 2.44 GHz | 16.6 dB | 16.2 dB (ff_cold) | 13 dB min |
+| closed-loop gain after calibration | 16.6 dB | 16.2 dB (ff_cold) | 13 dB min |
+| noise figure at 2.44 GHz | 2.37 dB | 2.81 dB (ss_hot) | 4.0 dB max |
+| calibration loss against the best of 32 codes | 0.14 dB | 0.38 dB (seed 8) | 0.5 dB max |
+| calibration time, reset release to done | 1.72 us | 1.72 us | 2 us max |
+| supply power after calibration, iref included | 4.80 mW | | 8 mW max |
+| gain peak code | 23 | 16 (ss_cold) to 25 (ff_cold) | 2 to 29 (own) |
+| S11 at the held code, Lg 6.8 and 9.2 nH | -10.8, -14.5 dB | | -10 dB max (own) |
 
-Calibration is judged by what it does to the match. The table below gives S11
-at the reset code (10) and at the code held after calibration, at tt with Lg
-at 0.85, 1 and 1.15 times its nominal 8 nH (calibrate benches of the same CI
-run, schematic).
+Calibration is judged by what it does to the match. The table below gives
+S11 at the reset code (10) and at the code held after calibration, at tt with
+Lg at 0.85, 1 and 1.15 times its nominal 8 nH (calibrate benches, extracted
+core; the same figures came from the CI run and from `signoff sim` runs of
+the same day).
 
 | Lg | 6.8 nH | 8.0 nH | 9.2 nH |
 |---|---|---|---|
-| gain peak at code | 14 | 19 | 28 |
-| held code | 0 | 15 | 17 |
-| S11 at the reset code | -11.37 dB | -20.91 dB | -15.40 dB |
-| S11 at the held code | -12.19 dB | -17.11 dB | -21.06 dB |
+| gain peak at code | 19 | 23 | 31 |
+| held code | 15 | 18 | 25 |
+| S11 at the reset code | -11.45 dB | -14.32 dB | -9.75 dB |
+| S11 at the held code | -10.76 dB | -15.49 dB | -14.50 dB |
 
-At nominal Lg the reset code happens to match better than the held code, and
-both are well inside the specification. `make detuned` repeats the loop with
-Lg at 0.8 and 1.2 times nominal (schematic, tt): S11 goes from -9.71 to
--10.32 dB at 6.4 nH and from -12.87 to -18.13 dB at 9.6 nH (design notes,
-Section 4.4).
+At 9.2 nH calibration turns a missed match into -14.5 dB. The gain peak
+there lies at code 31, at the end of the range, so the project's row for an
+interior peak at 1.15 Lg is missed and open in signoff/pending. The plot
+below shows the three 32-code sweeps: gain less its peak, and worst S11 over
+the band, against code, with the held code starred (doc/gain_s11_code.png,
+written by doc/plots.py through `make plots`).
 
-The plot below shows the 32-code sweeps of the three calibrate benches at tt:
-gain less its peak, and worst S11 over the band, against code, with the held
-code starred. The gain top is flat (0.14 to 0.77 dB over all codes), so the
-loop finds the side of the resonance rather than an exact peak, and the step
-then lands it inside the window of -10 dB. doc/gain_s11_tt.png is written by
-doc/plots.py (`make plots`, after `make test`) from the printed figures of
-those runs.
-
-![Gain and S11 against code at three values of Lg, tt](doc/gain_s11_tt.png)
+![Gain and S11 against code at three values of Lg, tt](doc/gain_s11_code.png)
 
 ## 2 Blocks
 
@@ -111,7 +91,7 @@ them with their ports in order.
 | niscal_core | in gate src out vbias vtune en track sample hold prev det_bias vdd vss | lna, varactor and peakdet, the drawn cell |
 | lna | in gate src out vbias vdd vss | C_dc of 8.4 pF, R_b, M1 (20 fingers of 10 um, RF model), plain cascode M2, R_L of 300 Ohm, decoupling |
 | bias | iref vbias det_bias vdd vss | diode-connected 5 um finger fed by iref (88 uA, M1 at 40 times), detector reference mirror |
-| varactor | gate vtune vdd vss | C_c of 4.1 pF, R_v to vdd, nMOS varactor of 20 fingers of 6 um at 0.24 um, 5.4 pF bypass on vtune |
+| varactor | gate vtune vdd vss | C_c of 4.1 pF, R_v to vdd, nMOS varactor of 20 fingers of 6 um at 0.24 um, 3.6 pF bypass on vtune |
 | dac | c0 c1 c2 c3 c4 vtune vdd vss | rppd string of binary-weighted segments shorted by nMOS and pMOS switches, 0.394 to 0.831 of vdd |
 | peakdet | in en track sample hold prev det_bias vdd vss | source follower, gated active load, track and sample switches onto equal caps |
 | comparator | inp inn clk outp vdd vss | StrongARM latch and NAND SR latch |
