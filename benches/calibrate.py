@@ -108,6 +108,13 @@ def transient_deck(header, netlist, vdd, vvp, stop, lg, release, powerup, midway
     })
 
 
+def flag_at_end(time, value, vdd):
+    """Logic level of a bridged flag at the last time point, 0 or 1."""
+    if len(time) < 2 or len(time) != len(value):
+        raise measure.MeasureError("the flag has no record")
+    return measure.bits_to_code([value[-1]], vdd)
+
+
 def closed_loop(folder, header, netlist, vdd, lg, powerup=False, midway=False):
     vvp = folder / "niscal_cosim.vvp"
     sources = [ROOT / "rtl/niscal_search.sv", ROOT / "rtl/niscal_cosim.sv"]
@@ -121,7 +128,7 @@ def closed_loop(folder, header, netlist, vdd, lg, powerup=False, midway=False):
     stop = start + CAL_CLOCKS * CLOCK + AFTER_DONE
     deck = transient_deck(header, netlist, vdd, vvp, stop, lg, release, powerup, midway)
     text = run_ngspice(folder, "transient", deck)
-    names = ["out", "emf", "idd", "done", "c0", "c1", "c2", "c3", "c4"]
+    names = ["out", "emf", "idd", "done", "c0", "c1", "c2", "c3", "c4", "range_end", "hold", "prev"]
     t, wave = measure.read_wrdata(folder / "tran.txt", names)
 
     t_done = measure.first_crossing(t, wave["done"], vdd / 2, after=start)
@@ -135,6 +142,7 @@ def closed_loop(folder, header, netlist, vdd, lg, powerup=False, midway=False):
     return {
         "cal_time_us": (t_done - start) * 1e6,
         "cal_code": code,
+        "range_end": flag_at_end(t, wave["range_end"], vdd),
         "loop_gain_db": measure.db20(out / emf),
         "power_mw": power * 1e3,
     }, probe_values(text)

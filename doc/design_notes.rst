@@ -371,6 +371,29 @@ the comparator's offset moves the end of the search by up to five codes; the
 offset cancellation that would remove that is not built. At 6.4 nH (outside
 CI) no step meets -10 dB: the best is -9.7 dB.
 
+2.17 Gain peak beyond the varactor range
+----------------------------------------
+
+The search logic asserts range_end together with done, and holds it with done
+until reset, when the search ends on code 1 or 30. Each of these codes is
+reached by one answer sequence only, the one that keeps the same end of the
+range at every decision, so the flag tells that the gain peak lies at or beyond
+an end of the varactor's range and that the input network is outside what the
+varactor can tune. Under an ideal comparator a gain that keeps rising to an end
+or peaks on code 0, 1, 30 or 31 always sets it, and a single peak from code 3
+to 28 never does. A peak on code 2 sets it when code 1 reads above code 3, and
+a peak on code 29 when code 30 reads at least as high as code 28, because six
+decisions cannot tell such a peak from one beyond the end.
+
+The closed loop at tt with Lg of 9.6 nH (bench calibrate_lg120 of
+benches/detuned.toml, extracted core with bias, DAC, comparator and buffers
+from their schematics, 684 s) probed codes 10, 21, 24, 17, 22, 26, 28, 25, 27,
+29, 30 and 28, ended on code 30 and held code 25. range_end rose with done
+1.72 us after the release of reset and read 1 at the end of the run. The AC
+sweep of the same run put the gain peak at code 31 (16.96 dB), 0.022 dB above
+the 16.94 dB of the held code, with S11 of -16.99 dB at the held code against
+-8.51 dB at the reset code, NF of 2.48 dB and 4.80 mW.
+
 3 Figures still missed
 ======================
 

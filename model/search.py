@@ -29,13 +29,24 @@ SPLIT     = 20
 STEP_LOW  = 3
 STEP_HIGH = 5
 
+# range_end is set when the search ends on code 1 or 30. Each is reached by
+# one answer sequence only, the one that keeps the same end of the range at
+# every decision. Under an ideal comparator a gain that rises all the way to
+# an end, or peaks on code 0, 1, 30 or 31, always sets it, and a single peak
+# from code 3 to 28 never does. A peak on code 2 sets it when code 1 reads
+# above code 3, and a peak on 29 when code 30 reads at least as high as code
+# 28, because six decisions cannot tell these from a peak beyond the end.
+LOW_END  = 1
+HIGH_END = TOP_CODE - 1
+
 
 @dataclass(frozen=True)
 class Search:
-    probes:  tuple[int, ...]
-    answers: tuple[bool, ...]
-    peak:    int
-    code:    int
+    probes:    tuple[int, ...]
+    answers:   tuple[bool, ...]
+    peak:      int
+    code:      int
+    range_end: bool
 
 
 # ------------------------------------------------------------------------------
@@ -115,7 +126,8 @@ def search(curve=None, compare=ideal):
     else:
         high -= 1
     peak = (low + high) // 2
-    return Search(tuple(probes), tuple(answers), peak, landing_code(peak))
+    range_end = peak <= LOW_END or peak >= HIGH_END
+    return Search(tuple(probes), tuple(answers), peak, landing_code(peak), range_end)
 
 
 def landing_code(code):

@@ -13,7 +13,8 @@ module niscal_search (
     output logic       track,
     output logic       sample,
     output logic       cmp_clk,
-    output logic       done
+    output logic       done,
+    output logic       range_end
 );
 
   // ----------------------------------------------------------------------------
@@ -23,6 +24,12 @@ module niscal_search (
   localparam logic [4:0] TOP_CODE      = 5'd31;
   localparam logic [4:0] FIRST_PROBE   = 5'd10;
   localparam logic [2:0] LAST_DECISION = 3'd5;
+
+  // The search reaches code 1 or 30 only by keeping the same end of the range
+  // at every decision, so the gain peak then lies within two codes of that
+  // end or beyond it.
+  localparam logic [4:0] LOW_END       = 5'd1;
+  localparam logic [4:0] HIGH_END      = 5'd30;
 
   // The reset synchroniser takes the first two of the eight wait clocks.
   localparam logic [2:0] WAIT_LAST     = 3'd5;
@@ -133,6 +140,7 @@ module niscal_search (
       sample_window <= 1'b0;
       strobe_window <= 1'b0;
       done          <= 1'b0;
+      range_end     <= 1'b0;
     end else begin
       // The state holds its reset value until reset_sync[1] rises, so a
       // release of rst_n close to a clock edge cannot upset it.
@@ -167,9 +175,10 @@ module niscal_search (
                 code   <= odd ? lower : upper;
                 track  <= 1'b1;
               end else if (decision == LAST_DECISION) begin
-                stage <= HOLDING;
-                code  <= landing(final_code);
-                done  <= 1'b1;
+                stage     <= HOLDING;
+                code      <= landing(final_code);
+                done      <= 1'b1;
+                range_end <= (final_code <= LOW_END) || (final_code >= HIGH_END);
               end else begin
                 second        <= 1'b0;
                 decision      <= decision + 3'd1;

@@ -5,11 +5,17 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import calibrate  # noqa: E402
+import measure  # noqa: E402
+
 CASES = ROOT / "tests" / "cases"
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = PDK / "libs.tech" / "ngspice" / "models"
@@ -149,3 +155,40 @@ def test_decision_bench_gives_no_figure_without_a_top(tmp_path):
     code, log, figures = run_decision(tmp_path, empty, {"swap": 0, "stuck": 0})
     with pytest.raises((KeyError, ValueError)):
         number(figures, "decision_errors")
+
+
+# ------------------------------------------------------------------------------
+# Calibrate bench: range_end read at the end of the closed loop
+# ------------------------------------------------------------------------------
+
+def flag_wave(rise_at, vdd=1.2):
+    time = np.linspace(0, 2e-6, 2001)
+    return time, np.where(time > rise_at, vdd, 0.0)
+
+
+def test_range_end_read_at_the_end_of_the_run():
+    time, flag = flag_wave(1.9e-6)
+    assert calibrate.flag_at_end(time, flag, 1.2) == 1
+    assert calibrate.flag_at_end(time, 1.2 - flag, 1.2) == 0
+
+
+def test_range_end_uses_the_supply_of_the_run():
+    time, flag = flag_wave(1.9e-6, vdd=1.32)
+    assert calibrate.flag_at_end(time, flag, 1.32) == 1
+    with pytest.raises(measure.MeasureError):
+        calibrate.flag_at_end(time, flag / 2, 1.32)
+
+
+@pytest.mark.parametrize("level", [0.6, 0.3, 0.9])
+def test_range_end_between_levels_fails(level):
+    time, flag = flag_wave(1.9e-6)
+    flag[-1] = level
+    with pytest.raises(measure.MeasureError):
+        calibrate.flag_at_end(time, flag, 1.2)
+
+
+def test_range_end_without_a_record_fails():
+    with pytest.raises(measure.MeasureError):
+        calibrate.flag_at_end(np.array([]), np.array([]), 1.2)
+    with pytest.raises(measure.MeasureError):
+        calibrate.flag_at_end(np.linspace(0, 1e-9, 10), np.zeros(9), 1.2)

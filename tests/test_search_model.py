@@ -10,6 +10,8 @@ import pytest
 from model.search import (
     CODES,
     DECISIONS,
+    HIGH_END,
+    LOW_END,
     PROBES,
     consistent_peaks,
     ideal,
@@ -158,6 +160,75 @@ def test_swapped_sign_breaks_the_bound():
     rng = np.random.default_rng(2443)
     distances = [distance_to_top(curve, search(curve, swapped).peak) for curve in (random_curve(rng) for _ in range(200))]
     assert max(distances) > worst_peak_distance()
+
+
+# ------------------------------------------------------------------------------
+# Peak at an end of the range
+# ------------------------------------------------------------------------------
+
+def peaked_curve(peak, rise, fall):
+    return [-rise * (peak - code) if code <= peak else -fall * (code - peak) for code in range(CODES)]
+
+
+def test_monotonic_curves_set_range_end():
+    rising = search(list(range(CODES)))
+    falling = search(list(range(CODES, 0, -1)))
+    assert (rising.peak, rising.range_end) == (HIGH_END, True)
+    assert (falling.peak, falling.range_end) == (LOW_END, True)
+
+
+def test_interior_searches_leave_range_end_clear():
+    assert search(skewed_curve()).range_end is False
+    assert search(skewed_curve()[::-1]).range_end is False
+    assert search(None, replay([True] * DECISIONS)).range_end is False
+    assert search(None, replay([False] * DECISIONS)).range_end is False
+
+
+def test_range_end_marks_codes_1_and_30_only():
+    flagged = []
+    for answers in product((False, True), repeat=DECISIONS):
+        result = search(None, replay(answers))
+        assert result.range_end == (result.peak in (1, 30))
+        if result.range_end:
+            flagged.append(result.answers)
+    assert sorted(flagged) == [(False, True) * 3, (True, False) * 3]
+
+
+def test_range_end_against_every_consistent_peak():
+    always, never = set(), set()
+    for answers in product((False, True), repeat=DECISIONS):
+        result = search(None, replay(answers))
+        for peak in consistent_peaks(result):
+            (always if result.range_end else never).add(peak)
+    either = always & never
+    assert always - either == {0, 1, 30, 31}
+    assert never - either == set(range(3, 29))
+    assert either == {2, 29}
+
+
+@pytest.mark.parametrize("peak, rise, fall, flagged", [
+    (0, 1.0, 1.0, True), (31, 1.0, 1.0, True), (1, 1.0, 0.1, True), (30, 0.1, 1.0, True),
+    (2, 1.0, 3.0, True), (2, 1.0, 0.3, False), (29, 3.0, 1.0, True), (29, 0.3, 1.0, False),
+    (3, 1.0, 3.0, False), (28, 3.0, 1.0, False),
+])
+def test_range_end_next_to_an_end(peak, rise, fall, flagged):
+    assert search(peaked_curve(peak, rise, fall)).range_end is flagged
+
+
+def test_random_interior_peaks_leave_range_end_clear():
+    rng = np.random.default_rng(2444)
+    curves = [random_curve(rng) for _ in range(2000)]
+    for curve in curves:
+        peak = curve.index(max(curve))
+        if 3 <= peak <= 28:
+            assert search(curve).range_end is False
+        elif peak in (0, 1, 30, 31):
+            assert search(curve).range_end is True
+
+
+def test_swapped_sign_sets_range_end_on_a_rising_curve():
+    assert search(list(range(CODES)), swapped).range_end is True
+    assert search(list(range(CODES)), swapped).peak == LOW_END
 
 
 # ------------------------------------------------------------------------------

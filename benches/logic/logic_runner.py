@@ -18,6 +18,7 @@ SEED     = 2440
 SEARCH_TESTS = (
     "test_skewed_curve",
     "test_single_peaked_curves",
+    "test_range_end",
     "test_stuck_comparator",
     "test_alternating_comparator",
     "test_random_comparator",
@@ -45,9 +46,13 @@ def build(build_dir):
     except ImportError as error:
         raise BenchError(f"cocotb is not installed: {error}") from error
 
+    # cocotb hands sys.path to the simulator as PYTHONPATH. The root goes to
+    # its front because a test that put benches/ first would let
+    # benches/model.py hide the model package.
     for path in (str(HERE), str(ROOT)):
-        if path not in sys.path:
-            sys.path.insert(0, path)
+        while path in sys.path:
+            sys.path.remove(path)
+        sys.path.insert(0, path)
 
     build_dir = Path(build_dir).resolve()
     build_dir.mkdir(parents=True, exist_ok=True)

@@ -22,6 +22,7 @@ LATCH_NS      = 2
 RESET_CLOCKS  = 4
 MIDWAY_CLOCKS = 27.8
 SEED          = 2480
+EDGE_ANSWERS  = [True, False] * (DECISIONS // 2)
 
 
 class Observer:
@@ -97,7 +98,7 @@ async def test_reset_unknowns(dut):
     draw = random.Random(SEED)
     answers = [draw.random() < 0.5 for _ in range(DECISIONS)]
     reference = search(None, replay(answers))
-    expected = expected_trace(reference.probes, reference.code)
+    expected = expected_trace(reference)
 
     # reset before the first clock edge
     dut.rst_n.value = 0
@@ -145,6 +146,26 @@ async def test_reset_unknowns(dut):
     if difference:
         problems.append(f"run after the midway reset {difference}")
     strobe_task.cancel()
+
+    # reset after a search that sets range_end
+    edge = search(None, replay(EDGE_ANSWERS))
+    dut.rst_n.value = 0
+    await ClockCycles(dut.clk, RESET_CLOCKS)
+    strobe_task = cocotb.start_soon(latch(dut, EDGE_ANSWERS, SEED))
+    await release(dut)
+    trace = await record(dut, observer, TRACE_CLOCKS)
+    strobe_task.cancel()
+    difference = first_difference(trace, expected_trace(edge))
+    if difference:
+        problems.append(f"run to the end of the range {difference}")
+    if not edge.range_end or trace[-1][1][OUTPUTS.index("range_end")] != 1:
+        problems.append("range_end not set by a search that ends at the end of the range")
+    dut.rst_n.value = 0
+    dut.better.value = "X"
+    await Timer(1, unit="ps")
+    outputs = observer.sample()
+    if outputs != reset_state(edge.probes[0]):
+        problems.append(f"outputs {outputs} after reset with range_end set")
 
     report_path = os.environ.get("NISCAL_RESET_REPORT")
     if report_path:

@@ -34,6 +34,7 @@ TIMEOUT_US   = 2000
 
 SKEWED_POINTS = ((0, -0.9), (8, 0.0), (16, -0.6), (24, -0.66), (31, -0.7))
 PEAK_BOUND    = worst_peak_distance()
+RANGE_END     = OUTPUTS.index("range_end")
 
 
 # ------------------------------------------------------------------------------
@@ -152,7 +153,7 @@ async def fresh_run(dut, comparator):
 def check(name, trace, reference, peak=None):
     """Compare one run with the model and return what went wrong."""
     problems = []
-    difference = first_difference(trace, expected_trace(reference.probes, reference.code))
+    difference = first_difference(trace, expected_trace(reference))
     if difference:
         problems.append(f"{name}: {difference}")
 
@@ -166,11 +167,26 @@ def check(name, trace, reference, peak=None):
         problems.append(f"{name}: probes {probe_codes(trace)}, model {reference.probes}")
     if isinstance(final, int) and final != landing_code(reference.peak):
         problems.append(f"{name}: held code {final}, the step from {reference.peak} gives {landing_code(reference.peak)}")
+    flag = trace[-1][1][RANGE_END]
+    if flag != int(reference.range_end):
+        problems.append(f"{name}: range_end {flag}, model {int(reference.range_end)}")
     if peak is not None:
         distance = min(abs(reference.peak - code) for code in peak)
         if distance > PEAK_BOUND:
             problems.append(f"{name}: search ends at {reference.peak}, {distance} from the peak, bound {PEAK_BOUND}")
+        known = known_range_end(peak)
+        if known is not None and flag != known:
+            problems.append(f"{name}: range_end {flag} with the peak on {peak}")
     return problems
+
+
+def known_range_end(peak):
+    """Flag that a peak on these codes must give, or None next to an end."""
+    if all(3 <= code <= CODES - 4 for code in peak):
+        return 0
+    if all(code in (0, 1, CODES - 2, CODES - 1) for code in peak):
+        return 1
+    return None
 
 
 def report(problems, trials):
@@ -258,6 +274,30 @@ async def test_single_peaked_curves(dut):
     report(problems, len(curves))
 
 
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def test_range_end(dut):
+    comparator = await start_clock(dut)
+    cases = {
+        "rising":              ([0.02 * code for code in range(CODES)], 1),
+        "falling":             ([-0.02 * code for code in range(CODES)], 1),
+        "peak 2, steep fall":  (shaped_curve(2, 0.1, 0.3, 1, 1), 1),
+        "peak 2, slow fall":   (shaped_curve(2, 0.1, 0.03, 1, 1), 0),
+        "peak 29, slow rise":  (shaped_curve(29, 0.03, 0.1, 1, 1), 0),
+        "peak 29, steep rise": (shaped_curve(29, 0.3, 0.1, 1, 1), 1),
+        "peak 3":              (shaped_curve(3, 0.1, 0.3, 1, 1), 0),
+        "peak 28":             (shaped_curve(28, 0.3, 0.1, 1, 1), 0),
+    }
+    problems = []
+    for seed, (name, (curve, flag)) in enumerate(cases.items()):
+        comparator.load(curve=curve, seed=seed)
+        trace = await fresh_run(dut, comparator)
+        reference = search(curve)
+        problems += check(name, trace, reference, peak_codes(curve))
+        if trace[-1][1][RANGE_END] != flag or int(reference.range_end) != flag:
+            problems.append(f"{name}: range_end {trace[-1][1][RANGE_END]}, model {int(reference.range_end)}, expected {flag}")
+    report(problems, len(cases))
+
+
 # ------------------------------------------------------------------------------
 # Comparators that ignore the levels
 # ------------------------------------------------------------------------------
@@ -331,6 +371,7 @@ async def test_reset_mid_search(dut):
     settings = {
         "skewed": {"curve": skewed_curve(), "seed": 7},
         "listed answers": {"answers": [True, False, False, True, True, False], "seed": 8},
+        "rising": {"curve": [0.02 * code for code in range(CODES)], "seed": 9},
     }
     problems = []
     trials = 0
@@ -343,7 +384,7 @@ async def test_reset_mid_search(dut):
             label = f"{name}, reset at clock {clocks}"
             reference = comparator.reference()
             before, at_reset = await reset_midway(dut, comparator, clocks)
-            if before != expected_state(int(clocks), clocks % 1 >= 0.5, reference.probes, reference.code):
+            if before != expected_state(int(clocks), clocks % 1 >= 0.5, reference):
                 problems.append(f"{label}: outputs {dict(zip(OUTPUTS, before))} before reset")
             if at_reset != reset_state(reference.probes[0]):
                 problems.append(f"{label}: outputs {dict(zip(OUTPUTS, at_reset))} in reset")

@@ -14,37 +14,39 @@ PROBE_CLOCKS = 4
 DONE_CLOCK   = WAIT_CLOCKS + PROBES * PROBE_CLOCKS
 TRACE_CLOCKS = DONE_CLOCK + 4
 
-OUTPUTS = ("code", "det_en", "track", "sample", "cmp_clk", "done")
+OUTPUTS = ("code", "det_en", "track", "sample", "cmp_clk", "done", "range_end")
 
 
 def reset_state(first_probe):
-    return (first_probe, 1, 0, 0, 0, 0)
+    return (first_probe, 1, 0, 0, 0, 0, 0)
 
 
-def expected_state(clock, late, probes, code):
+def expected_state(clock, late, reference):
     """Outputs after rising edge `clock` counted from the release of reset.
 
-    late selects the half period after the following falling edge.
+    reference is the model's Search result, and late selects the half period
+    after the following falling edge.
     """
+    probes = reference.probes
     if clock < WAIT_CLOCKS:
         return reset_state(probes[0])
     if clock >= DONE_CLOCK:
-        return (code, int(clock == DONE_CLOCK), 0, 0, 0, 1)
+        return (reference.code, int(clock == DONE_CLOCK), 0, 0, 0, 1, int(reference.range_end))
 
     probe, phase = divmod(clock - WAIT_CLOCKS, PROBE_CLOCKS)
     first = probe % 2 == 0
     track = phase < 3
     sample = first and (phase < 2 or (phase == 2 and not late))
     strobe = phase == 3 and late
-    return (probes[probe], 1, int(track), int(sample), int(strobe), 0)
+    return (probes[probe], 1, int(track), int(sample), int(strobe), 0, 0)
 
 
-def expected_trace(probes, code, clocks=TRACE_CLOCKS):
+def expected_trace(reference, clocks=TRACE_CLOCKS):
     """(early, late) output pairs for rising edges 1 to `clocks` after release."""
-    if len(probes) != PROBES:
-        raise ValueError(f"expected {PROBES} probes, got {len(probes)}")
+    if len(reference.probes) != PROBES:
+        raise ValueError(f"expected {PROBES} probes, got {len(reference.probes)}")
     return [
-        (expected_state(clock, False, probes, code), expected_state(clock, True, probes, code))
+        (expected_state(clock, False, reference), expected_state(clock, True, reference))
         for clock in range(1, clocks + 1)
     ]
 

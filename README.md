@@ -25,7 +25,7 @@ answers, and the code is held when done rises.
       code[4:0] ──► dac                              │     └── mixer 2k ∥ 200f
                                                 peakdet ── hold ─┬─ comparator ── better ──► search
       iref ──► bias ──► vbias (R_b to gate)                prev ──┘       ▲           (SystemVerilog)
-                   └──► det_bias          track, sample, det_en ◄─────────┴── cmp_clk, code, done
+                   └──► det_bias          track, sample, det_en ◄─────────┴── cmp_clk, code, done, range_end
 ```
 
 lna, varactor and peakdet are drawn as one cell, niscal_core, shown below
