@@ -14,7 +14,7 @@ CROSSING_BENCHES := varactor dac copy comparator stability
 
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: setup sim-typ sim-corners crossings detuned touchstone flow test powerup reset-midway plots layout clean
+.PHONY: setup sim-typ sim-corners crossings detuned touchstone yield flow test powerup reset-midway plots layout clean
 
 # ------------------------------------------------------------------------------
 # Environment
@@ -58,6 +58,11 @@ touchstone: setup layout
 	for corner in $(CORNERS); do \
 		cp build/touchstone/spec/touchstone/$$corner/niscal_$$corner.s2p doc/touchstone/ || exit 1; \
 	done
+
+# Model yield over 2000 comparator offset draws and 5% Lg and Ls spread
+yield: setup layout
+	signoff sim -j 2 --samples 0 --corner $(subst $(eval) ,$(comma),$(CORNERS)) --out build/yield \
+		benches/yield.toml model_yield
 
 plots: setup
 	$(PYTHON) doc/plots.py

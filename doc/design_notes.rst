@@ -394,6 +394,26 @@ sweep of the same run put the gain peak at code 31 (16.96 dB), 0.022 dB above
 the 16.94 dB of the held code, with S11 of -16.99 dB at the held code against
 -8.51 dB at the reset code, NF of 2.48 dB and 4.80 mW.
 
+2.18 The schematic M1 does not predict the drawn core
+-----------------------------------------------------
+
+A model fitted from circuits/lna.sp alone missed the whole circuit with the
+extracted core by 1.23 to 1.30 dB of gain at 2.44 GHz at the four corners,
+against the 1 dB of the model_gain row (model bench, 2026-12-22). In the
+extracted netlist the kit's RF model gives M1 209 fF of Cgs at tt, against
+291 fF for the schematic instance of ten two-finger cells, and 58 against
+85 fF from gate to ground. Twenty single-finger schematic instances with
+computed junction areas still gave the schematic's figure. The extracted
+netlist sets pre_layout=0 on every finger, which in the kit's model removes
+the estimate of the device's own overlap and fringe capacitance that a
+schematic carries (pre_layout=1 by default), because extraction supplies
+the wiring itself.
+
+Fix: the model takes M1, C_dc, R_L and the out node from a port run of the
+drawn core with the varactor at code 16, less the varactor block's admittance
+at that code. The varactor's capacitance and Q at every code still come from
+circuits/varactor.sp through the DAC. The schematic fit is printed as m1_*.
+
 3 Figures still missed
 ======================
 
@@ -710,3 +730,57 @@ launched on the falling edge. The worst path between registers is the
 half-clock path into sample_gate, a falling-edge register, with 14.39 ns of
 slack at the slow corner. The hold figure is the path from better into the
 search range at the fast corner, which the flow repaired to its 0.1 ns margin.
+
+4.8 Model against the transistors
+---------------------------------
+
+The model bench fits the model from block runs at each corner (the drawn core
+at one code, the varactor through the DAC at every code, the detector at five
+tone amplitudes, the comparator at six seeds of its own) and then compares it
+with a 32-code AC sweep of the whole circuit with the extracted core. The
+table below gives its figures at the four corners (nominal devices).
+
+==========================  ======  ======  =======  =======  ====
+figure                      tt      ss_hot  ss_cold  ff_cold  unit
+==========================  ======  ======  =======  =======  ====
+gain_error_db               0.076   0.109   0.193    0.055    dB
+worst S11 difference        0.66    0.52    0.98     0.81     dB
+peak code, model            23      23      17       24
+peak code, transistors      23      23      16       25
+calibrated code, model      18      18      15       20
+NF at that code, model      2.17    2.54    1.66     1.82     dB
+NF at that code, circuit    2.37    2.76    1.92     2.03     dB
+s11_ls120_max_db            -14.54  -14.95  -12.07   -16.49   dB
+yield_pct (200 draws)       100     100     72       98.5     %
+offset sigma, 6 seeds       1.54    1.52    1.11     1.60     mV
+==========================  ======  ======  =======  =======  ====
+
+The model's noise figure reads 0.2 to 0.26 dB low, since it has no induced
+gate noise and hears M1's gate resistance only through the drain noise that
+the core's port run measures with its gate shorted.
+
+4.9 Model yield
+---------------
+
+`make yield` runs the model's calibration over 2000 comparator offsets drawn
+from the mean and sigma of the six seeds, and again with Lg and Ls each
+drawn with a 5% sigma. A draw passes when S11, gain, NF and calibration loss
+all meet the specification at its held code. Its run of 2026-12-22 gave the
+figures below.
+
+=================================  ======  ======  =======  =======  ====
+figure                             tt      ss_hot  ss_cold  ff_cold  unit
+=================================  ======  ======  =======  =======  ====
+yield, offset draws                100     99.95   67.5     99.2     %
+yield, offsets and coil spread     97.45   96.4    64.6     94.8     %
+failing S11 (with spread)          0.95    2.9     35.4     0        %
+failing calibration loss (spread)  1.6     0.7     0        5.2      %
+failing gain or NF (spread)        0       0       0        0        %
+=================================  ======  ======  =======  =======  ====
+
+At ss_cold the gain is flat within 0.02 dB from code 15 to 31 (the whole
+circuit's sweep agrees), which is a fraction of the comparator's offset at
+the detector, so the search ends wherever the offset sends it. About a third
+of the draws end at code 23 and hold code 18 after the five-code step, where
+S11 is -9.3 dB in both the model and the transistor sweep. The closed-loop
+rows under mismatch run at tt only, so CI does not show this case.

@@ -175,7 +175,7 @@ def main():
     parser.add_argument("--touchstone", type=Path, default=ROOT / "doc/touchstone")
     parser.add_argument("--touchstone-title", default="extracted core at the predicted landing code, make touchstone")
     parser.add_argument("--model", type=Path, default=RUNS / "model/tt/model_vs_transistor.csv")
-    parser.add_argument("--model-title", default="tt, model bench: model from block runs against the whole circuit")
+    parser.add_argument("--model-title", default="tt, model bench of signoff run, extracted core")
     parser.add_argument("--only", nargs="*", choices=["codes", "transient", "corners", "model"],
                         default=["codes", "transient", "corners", "model"])
     options = parser.parse_args()

@@ -47,8 +47,8 @@ def build(build_dir):
         raise BenchError(f"cocotb is not installed: {error}") from error
 
     # cocotb hands sys.path to the simulator as PYTHONPATH. The root goes to
-    # its front because a test that put benches/ first would let
-    # benches/model.py hide the model package.
+    # its front, so that the model package is found ahead of anything of the
+    # same name under benches/.
     for path in (str(HERE), str(ROOT)):
         while path in sys.path:
             sys.path.remove(path)
