@@ -2,13 +2,13 @@
 * ==============================================================================
 * iip3.sp  Two-tone transient at the typical calibrated code
 * ==============================================================================
-* The code is the one that the closed loop chooses at tt. Both tones are whole
+* The code is the one that the closed loop holds at tt. Both tones are whole
 * numbers of cycles in the 400 ns window that iip3_post.py reads.
 
 .include circuits/inductor_q10.sp
 .include circuits/niscal.sp
 
-.param code = 30
+.param code = 18
 
 Xtop  rfin out iref lc0 lc1 lc2 lc3 lc4 len ltr lsa lck better vdd 0 niscal
 Vdd   vdd  0    {vdd}
@@ -26,9 +26,11 @@ Vc1   lc1  0    {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 Vc2   lc2  0    {vdd * (floor(code / 4) - 2 * floor(code / 8))}
 Vc3   lc3  0    {vdd * (floor(code / 8) - 2 * floor(code / 16))}
 Vc4   lc4  0    {vdd * (floor(code / 16) - 2 * floor(code / 32))}
+* track and sample are high so that hold and prev are driven: with both low
+* they float, and the operating point failed on the extracted core.
 Ven   len  0    0
-Vtr   ltr  0    0
-Vsa   lsa  0    0
+Vtr   ltr  0    {vdd}
+Vsa   lsa  0    {vdd}
 Vck   lck  0    0
 
 .options method=gear reltol=1e-5

@@ -274,11 +274,92 @@ walk toward the better neighbour took up to 52 probes near a flat top.
 7 Model and logic implementation
 ================================
 
-This section is completed with the model bench and the flow.
+7.1 Model
+---------
+
+model/niscal_model.py holds the input network with the coils' loss, the
+shunt varactor through C_c, M1 and C_dc, the output tank and mixer load, the
+noise figure, the detector transfer and the comparator's offset, written as
+their equations (after K. Jayaraman, "A Self-Calibrated, Reconfigurable RF
+LNA", M.S. thesis, Oregon State University, 2009, Sections 3.5 to 3.7). The
+model bench fits it at each corner from block runs: the drawn core at one
+code, the varactor through the DAC at every code, the detector at five tone
+amplitudes and the comparator over six seeds of its own. It then runs the
+search of the logic on the model's detector levels and compares the model
+with a 32-code AC sweep of the whole circuit with the extracted core. The
+table below gives its figures (model bench, `signoff sim` of 2026-12-22).
+
+================================================  ======  ======  =======  =======  ====
+figure                                            tt      ss_hot  ss_cold  ff_cold  unit
+================================================  ======  ======  =======  =======  ====
+gain, model less transistors, worst of 32 codes   0.076   0.109   0.193    0.055    dB
+S11 after calibration with Ls 20% high (model)    -14.54  -14.95  -12.07   -16.49   dB
+yield over 200 offset draws (model)               100     100     72       98.5     %
+================================================  ======  ======  =======  =======  ====
+
+The plot below compares the model with the transistors at tt.
+
+.. image:: model_vs_transistors.png
+
+`make yield` runs the model's calibration over 2000 comparator offset draws,
+and again with Lg and Ls each spread with a 5% sigma. The yield was 100,
+99.95, 67.5 and 99.2% at tt, ss_hot, ss_cold and ff_cold without the spread,
+and 97.45, 96.4, 64.6 and 94.8% with it (run of 2026-12-22). At ss_cold the
+gain is flat within 0.02 dB from code 15 to 31, so the comparator's offset
+sets where the search ends, and about a third of the draws hold code 18,
+where S11 is -9.3 dB. The model's only mismatch is the comparator offset.
+
+7.2 Search logic
+----------------
+
+rtl/niscal_search.sv goes through the kit's stock OpenROAD flow by
+flow/flow.py and is timed after extraction at the slow (1.08 V, 125 C) and
+fast (1.32 V, -40 C) libraries with a 5% derate. The table below gives the
+figures of its run of 2026-12-22.
+
+==========================  ===============  ====
+figure                      value            unit
+==========================  ===============  ====
+die                         159 x 159        um
+standard cells, no fill     413
+setup slack, worst          8.24 (slow)      ns
+hold slack, worst           0.10 (fast)      ns
+route violations            0
+==========================  ===============  ====
+
+The cocotb bench checks the logic against model/search.py over stuck,
+alternating, random and skewed comparator answers and a reset in mid-search,
+and an Icarus reset test checks that no output is unknown after reset.
+range_end is set when the search ends on code 1 or 30, which only the answer
+sequence that keeps one end of the range at every decision reaches. A gain
+that still rises at an end of the range, or a peak on codes 0, 1, 30 or 31,
+sets it; a single peak from code 3 to 28 never does. In the closed loop at
+tt with Lg of 9.6 nH (`make detuned`) the search ended on code 30, the loop
+held code 25 with S11 of -17.0 dB, and range_end rose with done.
 
 8 Limits not met
 ================
 
-The figures below are missed and stay open in signoff/pending.
+The figures below are missed and stay open in signoff/pending, each with
+its best figure. The attempts are recorded in the design notes.
 
-This section is completed from the CI run of the present design.
+=================================  ==========================  =====================  ========
+figure                             aim                         best                   section
+=================================  ==========================  =====================  ========
+gain peak code at 1.15 Lg          2 to 29 (own row)           31                     2.13
+extracted calibrate run time       2 times the schematic run   2.3 times              3.2
+calibrate run time                 360 s                       669 s, beside others   3.1
+CI run time                        30 min, 300 CPU-minutes     see Section 4.3 of     4.3
+                                                               the design notes
+=================================  ==========================  =====================  ========
+
+At 1.15 Lg the gain still rises at code 31, because the varactor's least
+capacitance lies above that Lg's gain peak. The loop still holds a matched
+code there (-14.5 dB) and sets range_end. Two cases are not covered by any
+row and are open as well. The closed loops under mismatch run at tt only,
+and at ss_cold the model's yield is 67.5%, since the comparator's offset sets
+the landing on a gain top flat within 0.02 dB (Section 7.1). The detuned
+loops run without mismatch. No offset cancellation is built. The plan's
+design rule of -12 dB over the codes within 0.3 dB of the best gain is not
+met (-9.1 to -9.2 dB); the step after the search is what lands the loop in
+the window.

@@ -553,16 +553,16 @@ open ones pending) and SIGNOFF PASS for signoff/niscal_core.toml. Sections
 4.2 Power-up and reset in mid-search
 ------------------------------------
 
-These two runs are of the first circuit and were not repeated on the present
-one. `make powerup` ramps vdd and iref from zero over 1 us, releases reset 62.5 ns
-later and runs the loop. At tt it ended at code 30, the code of the run from the
-operating point, with 18.55 dB of closed-loop gain and done 1.72 us after
-release (29 minutes of wall time).
-
-`make reset-midway` asserts reset for two clocks at clock 24 of the search,
-while C_prev holds an earlier level. The search restarted and ended at code 30
-with 18.44 dB, the same code as the run without the reset, done 1.72 us after
-the second release (27 minutes of wall time).
+`make powerup` ramps vdd and iref from zero over 1 us, releases reset 62.5 ns
+later and runs the loop. `make reset-midway` asserts reset for two clocks at
+clock 24 of the search, while C_prev holds an earlier level. Both are closed
+loops of the whole circuit at tt (benches/long_runs.toml, outside CI, since
+neither feeds a row of the specification and each costs as much as a
+calibrate run). Their runs of 2026-12-22 on the extracted core both held code
+18, the code of the plain run from the operating point, with done 1.72 us
+after the (second) release and 16.61 dB of closed-loop gain (1021 and 956 s
+of wall time beside three other simulations). The first circuit's runs of
+the same two targets had also ended at the code of its plain run (code 30).
 
 4.3 Continuous integration
 --------------------------

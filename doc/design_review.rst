@@ -94,8 +94,8 @@ The table below lists the findings of the first review.
      - The first probe of every decision is copied unconditionally and det_en
        is high from reset.
      - cocotb reset in mid-search; make powerup and make reset-midway.
-     - cocotb passes; the two runs were made on the first circuit and end at
-       the code of its plain run, and were not repeated on the present one
+     - cocotb passes; both runs on the extracted core end at code 18, the
+       code of the plain run (design notes, Section 4.2)
    * - R8
      - A 4-code step kicks the LNA gate through the varactor and leaves about
        2 mV at the strobe.

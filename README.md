@@ -126,20 +126,37 @@ On a fresh machine of this kind, from the project's root:
 
 Both create the Python environment (.venv, from requirements.txt) on first
 use and draw the core (build/layout/niscal_core.gds), whose extracted netlist
-the whole-circuit benches simulate. ngspice 45, Icarus Verilog 13, Magic, netgen, KLayout, signoff and the
-IHP SG13G2 kit under PDK_ROOT must be on the machine, and PYTHON_EXE must name
-a Python with the klayout module. `make sim-corners`, `make detuned`,
-`make crossings`, `make powerup` and `make reset-midway` run longer records
-that are kept in doc/design_notes.rst.
+the whole-circuit benches simulate. ngspice 45, Icarus Verilog 13, Magic,
+netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, signoff
+and the IHP SG13G2 kit under PDK_ROOT must be on the machine, and PYTHON_EXE
+must name a Python with the klayout module.
 
-On this machine (8 cores, AMD EPYC) one run of .ci/run on 2026-12-22 took
-2727 s of wall time and 217 minutes of CPU time, which .ci/run prints at its
-end. Each calibrate run took 699 to 825 s there, with eight sharing the
-machine. Both figures are benchmarks, not tests, and both miss the project's
-aims (30 minutes for CI, 6 minutes a calibrate run), as signoff/pending says.
+The targets below run records that CI does not hold, each recorded in
+doc/design_notes.rst.
+
+| target | what it runs |
+|---|---|
+| `make sim-corners` | the calibrate bench at the four corners |
+| `make detuned` | the closed loop with Lg at 0.8 and 1.2 times nominal |
+| `make crossings` | each block's shortest bench at the crossing corners |
+| `make powerup`, `make reset-midway` | the closed loop from a supply ramp, and with a reset in mid-search |
+| `make yield` | the model's calibration over 2000 offset draws and a coil spread |
+| `make touchstone` | S-parameter files of the calibrated LNA at each corner (doc/touchstone) |
+| `make flow` | the search logic through the stock OpenROAD flow |
+| `make plots` | the datasheet's plots from the runs above and those of `make test` |
+
+On this machine (8 cores, AMD EPYC) the CI run of 2026-12-22 on the
+extracted core took 6180 s of wall time and 568 minutes of CPU time, which
+.ci/run prints at its end, and each calibrate run 1911 to 2529 s with eight
+sharing the machine. The same tt run took about 900 s with three others.
+These are benchmarks, not tests, and they miss the project's aims (30
+minutes and 300 CPU-minutes for CI, 6 minutes a calibrate run), as
+signoff/pending says.
 
 ## 5 Documents
 
+doc/datasheet.rst is the datasheet: pins, operating conditions, results with
+their runs, the calibration and the reason for each design choice.
 doc/design_review.rst holds the reviews of the plan, with the test or run of
-each finding. doc/design_notes.rst holds each design failure with its cause and
-fix, each attempt at a figure still missed, and the recorded runs.
+each finding. doc/design_notes.rst holds each design failure with its cause
+and fix, each attempt at a figure still missed, and the recorded runs.
