@@ -188,22 +188,27 @@ Section 2.16).
 ------------------------------
 
 The table below gives S11 at the reset code (10) and at the held code for Lg
-off its nominal value, at tt (calibrate benches of the same CI run, and
-`make detuned` for 0.8 and 1.2 times nominal, see Section 8).
+off its nominal value, at tt. The columns at 0.85, 1 and 1.15 times nominal
+are the calibrate benches of signoff/niscal.toml, and those at 0.8 and 1.2
+the runs of `make detuned` (all extracted core, 2026-12-22).
 
-==================  =========  =========  =========
-figure              6.8 nH     8.0 nH     9.2 nH
-==================  =========  =========  =========
-gain peak code      19         23         31
-held code           15         18         25
-S11 at reset code   -11.45 dB  -14.32 dB  -9.75 dB
-S11 at held code    -10.76 dB  -15.49 dB  -14.50 dB
-==================  =========  =========  =========
+==================  =========  =========  =========  =========  =========
+figure              6.4 nH     6.8 nH     8.0 nH     9.2 nH     9.6 nH
+==================  =========  =========  =========  =========  =========
+gain peak code      18         19         23         31         31
+held code           15         15         18         25         25
+range_end           0          0          0          1          1
+S11 at reset code   -9.80 dB   -11.45 dB  -14.32 dB  -9.75 dB   -8.51 dB
+S11 at held code    -9.17 dB   -10.76 dB  -15.49 dB  -14.50 dB  -16.99 dB
+==================  =========  =========  =========  =========  =========
 
-At 9.2 nH the calibration turns a missed match (-9.75 dB) into -14.5 dB. At
-6.8 nH the held code meets the limit by 0.76 dB, slightly worse than the
-reset code, because the step is sized for the comparator offset at nominal
-Lg. The plot below shows the 32-code sweeps of those three runs.
+Above nominal Lg the calibration turns a missed match into one with 4.5 to
+7 dB to spare. Below it the held code is slightly worse than the reset code,
+because the step is sized for the comparator's offset at nominal Lg, and at
+6.4 nH no code of the varactor reaches -10 dB by more than 0.14 dB (code 0).
+range_end is read with done; it is high where the search ended on code 30.
+
+The plot below shows the 32-code sweeps of those three runs.
 
 .. image:: gain_s11_code.png
 

@@ -547,8 +547,7 @@ of loss and S11 of -17.4 dB. At Lg 6.8 nH the loop held code 15 with S11 of
 (-9.75 dB at the reset code), the gain peak of the latter at code 31. The
 whole CI run took 6180 s of wall time and 568 CPU-minutes on this machine
 (8 cores), SIGNOFF OPEN for signoff/niscal.toml (25 of 30 spec items, the
-open ones pending) and SIGNOFF PASS for signoff/niscal_core.toml. Sections
-4.3 and 4.4 below are records of the first design, on the schematic.
+open ones pending) and SIGNOFF PASS for signoff/niscal_core.toml.
 
 4.2 Power-up and reset in mid-search
 ------------------------------------
@@ -582,46 +581,50 @@ A first run of the same day failed on the approach row (0.371 mV against
 4.4 Input network detuned
 -------------------------
 
-The calibrate bench ran at tt with Lg at 0.85 and 1.15 times nominal (benches
-calibrate_lg085 and calibrate_lg115 of the same CI run, schematic). The table
-below gives S11 before calibration (the reset code 10) and after.
+The calibrate bench ran at tt with Lg at 0.85 and 1.15 times nominal
+(benches calibrate_lg085 and calibrate_lg115, `signoff sim` runs of
+2026-12-22 on the extracted core, which gave the same figures as the CI run
+of that day). The table below gives S11 before calibration (the reset code
+10) and after.
 
 ================  ======  ======  ======  ====
 figure            6.8 nH  8.0 nH  9.2 nH  unit
 ================  ======  ======  ======  ====
-peak_code         14      19      28
-cal_code          0       15      17
-S11, code 10      -11.37  -20.91  -15.40  dB
-S11, held code    -12.19  -17.11  -21.06  dB
-cal_loss_db       0.025   0.063   0.173   dB
-nf_db             2.48    2.59    2.75    dB
+peak_code         19      23      31
+cal_code          15      18      25
+S11, code 10      -11.45  -14.32  -9.75   dB
+S11, held code    -10.76  -15.49  -14.50  dB
+cal_loss_db       0.074   0.136   0.014   dB
+nf_db             2.27    2.37    2.43    dB
 ================  ======  ======  ======  ====
 
-At 9.2 nH the calibration gains 5.7 dB of match over the reset code, and at
-6.8 nH 0.8 dB, where the window of -10 dB holds only for codes 0 to 15 (AC
-sweep). At nominal Lg the reset code matches better than the held code, and
-both hold with 7 dB to spare. The planted fault of signoff/niscal.toml (the
-comparator's inputs exchanged) must miss cal_loss at 9.2 nH, and did in the
-same run.
+At 9.2 nH the calibration gains 4.8 dB of match over the reset code and turns
+a missed match into a met one. At 6.8 nH the held code meets -10 dB by
+0.76 dB and is 0.7 dB worse than the reset code, because the step is sized
+for the comparator's offset at nominal Lg (Section 2.16).
 
 `make detuned` runs the same bench with Lg at 0.8 and 1.2 times nominal
-(benches/detuned.toml, outside CI). Its run of 2026-12-22 on the present
-schematic gave the figures below.
+(benches/detuned.toml, outside CI). Its runs of 2026-12-22 on the extracted
+core gave the figures below.
 
 ================  ======  ======  ====
 figure            6.4 nH  9.6 nH  unit
 ================  ======  ======  ====
-peak_code         9       30
-cal_code          0       18
-S11, code 10      -9.71   -12.87  dB
-S11, held code    -10.32  -18.13  dB
-cal_loss_db       0.006   0.187   dB
-nf_db             2.45    2.80    dB
+peak_code         18      31
+cal_code          15      25
+range_end         0       1
+S11, code 10      -9.80   -8.51   dB
+S11, held code    -9.17   -16.99  dB
+cal_loss_db       0.029   0.022   dB
+nf_db             2.23    2.48    dB
 ================  ======  ======  ====
 
-At 6.4 nH the held code meets -10 dB by 0.3 dB, and code 0 is the best the
-varactor can reach. At 9.6 nH the gain peak lies at code 30, outside the
-interior of codes 2 to 29, and the loop still lands at the best-matched code.
+At 6.4 nH the held code misses -10 dB by 0.83 dB. Code 0, the most
+capacitance the varactor has, gives -10.14 dB, so the network is at the end
+of the varactor's reach there; the gain peak still lies inside the range
+(code 18), so range_end stays low. At 9.6 nH the gain still rises at code 31,
+the search ends on code 30 and sets range_end, and the step lands the loop at
+code 25 with -17.0 dB.
 
 4.5 Block benches at the crossing corners
 -----------------------------------------
