@@ -81,8 +81,9 @@ calibration clock        32                                          MHz
 4 Results
 =========
 
-The table below gives the figures of the CI run of 2026-12-22 (the first on
-the extracted core, `signoff run signoff/niscal.toml`). Every whole-circuit
+The table below gives the figures of the CI run of 2026-12-22 that signed off
+this design (`signoff run signoff/niscal.toml`); the closed loops gave the
+same figures in the earlier CI run of that day. Every whole-circuit
 figure comes from the extracted niscal_core with the bias, DAC, comparator
 and kit buffers on their schematics, and the closed loop from a transient of
 the whole circuit with the logic in cosimulation. Limits are the
@@ -91,19 +92,19 @@ specification's, or the project's own where marked.
 ==================================  ========  ==========================  ==============
 figure                              tt        worst corner or seed        limit
 ==================================  ========  ==========================  ==============
-S11, 2.40 to 2.48 GHz, held code    -15.5 dB  -12.6 dB (a seed at tt)     -10 dB max
+S11, 2.40 to 2.48 GHz, held code    -15.5 dB  -12.6 dB (seed 4 at tt)     -10 dB max
 gain, source EMF to mixer load      16.6 dB   16.2 dB (ff_cold)           13 dB min
 gain in the closed loop             16.6 dB   16.2 dB (ff_cold)           13 dB min
 noise figure at 2.44 GHz            2.37 dB   2.81 dB (ss_hot)            4.0 dB max
 calibration loss                    0.14 dB   0.38 dB (seed 8)            0.5 dB max
 calibration time                    1.72 us   1.72 us                     2 us max
 supply power, iref included         4.80 mW                               8 mW max
-stability, least mu                 1.06      1.06                        1.0 min
+stability, least mu                 1.071     1.063 (ss_cold)             1.0 min
 gain peak code                      23        16 (ss_cold) to 25          2 to 29 (own)
-IIP3                                see 4.1                               -10 dBm (stretch)
-varactor C(code 0) / C(code 31)     2.5       2.43 to 2.55                reported
-DAC settling, 16-code step          see 4.1   36.3 ns                     40 ns max (own)
-copy error, prev less hold          see 4.1   0.044 mV                    0.2 mV max (own)
+IIP3                                -7.1 dBm                              -10 dBm (stretch)
+varactor C(code 0) / C(code 31)     2.51      2.43 (ss_hot)               reported
+DAC settling, 16-code step          29.9 ns   36.3 ns (ss_hot)            40 ns max (own)
+copy error, prev less hold          0.021 mV  0.044 mV (ff_cold)          0.2 mV max (own)
 approach error                      0.045 mV                              0.1 mV max (own)
 comparator decisions wrong          0                                     0 (own)
 ==================================  ========  ==========================  ==============
@@ -126,7 +127,25 @@ supply power        4.80    4.00    3.85     5.65     mW
 4.1 Block figures
 -----------------
 
-This section is completed from the CI run of the present design.
+The table below gives the block benches of the CI run of 2026-12-22 that
+signed off this design. The stability bench holds the whole circuit with the
+extracted core; the varactor, DAC, copy and comparator benches hold their
+blocks' schematics; the core row is the extracted niscal_core alone
+(signoff/niscal_core.toml).
+
+=============================================  ======  ======  =======  =======  =================
+figure                                         tt      ss_hot  ss_cold  ff_cold  limit
+=============================================  ======  ======  =======  =======  =================
+least mu, 0.05 to 20 GHz, codes 0, 16, 31      1.071   1.066   1.063    1.077    1.0 min
+core gain at the code-16 level (dB)            15.53   15.79   16.27    14.94    13 min
+varactor C(code 0) / C(code 31)                2.51    2.43    2.46     2.55     reported
+DAC settling, 16-code step (ns)                29.9    36.3    35.1     24.6     40 max (own)
+copy error, prev less hold (mV)                0.021   0.012   0.013    0.044    0.2 max (own)
+approach error, code 20 from 16 and 24 (mV)    0.045                             0.1 max (own)
+comparator decisions wrong, codes 0 and 20     0                                 0 (own)
+comparator offset, sigma of 30 seeds (mV)      1.22                              reported
+IIP3, two tones of -35 dBm (dBm)               -7.06                             -10 min (stretch)
+=============================================  ======  ======  =======  =======  =================
 
 4.2 Frequency response
 ----------------------
@@ -208,12 +227,16 @@ because the step is sized for the comparator's offset at nominal Lg, and at
 6.4 nH no code of the varactor reaches -10 dB by more than 0.14 dB (code 0).
 range_end is read with done; it is high where the search ended on code 30.
 
-The plot below shows the 32-code sweeps of those three runs.
+The plot below shows the 32-code sweeps at 0.85, 1 and 1.15 times nominal Lg
+(calibrate benches of the CI run).
 
 .. image:: gain_s11_code.png
 
 The plot below shows a calibration at tt: the code and the detector levels
-on C_hold and C_prev against time.
+on C_hold and C_prev against time (calibrate bench of the CI run). Each level
+drops by about 11 mV when its switch opens, equally on both paths, and the
+comparator's strobe pulls both inputs down together, which is its kickback;
+the decision is taken on their difference at the strobe.
 
 .. image:: calibration_transient.png
 
@@ -292,7 +315,7 @@ code, the varactor through the DAC at every code, the detector at five tone
 amplitudes and the comparator over six seeds of its own. It then runs the
 search of the logic on the model's detector levels and compares the model
 with a 32-code AC sweep of the whole circuit with the extracted core. The
-table below gives its figures (model bench, `signoff sim` of 2026-12-22).
+table below gives its figures (model bench of the CI run of 2026-12-22).
 
 ================================================  ======  ======  =======  =======  ====
 figure                                            tt      ss_hot  ss_cold  ff_cold  unit
@@ -302,7 +325,7 @@ S11 after calibration with Ls 20% high (model)    -14.54  -14.95  -12.07   -16.4
 yield over 200 offset draws (model)               100     100     72       98.5     %
 ================================================  ======  ======  =======  =======  ====
 
-The plot below compares the model with the transistors at tt.
+The plot below compares the model with the transistors at tt (same run).
 
 .. image:: model_vs_transistors.png
 
@@ -353,9 +376,8 @@ figure                             aim                         best             
 =================================  ==========================  =====================  ========
 gain peak code at 1.15 Lg          2 to 29 (own row)           31                     2.13
 extracted calibrate run time       2 times the schematic run   2.3 times              3.2
-calibrate run time                 360 s                       669 s, beside others   3.1
-CI run time                        30 min, 300 CPU-minutes     see Section 4.3 of     4.3
-                                                               the design notes
+calibrate run time                 360 s                       662 s, eight at once   3.1
+CI run time                        30 min, 160 CPU-minutes     35 min, 197 minutes    4.3
 =================================  ==========================  =====================  ========
 
 At 1.15 Lg the gain still rises at code 31, because the varactor's least

@@ -510,9 +510,11 @@ in signoff/pending.
 4.1 Closed loop at the corners
 ------------------------------
 
-The table below gives the calibrate figures of the CI run of 2026-12-22 on
-the extracted core (`signoff run` of signoff/niscal.toml from .ci/run on a
-fresh clone, nominal devices at each corner, the step of Section 2.16).
+The table below gives the calibrate figures of the last CI run of 2026-12-22
+(`signoff run` of signoff/niscal.toml from .ci/run on a fresh clone, extracted
+core, nominal devices at each corner, the step of Section 2.16). The CI run
+before it, the first on the extracted core, gave the same figures; its
+run_time_s was 2445 to 2529 s on the machine of that run.
 
 ==================  ======  ======  =======  =======  ====
 figure              tt      ss_hot  ss_cold  ff_cold  unit
@@ -530,7 +532,7 @@ cal_loss_db         0.136   0.218   0.058    0.218    dB
 plateau S11         -9.10   -9.20   -9.16    -9.20    dB
 power_mw            4.80    4.00    3.85     5.65     mW
 cal_time_us         1.72    1.72    1.72     1.72     us
-run_time_s          2508    2445    2501     2529     s
+run_time_s          676     677     687      677      s
 ==================  ======  ======  =======  =======  ====
 
 The gain peak lies inside the range at every corner. predicted_code is the
@@ -539,15 +541,13 @@ below the peak at 23, and either gives the held code 15. Over the codes the gain
 and the codes within 0.3 dB of the best gain include codes whose S11 is about
 -9.2 dB, so the plan's -12 dB design rule for that set is not met; the step
 is what lands the loop inside the S11 window. Under the eight mismatch seeds
-at tt of the same run the gain peak lay at code 23, the loop held code 18 or
-20, with S11 of -12.6 to -15.5 dB and calibration loss of 0.03 to 0.15 dB
-(seeds 1 to 7), and seed 8, whose search ended at 18, held 15 with 0.376 dB
-of loss and S11 of -17.4 dB. At Lg 6.8 nH the loop held code 15 with S11 of
+at tt of the same run the gain peak lay at code 22 to 24 and the loop held
+code 18 or 20, with S11 of -12.6 (seed 4) to -15.9 dB and calibration loss of 0.03 to 0.16 dB (seeds 1 to 7), and seed
+8, whose search ended at 18, held 15 with 0.376 dB of loss and S11 of
+-17.4 dB. At Lg 6.8 nH the loop held code 15 with S11 of
 -10.76 dB (-11.45 dB at the reset code) and at 9.2 nH code 25 with -14.50 dB
-(-9.75 dB at the reset code), the gain peak of the latter at code 31. The
-whole CI run took 6180 s of wall time and 568 CPU-minutes on this machine
-(8 cores), SIGNOFF OPEN for signoff/niscal.toml (25 of 30 spec items, the
-open ones pending) and SIGNOFF PASS for signoff/niscal_core.toml.
+(-9.75 dB at the reset code), the gain peak of the latter at code 31 and
+range_end high. Section 4.3 gives the run's time and verdicts.
 
 4.2 Power-up and reset in mid-search
 ------------------------------------
@@ -566,17 +566,28 @@ the same two targets had also ended at the code of its plain run (code 30).
 4.3 Continuous integration
 --------------------------
 
-One run of .ci/run on a fresh clone with an empty HOME, on 2026-12-22 on this
-machine (8 cores, AMD EPYC), took 2727 s of wall time and 217 minutes of CPU
-time (bash's `times`). pytest passed 120 cases in about 95 s. `signoff run
-signoff/niscal.toml` ended SIGNOFF OPEN with 25 of 29 spec items passed (the
-model and flow rows open) after 1865 s for the benches, in two waves of eight
-closed loops of 700 to 825 s each, and 717 s for the planted fault, which was
-caught. `signoff run signoff/niscal_core.toml` ended SIGNOFF PASS in under a
-minute. The 30-minute aim is missed and stays open.
+The last run of .ci/run on 2026-12-22, on a fresh clone with an empty HOME on
+this machine (8 cores, AMD EPYC), exited 0 after 2105 s of wall time and 197
+minutes of CPU time (bash's `times`). pytest passed 218 cases in 58 s.
+`signoff run signoff/niscal.toml` ended SIGNOFF OPEN with 29 of 30 spec items
+passed, the open one peak_interior_lg115 (pending, Section 2.13), after
+1831 s for the benches and 182 s for the three planted faults, each caught.
+`signoff run signoff/niscal_core.toml` ended SIGNOFF PASS (DRC, LVS,
+extraction, the core's gain row and the layout fault) in under a minute.
 
-A first run of the same day failed on the approach row (0.371 mV against
-0.1 mV), which led to Section 2.14.
+The benches start in the order of the rows that name them. The twelve
+calibrate runs of the corners and seeds ran in two waves of 662 to 688 s;
+the block benches, the model and the flow filled the slots beside the second
+wave, and the two detuned loops, whose rows come last, started at 989 and
+1139 s and ended the benches at 1830 s. The 300 core-minute budget is met;
+the 30-minute aim is missed by about 5 minutes, and the 160 CPU-minute aim by
+37 minutes. The machine of the earlier runs of the same day was about three
+times slower: the CI run before this one, with two more closed loops (power-up
+and reset in mid-search, since moved to make targets), took 6180 s and 568
+CPU-minutes there, with calibrate runs of 1911 to 2529 s.
+
+The first CI run of 2026-12-22, on the core's schematic, failed on the
+approach row (0.371 mV against 0.1 mV), which led to Section 2.14.
 
 4.4 Input network detuned
 -------------------------

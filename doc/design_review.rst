@@ -123,8 +123,8 @@ The table below lists the findings of the first review.
      - medium
      - Transient ends at done plus 100 ns; reltol of 1e-4.
      - calibrate prints run_time_s; .ci/run prints the total.
-     - 700 to 825 s a run in the CI run of 2026-12-22 against 360 s, listed
-       as open
+     - 662 to 691 s a run in the last CI run of 2026-12-22 against 360 s,
+       listed as open
    * - R12
      - The plan's time budget disagreed with its own text.
      - low
@@ -213,9 +213,10 @@ findings.
        bench rather than a closed loop.
      - calibrate prints run_time_s; .ci/run prints its wall and CPU time;
        slices split as extraction splits them, beside the schematic's.
-     - an extracted calibrate run takes about 2.3 times a schematic one
-       (design notes, Section 3.2), against 2; CI took 6180 s and 568 CPU-minutes; listed as
-       open
+     - an extracted calibrate run took about 2.3 times a schematic one in
+       slices side by side (design notes, Section 3.2), against 2, listed as
+       open; the last CI run took 2105 s and 197 CPU-minutes, within the
+       300 core-minute budget (design notes, Section 4.3)
    * - D2
      - The gain rises toward code 31 at every Lg and corner, so the loop lands
        near code 30 whatever the network is, worse than a fixed code.
@@ -228,8 +229,8 @@ findings.
      - rows peak_interior at every corner and under 8 seeds; closed loops
        with Lg at 0.85 and 1.15 times nominal at tt (rows s11, cal_loss and
        peak_interior of each); make detuned at 0.8 and 1.2.
-     - peak at codes 23, 23, 16 and 25 at the four corners and 23 under the
-       eight seeds; at 0.85 and 1.15 Lg S11 -10.76 and -14.50 dB after
+     - peak at codes 23, 23, 16 and 25 at the four corners and 22 to 24
+       under the eight seeds; at 0.85 and 1.15 Lg S11 -10.76 and -14.50 dB after
        calibration (extracted core). At 1.15 Lg the peak lies at code 31,
        so peak_interior_lg115 is open after three attempts. No offset
        cancellation is built, and no detuned loop was run under mismatch

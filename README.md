@@ -38,8 +38,8 @@ and sample paths are mirrored at the top.
 
 ## 1 Results
 
-The table below gives the main figures of the CI run of 2026-12-22 that first
-simulated the extracted core (`signoff run signoff/niscal.toml`). Every
+The table below gives the main figures of the last CI run of 2026-12-22
+(`signoff run signoff/niscal.toml`). Every
 whole-circuit figure comes from the extracted niscal_core with the bias, DAC,
 comparator and kit buffers on their schematics; the closed loop is a transient
 of the whole circuit with the search logic in cosimulation. Limits are the
@@ -48,7 +48,7 @@ every figure, the calibration sequence and the design choices.
 
 | figure | tt | worst corner or seed | limit |
 |---|---|---|---|
-| S11, 2.40 to 2.48 GHz, at the held code | -15.5 dB | -12.6 dB (a seed at tt) | -10 dB max |
+| S11, 2.40 to 2.48 GHz, at the held code | -15.5 dB | -12.6 dB (seed 4 at tt) | -10 dB max |
 | gain, source EMF to mixer load, 2.44 GHz | 16.6 dB | 16.2 dB (ff_cold) | 13 dB min |
 | closed-loop gain after calibration | 16.6 dB | 16.2 dB (ff_cold) | 13 dB min |
 | noise figure at 2.44 GHz | 2.37 dB | 2.81 dB (ss_hot) | 4.0 dB max |
@@ -145,13 +145,12 @@ doc/design_notes.rst.
 | `make flow` | the search logic through the stock OpenROAD flow |
 | `make plots` | the datasheet's plots from the runs above and those of `make test` |
 
-On this machine (8 cores, AMD EPYC) the CI run of 2026-12-22 on the
-extracted core took 6180 s of wall time and 568 minutes of CPU time, which
-.ci/run prints at its end, and each calibrate run 1911 to 2529 s with eight
-sharing the machine. The same tt run took about 900 s with three others.
-These are benchmarks, not tests, and they miss the project's aims (30
-minutes and 300 CPU-minutes for CI, 6 minutes a calibrate run), as
-signoff/pending says.
+On this machine (8 cores, AMD EPYC) the last CI run of 2026-12-22 took
+2105 s of wall time and 197 minutes of CPU time, which .ci/run prints at its
+end, with calibrate runs of 662 to 691 s, eight at a time. These are
+benchmarks, not tests. They meet the 300 core-minute budget and miss the
+30-minute aim and the 6-minute calibrate run, as signoff/pending says. The
+earlier runs of the same day were on a machine about three times slower.
 
 ## 5 Documents
 
