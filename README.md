@@ -10,9 +10,9 @@ the previous probe, and a search state machine sets a gate-node varactor
 through a 5-bit rppd string DAC. A ternary search of six decisions finds the
 code of highest gain, and the logic then steps three codes (five from code
 20 up) toward more varactor capacitance, because the best input match lies
-there. The
-whole calibration takes 56 clocks of 32 MHz (1.75 us) whatever the comparator
-answers, and the code is held when done rises.
+there. The whole calibration takes 56 clocks of 32 MHz (1.75 us) whatever the
+comparator answers, and the code is held when done rises. range_end rises
+with done when the gain peak lies at an end of the code range.
 
 ```
           Lg 8 nH (Q=10)          gate
@@ -72,8 +72,9 @@ the same day).
 | S11 at the held code | -10.76 dB | -15.49 dB | -14.50 dB |
 
 At 9.2 nH calibration turns a missed match into -14.5 dB. The gain peak
-there lies at code 31, at the end of the range, so the project's row for an
-interior peak at 1.15 Lg is missed and open in signoff/pending. The plot
+there lies at code 31, at the end of the range, so range_end is set and the
+project's row for an interior peak at 1.15 Lg is missed and open in
+signoff/pending. The plot
 below shows the three 32-code sweeps: gain less its peak, and worst S11 over
 the band, against code, with the held code starred (doc/gain_s11_code.png,
 written by doc/plots.py through `make plots`).
@@ -101,7 +102,10 @@ and the kit buffers (sg13g2_buf_2) through which each logic output reaches its
 analog pin. The search is rtl/niscal_search.sv, with the post-search step of
 three or five codes; rtl/niscal_cosim.sv wraps it for ngspice's d_cosim
 with Icarus, and model/search.py is the same search in Python, used as the
-reference of the cocotb bench (benches/logic/).
+reference of the cocotb bench (benches/logic/). flow/flow.py takes the search
+through the kit's stock OpenROAD flow. model/niscal_model.py is the model of
+errors and noise, fitted from block runs by the model bench
+(benches/model_bench.py).
 
 ## 3 Sign-off
 
