@@ -55,7 +55,7 @@ pin                 direction   function
 code0 to code4      to niscal   varactor code, code4 most significant
 det_en              to niscal   detector load on, high from reset to done
 track               to niscal   detector output onto C_hold
-sample              to niscal   C_hold level copied onto C_prev
+sample              to niscal   detector output onto C_prev
 cmp_clk             to niscal   comparator strobe
 better              to logic    high when hold is above prev at the strobe
 ==================  ==========  ==============================================

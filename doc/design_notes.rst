@@ -744,6 +744,12 @@ launched on the falling edge. The worst path between registers is the
 half-clock path into sample_gate, a falling-edge register, with 14.39 ns of
 slack at the slow corner. The hold figure is the path from better into the
 search range at the fast corner, which the flow repaired to its 0.1 ns margin.
+The constraints give better and every output 20% of the clock period outside
+the block, a budget chosen here for the buffers and wiring to the analog
+pins, and make rst_n a false path, because its release is re-timed by the
+two-register synchroniser and every other register holds its reset value
+until the synchroniser's second stage rises. The reset's recovery and removal
+are therefore not timed.
 
 4.8 Model against the transistors
 ---------------------------------
