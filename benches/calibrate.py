@@ -44,26 +44,6 @@ RAMP        = 1e-6          # supply and reference ramp of the power-up run
 MIDWAY      = 24            # clock at which the reset-midway run asserts reset
 
 
-def spiceinit(folder):
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise measure.MeasureError("PDK_ROOT is not set")
-    osdi = Path(pdk) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-def run_ngspice(folder, name, deck):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in result.stdout.lower().replace("errors: 0", ""):
-        raise measure.MeasureError(f"ngspice failed on {name}.sp, see {name}.log")
-    return result.stdout
-
-
 def probe_values(text):
     values = []
     for device in PROBES:
@@ -127,7 +107,7 @@ def closed_loop(folder, header, netlist, vdd, lg, powerup=False, midway=False):
     start = release + ((MIDWAY + 2) * CLOCK if midway else 0)
     stop = start + CAL_CLOCKS * CLOCK + AFTER_DONE
     deck = transient_deck(header, netlist, vdd, vvp, stop, lg, release, powerup, midway)
-    text = run_ngspice(folder, "transient", deck)
+    text = decks.run_ngspice(folder, "transient", deck)
     names = ["out", "emf", "idd", "done", "c0", "c1", "c2", "c3", "c4", "range_end", "hold", "prev"]
     t, wave = measure.read_wrdata(folder / "tran.txt", names)
 
@@ -166,7 +146,7 @@ def small_signal_deck(header, netlist, vdd, code, lg):
 
 
 def small_signal(folder, header, netlist, vdd, code, lg):
-    text = run_ngspice(folder, "small_signal", small_signal_deck(header, netlist, vdd, code, lg))
+    text = decks.run_ngspice(folder, "small_signal", small_signal_deck(header, netlist, vdd, code, lg))
     noise = measure.parse_results(text, ["nf_db"])
     gain, s11 = measure.parse_sweep(text)
     return noise, gain, s11, probe_values(text)
@@ -188,7 +168,7 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    spiceinit(folder)
+    decks.spiceinit(folder)
 
     loop, drawn_loop = closed_loop(folder, header, netlist, vdd, options.lg,
                                    options.powerup, options.reset_midway)

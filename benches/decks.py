@@ -1,11 +1,15 @@
 # ==============================================================================
-# decks.py  Placeholder filling of the bench decks
+# decks.py  Filling and running of the bench decks
 # ==============================================================================
 # A placeholder is @{name}. Plain @ (device parameters) and braces (ngspice
 # parameter expressions) are left alone.
 
+import os
 import re
+import subprocess
 from pathlib import Path
+
+import measure
 
 PLACEHOLDER = re.compile(r"@\{([A-Za-z_]\w*)\}")
 
@@ -37,3 +41,25 @@ def fill(template, values):
     if unknown:
         raise DeckError(f"{path.name} has no placeholder {', '.join(unknown)}")
     return PLACEHOLDER.sub(lambda match: str(values[match.group(1)]), text)
+
+
+def spiceinit(folder):
+    """ngspice start-up file of a run folder: one thread and the kit's models."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise measure.MeasureError("PDK_ROOT is not set")
+    osdi = Path(pdk) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run_ngspice(folder, name, deck):
+    """Write the deck into the folder, run it in batch and return its output."""
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "error" in result.stdout.lower().replace("errors: 0", ""):
+        raise measure.MeasureError(f"ngspice failed on {name}.sp, see {name}.log")
+    return result.stdout

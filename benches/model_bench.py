@@ -10,7 +10,6 @@ import csv
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -72,26 +71,6 @@ def environment(name):
     if not value:
         raise measure.MeasureError(f"{name} is not set; the bench runs under signoff")
     return value
-
-
-def spiceinit(folder):
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise measure.MeasureError("PDK_ROOT is not set")
-    osdi = Path(pdk) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-def run_ngspice(folder, name, deck):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in result.stdout.lower().replace("errors: 0", ""):
-        raise measure.MeasureError(f"ngspice failed on {name}.sp, see {name}.log")
-    return result.stdout
 
 
 def mismatch_header(text, seed):
@@ -275,7 +254,7 @@ def coil_resistance(inductance):
 
 
 def port_run(folder, name, template, values):
-    text = run_ngspice(folder, name, decks.fill(template, values))
+    text = decks.run_ngspice(folder, name, decks.fill(template, values))
     y = port_admittance(*parse_ports(text))
     density = parse_tagged(text, "noise", 1)[0]
     return y, density, parse_dc(text)
@@ -292,7 +271,7 @@ def block_values(header, netlist, vdd, coils):
 
 def varactor_run(folder, header, netlist, vdd, gate_dc):
     values = {"header": header, "netlist": netlist, "vdd": vdd, "gate_dc": gate_dc}
-    rows = parse_codes(run_ngspice(folder, "varactor", decks.fill(VARACTOR_DECK, values)), "varactor", 2)
+    rows = parse_codes(decks.run_ngspice(folder, "varactor", decks.fill(VARACTOR_DECK, values)), "varactor", 2)
     return rows[:, 0] + 1j * rows[:, 1]
 
 
@@ -315,7 +294,7 @@ def detector_run(folder, header, netlist, vdd, out_dc):
         "dwell":        DETECTOR_DWELL,
         "window":       DETECTOR_WINDOW,
     }
-    text = run_ngspice(folder, "detector", decks.fill(DETECTOR_DECK, values))
+    text = decks.run_ngspice(folder, "detector", decks.fill(DETECTOR_DECK, values))
     return nm.Detector(np.array(DETECTOR_STEPS), parse_detector(text, len(DETECTOR_STEPS)))
 
 
@@ -326,7 +305,7 @@ def comparator_runs(folder, header_text, netlist, vdd, level):
         header.write_text(mismatch_header(header_text, seed))
         values = {"header": header, "netlist": netlist, "vdd": vdd, "iref": IREF, "level": level,
                   "bound": COMPARATOR_BOUND, "trials": COMPARATOR_TRIALS}
-        text = run_ngspice(folder, f"comparator_seed{seed}", decks.fill(COMPARATOR_DECK, values))
+        text = decks.run_ngspice(folder, f"comparator_seed{seed}", decks.fill(COMPARATOR_DECK, values))
         offsets.append(parse_offset(text))
     return np.array(offsets)
 
@@ -334,7 +313,7 @@ def comparator_runs(folder, header_text, netlist, vdd, level):
 def circuit_run(folder, header, netlist, vdd, noise_code):
     values = {"header": header, "netlist": netlist, "root": ROOT, "vdd": vdd, "iref": IREF,
               "noise_code": noise_code}
-    text = run_ngspice(folder, "circuit", decks.fill(CIRCUIT_DECK, values))
+    text = decks.run_ngspice(folder, "circuit", decks.fill(CIRCUIT_DECK, values))
     gain, s11 = parse_circuit(text, len(nm.BAND))
     noise = parse_code_value(text, "nf", noise_code)
     return gain, s11, noise
@@ -406,7 +385,7 @@ def main():
     netlist = environment("SIGNOFF_NETLIST")
     vdd = float(environment("SIGNOFF_VDD"))
     temperature = float(environment("SIGNOFF_TEMP")) + 273.15
-    spiceinit(folder)
+    decks.spiceinit(folder)
     coils = nm.coils_from_circuit(CIRCUIT_FILE.read_text())
     omega = nm.OMEGA_TONE
 

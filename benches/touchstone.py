@@ -101,7 +101,7 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    calibrate.spiceinit(folder)
+    decks.spiceinit(folder)
 
     _, gain, s11, _ = calibrate.small_signal(folder, header, netlist, vdd, 0, "8n")
     peak = measure.code_sweep_figures(gain, s11, 0)["peak_code"]
@@ -109,7 +109,7 @@ def main():
 
     values = {"header": header, "netlist": netlist, "root": ROOT, "vdd": vdd, "reference": calibrate.IREF}
     values.update({f"bit{k}": vdd if code >> k & 1 else 0 for k in range(5)})
-    calibrate.run_ngspice(folder, "touchstone", decks.fill(DECK, values))
+    decks.run_ngspice(folder, "touchstone", decks.fill(DECK, values))
     frequency, y = admittance(read_port(folder / "port1.txt"), read_port(folder / "port2.txt"))
 
     check = float(np.interp(F_CHECK, frequency, emf_gain_db(frequency, y)))

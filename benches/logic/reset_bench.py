@@ -88,6 +88,14 @@ async def release(dut):
     dut.rst_n.value = 1
 
 
+async def outputs_in_reset(dut, observer):
+    """Outputs 1 ps after reset is asserted, with better unknown."""
+    dut.rst_n.value = 0
+    dut.better.value = "X"
+    await Timer(1, unit="ps")
+    return observer.sample()
+
+
 # ------------------------------------------------------------------------------
 # Test
 # ------------------------------------------------------------------------------
@@ -130,10 +138,7 @@ async def test_reset_unknowns(dut):
     strobe_task.cancel()
     if str(dut.cmp_clk.value) != "1":
         problems.append("cmp_clk low when reset was asserted in mid-search")
-    dut.rst_n.value = 0
-    dut.better.value = "X"
-    await Timer(1, unit="ps")
-    outputs = observer.sample()
+    outputs = await outputs_in_reset(dut, observer)
     if outputs != reset_state(reference.probes[0]):
         problems.append(f"outputs {outputs} after reset in mid-search")
     await ClockCycles(dut.clk, RESET_CLOCKS)
@@ -160,10 +165,7 @@ async def test_reset_unknowns(dut):
         problems.append(f"run to the end of the range {difference}")
     if not edge.range_end or trace[-1][1][OUTPUTS.index("range_end")] != 1:
         problems.append("range_end not set by a search that ends at the end of the range")
-    dut.rst_n.value = 0
-    dut.better.value = "X"
-    await Timer(1, unit="ps")
-    outputs = observer.sample()
+    outputs = await outputs_in_reset(dut, observer)
     if outputs != reset_state(edge.probes[0]):
         problems.append(f"outputs {outputs} after reset with range_end set")
 
