@@ -153,7 +153,8 @@ IIP3, two tones of -35 dBm (dBm)               -7.06                            
 The plot below gives the gain from the source EMF to the mixer load and S11
 into the loaded LNA against frequency at each corner, at the code that the
 search and the step give for that corner's 32-code sweep (AC runs of the
-extracted core by `make touchstone`, ideal comparator, no mismatch). The
+extracted core by `make touchstone` on 2026-12-22, ideal comparator, no
+mismatch). The
 closed loop held that code at tt, ss_cold and ff_cold, and code 15 in place
 of 18 at ss_hot.
 
@@ -256,7 +257,8 @@ cancellation is built.
 6.1 Input network and LNA
 -------------------------
 
-M1 is 20 fingers of 10 um at 0.13 um in the RF model, at 3.6 mA. Its width is
+M1 is 20 fingers of 10 um at 0.13 um in the RF model, sized for 3.6 mA
+(18 uA/um). Its width is
 the least that still gives the real part for a match at 0.85 Lg, and a smaller
 M1 leaves more of the gate susceptance to the varactor. Ls of 2.0 nH sets the
 real part for 0.85 to 1.15 Lg on the extracted core. The cascode M2 is a plain
@@ -272,7 +274,8 @@ capacitor, so that its reactance is small at 0.85 Lg.
 The varactor is an inversion-mode nMOS of 20 fingers of 6 um at 0.24 um, in
 two-finger cells of the RF model, because only that model has the channel
 resistance that sets its Q, and each instance has one gate resistance that
-ng does not divide. L of 0.24 um keeps its Q near 30, since a lossier varactor
+ng does not divide. L of 0.24 um keeps its Q at 15.6 to 22 over the codes at
+the four corners (varactor bench of the CI run, schematic), since a lossier varactor
 tilts the gain toward code 31. Its gate is AC-coupled through C_c of 4.1 pF
 and biased from vdd through R_v of about 12 kOhm, so that vtune swings the
 channel through its whole C-V transition. R_v is low so that a code step
@@ -343,7 +346,8 @@ where S11 is -9.3 dB. The model's only mismatch is the comparator offset.
 rtl/niscal_search.sv goes through the kit's stock OpenROAD flow by
 flow/flow.py and is timed after extraction at the slow (1.08 V, 125 C) and
 fast (1.32 V, -40 C) libraries with a 5% derate. The table below gives the
-figures of its run of 2026-12-22.
+figures of the flow bench of the CI run of 2026-12-22 (die, cells from the
+same flow run by `signoff sim` that day, with the same slacks).
 
 ==========================  ===============  ====
 figure                      value            unit
@@ -362,7 +366,8 @@ range_end is set when the search ends on code 1 or 30, which only the answer
 sequence that keeps one end of the range at every decision reaches. A gain
 that still rises at an end of the range, or a peak on codes 0, 1, 30 or 31,
 sets it; a single peak from code 3 to 28 never does. In the closed loop at
-tt with Lg of 9.6 nH (`make detuned`) the search ended on code 30, the loop
+tt with Lg of 9.6 nH (`make detuned`, extracted core, 2026-12-22) the search
+ended on code 30, the loop
 held code 25 with S11 of -17.0 dB, and range_end rose with done.
 
 8 Limits not met

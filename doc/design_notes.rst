@@ -414,6 +414,32 @@ drawn core with the varactor at code 16, less the varactor block's admittance
 at that code. The varactor's capacitance and Q at every code still come from
 circuits/varactor.sp through the DAC. The schematic fit is printed as m1_*.
 
+2.19 IIP3 deck without an operating point
+-----------------------------------------
+
+A run of the iip3 bench by itself on the extracted core timed out after
+30 minutes (`signoff sim`, tt, 2026-12-22). Its deck held track and sample
+low, so hold and prev floated, and gmin and source stepping both failed; the
+transient operating point that followed, at reltol 1e-5, did not finish. The
+deck also still set code 30, the code that the first circuit held at tt.
+
+Fix: track and sample are held high, as in the small-signal deck of the
+calibrate bench (Section 2.15), so that the follower drives both caps, and
+the code is 18, the code held at tt on the extracted core. The operating
+point then converged and the run took 395 s (IIP3 -7.06 dBm).
+
+2.20 A bench module hid the model package
+-----------------------------------------
+
+The model bench was first written as benches/model.py. The benches put their
+own folder on the Python path, and model/ had no __init__.py, so it was a
+namespace package, which a module of the same name anywhere on the path
+takes precedence over. `from model.search import ...` then found the bench
+script, and the cocotb bench and the Touchstone tests failed on import.
+
+Fix: the bench is benches/model_bench.py, model/ has an __init__.py, and the
+logic runner puts the project root first on the path that cocotb hands on.
+
 3 Figures still missed
 ======================
 
@@ -445,9 +471,11 @@ The best figure of the first circuit was 19 minutes of wall time for the tt
 run with 8 simulations sharing the machine (calibrate bench, tt, with
 benches/calibrate.py run directly). With the re-centred core (Section 2.11) a
 tt run took 632 s with about nine simulations sharing the machine, and the old
-circuit took 625 s in a run beside it. In the CI run of 2026-12-22, with eight
-runs sharing the machine, each took 699 to 825 s. The row stays open in
-signoff/pending.
+circuit took 625 s in a run beside it. In the first CI run of 2026-12-22, with
+eight runs sharing the machine, each took 699 to 825 s (schematic core). On
+the extracted core the last CI run of that day took 662 to 691 s a run, eight
+at a time, on a machine about three times faster than that of the CI run
+before it (Section 4.3). The row stays open in signoff/pending.
 
 3.2 Cost of the extracted closed loop
 -------------------------------------

@@ -62,21 +62,24 @@ The table below lists the findings of the first review.
        capacitance) and held at vdd by R_v of about 12 kOhm; the DAC window
        spans the C-V transition at every corner.
      - varactor bench prints C and Q at every code; tuning_range row.
-     - c_ratio 2.50 to 2.67 at the four corners (CI run of 2026-12-22)
+     - c_ratio 2.43 to 2.55 at the four corners (last CI run of 2026-12-22,
+       schematic varactor)
    * - R4
      - A matched input with a 1 kOhm load gives 28 to 31 dB and clips at
        -30 dBm.
      - medium
-     - R_L of 300 Ohm sets the gain near 15 dB.
+     - R_L of 300 Ohm sets the gain near 16 dB.
      - calibrate prints gain_db and loop_gain_db; iip3 row.
-     - 14.72 against 14.71 dB at tt; IIP3 -6.5 dBm (CI run of 2026-12-22)
+     - 17.31 against 17.29 dB at ss_cold, 16.62 against 16.61 dB at tt; IIP3
+       -7.06 dBm (last CI run of 2026-12-22, extracted core)
    * - R5
      - At ss_hot every source is hotter than the 290 K source and the varactor
        loss adds about 0.4 dB.
      - medium
      - NF target 2.6 dB at tt; varactor Q above 15 at 105 C.
      - nf row at every corner.
-     - 3.05 dB at ss_hot, 2.59 dB at tt (CI run of 2026-12-22)
+     - 2.81 dB at ss_hot, 2.37 dB at tt (last CI run of 2026-12-22, extracted
+       core)
    * - R6
      - A small input pair gives 3.9 mV of offset, and kickback onto a floating
        C_prev against a driven C_hold biases the decision.
@@ -103,7 +106,8 @@ The table below lists the findings of the first review.
      - R_b of 5 kOhm settles the gate bias in about 30 ns, and R_v of 12 kOhm
        the varactor gate.
      - approach bench: hold at the strobe reached from 4 codes below and above.
-     - 0.038 mV at tt against 0.1 mV, after R_v was lowered (design notes,
+     - 0.045 mV at tt against 0.1 mV (last CI run of 2026-12-22, extracted
+       core), after R_v was lowered (design notes,
        Section 2.14)
    * - R9
      - At ss_cold a minimum-length switch barely conducts at the held level.
