@@ -14,7 +14,7 @@ CROSSING_BENCHES := varactor dac copy comparator stability
 
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: setup sim-typ sim-corners crossings detuned touchstone yield flow test powerup reset-midway plots layout clean
+.PHONY: setup sim-typ sim-corners crossings detuned mismatch-corners touchstone yield flow test powerup reset-midway plots layout clean
 
 # ------------------------------------------------------------------------------
 # Environment
@@ -45,6 +45,11 @@ reset-midway: setup layout
 crossings: setup layout
 	signoff sim -j 2 --samples 0 --corner $(CROSSING_CORNERS) --out build/crossings \
 		$(CROSSINGS) $(CROSSING_BENCHES)
+
+# Closed loops under the eight mismatch seeds at ss_cold and at ff, 1.08 V, 105 C
+mismatch-corners: setup layout
+	signoff sim -j $(shell nproc) --samples 8 --corner ss_cold,ff_hot_1v08 --out build/mismatch_corners \
+		$(CROSSINGS) calibrate
 
 detuned: setup layout
 	signoff sim -j 2 --samples 0 --corner tt --out build/detuned \

@@ -22,7 +22,7 @@ sys.path.insert(0, str(ROOT))
 
 import decks  # noqa: E402
 import measure  # noqa: E402
-from model.search import RESET_CODE, landing_code  # noqa: E402
+from model.search import DECISIONS, RESET_CODE, search  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Bench constants
@@ -33,8 +33,8 @@ AC_DECK     = HERE / "calibrate_ac.sp"
 # The tone and clock are also written in the loop deck, and both must match.
 F_TONE      = 2.44e9
 CLOCK       = 31.25e-9      # 32 MHz
-RESET_END   = 2 * CLOCK
-CAL_CLOCKS  = 56
+RESET_END   = 2.5 * CLOCK  # mid-cycle, so that every clock counts
+CAL_CLOCKS  = 62
 AFTER_DONE  = 100e-9
 STEP_SETTLE = 40e-9         # DAC and gate after the post-search step
 IREF        = 88e-6
@@ -108,7 +108,8 @@ def closed_loop(folder, header, netlist, vdd, lg, powerup=False, midway=False):
     stop = start + CAL_CLOCKS * CLOCK + AFTER_DONE
     deck = transient_deck(header, netlist, vdd, vvp, stop, lg, release, powerup, midway)
     text = decks.run_ngspice(folder, "transient", deck)
-    names = ["out", "emf", "idd", "done", "c0", "c1", "c2", "c3", "c4", "range_end", "hold", "prev"]
+    names = ["out", "emf", "idd", "done", "c0", "c1", "c2", "c3", "c4", "range_end", "hold", "prev",
+             "strobe", "sample"]
     t, wave = measure.read_wrdata(folder / "tran.txt", names)
 
     t_done = measure.first_crossing(t, wave["done"], vdd / 2, after=start)
@@ -119,7 +120,11 @@ def closed_loop(folder, header, netlist, vdd, lg, powerup=False, midway=False):
     emf = measure.tone_amplitude(t, wave["emf"], F_TONE, *window)
     code = measure.bits_to_code([np.interp(window[1], t, wave[f"c{k}"]) for k in range(5)], vdd)
     power = vdd * measure.window_mean(t, -wave["idd"], *window)
+    same_code = measure.same_code_differences(t, wave["hold"], wave["prev"], wave["strobe"], wave["sample"],
+                                              vdd / 2, DECISIONS, after=start)
     return {
+        "same_code_mv": abs(measure.worst_magnitude(same_code)) * 1e3,
+        "same_code_signed_mv": measure.worst_magnitude(same_code) * 1e3,
         "cal_time_us": (t_done - start) * 1e6,
         "cal_code": code,
         "range_end": flag_at_end(t, wave["range_end"], vdd),
@@ -183,11 +188,12 @@ def main():
     sweep = measure.code_sweep_figures(gain, s11, cal_code)
     figures.update(sweep)
 
-    # reset and predicted codes
-    predicted = landing_code(sweep["peak_code"])
+    # reset code, and the ideal search on this run's own sweep
+    predicted = search(gain).code
     figures["reset_code"] = RESET_CODE
     figures["gain_reset_db"], figures["s11_reset_db"] = measure.sweep_at(gain, s11, RESET_CODE)
     figures["predicted_code"] = predicted
+    figures["landing_error"] = abs(cal_code - predicted)
     _, figures["s11_predicted_db"] = measure.sweep_at(gain, s11, predicted)
 
     for code in range(32):

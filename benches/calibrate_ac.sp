@@ -14,7 +14,7 @@
 * ------------------------------------------------------------------------------
 * Top and mixer load
 * ------------------------------------------------------------------------------
-Xtop   rfin out iref lc0 lc1 lc2 lc3 lc4 len ltr lsa lck better vdd 0 niscal lg=@{lg}
+Xtop   rfin out iref lc0 lc1 lc2 lc3 lc4 len ltr lsa lck lsw better vdd 0 niscal lg=@{lg}
 Vdd    vdd  0    @{vdd}
 Iref   vdd  iref @{reference}
 Cmix   out  vdd  200f
@@ -39,6 +39,7 @@ Ven    len  0    0
 Vtr    ltr  0    @{vdd}
 Vsa    lsa  0    @{vdd}
 Vck    lck  0    0
+Vsw    lsw  0    0
 
 * ------------------------------------------------------------------------------
 * Runs
@@ -68,6 +69,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
     let level = @{vdd} * (floor($code / 16) - 2 * floor($code / 32))
     alter vc4 dc = $&level
 
+    * A failed ac leaves the last plot current, so the old plots go first
+    * and a failure leaves no vector to print.
+    destroy all
     ac lin 9 2.4e9 2.48e9
     let zin = v(rfin) / (-i(vs))
     let s11 = db((zin - 50) / (zin + 50))

@@ -60,6 +60,20 @@ def run_ngspice(folder, name, deck):
     path.write_text(deck)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in result.stdout.lower().replace("errors: 0", ""):
-        raise measure.MeasureError(f"ngspice failed on {name}.sp, see {name}.log")
+    if result.returncode != 0:
+        raise measure.MeasureError(f"ngspice exited with {result.returncode} on {name}.sp, see {name}.log")
+    problems = ngspice_problems(result.stdout + "\n" + result.stderr)
+    if problems:
+        raise measure.MeasureError(f"ngspice failed on {name}.sp ({problems[0]}), see {name}.log")
     return result.stdout
+
+
+# ngspice exits 0 after a failed measure or analysis and writes the error to
+# stderr, and a failed measure keeps its old value, so every line is read.
+PROBLEM = re.compile(r"\berror\b|\bfailed!|timestep too small", re.IGNORECASE)
+
+
+def ngspice_problems(text):
+    """Lines of ngspice output that report an error or a failed measure."""
+    lines = [line.strip() for line in text.splitlines()]
+    return [line for line in lines if PROBLEM.search(line.replace("errors: 0", ""))]

@@ -73,6 +73,47 @@ def first_crossing(time, value, level, after=0.0, rising=True):
     return time[k - 1] + fraction * (time[k] - time[k - 1])
 
 
+def crossings(time, value, level, rising=True):
+    """Interpolated times of every crossing of level in one direction."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if len(time) < 2 or len(time) != len(value):
+        raise MeasureError("a crossing needs a record of two or more points")
+    above = value > level
+    edges = np.flatnonzero(above[1:] & ~above[:-1]) if rising else np.flatnonzero(above[:-1] & ~above[1:])
+    fraction = (level - value[edges]) / (value[edges + 1] - value[edges])
+    return time[edges] + fraction * (time[edges + 1] - time[edges])
+
+
+def same_code_differences(time, hold, prev, strobe, sample, level, count, after=0.0, before=0.2e-9):
+    """hold less prev just before the first strobe after each sample opening.
+
+    In the first probe of a decision hold and prev carry the same code, so
+    their difference at that strobe is an error of every decision.
+    """
+    openings = crossings(time, sample, level, rising=False)
+    openings = openings[openings > after]
+    strobes = crossings(time, strobe, level, rising=True)
+    if len(openings) != count:
+        raise MeasureError(f"expected {count} sample openings, found {len(openings)}")
+    differences = []
+    for opening in openings:
+        later = strobes[strobes > opening]
+        if len(later) == 0 or later[0] - before < opening:
+            raise MeasureError(f"no strobe after the sample opening at {opening:.4g} s")
+        at = later[0] - before
+        differences.append(float(np.interp(at, time, hold) - np.interp(at, time, prev)))
+    return differences
+
+
+def worst_magnitude(values):
+    """The value of largest magnitude, with its sign."""
+    values = [float(value) for value in values]
+    if not values or not all(math.isfinite(value) for value in values):
+        raise MeasureError("no finite values to pick the worst from")
+    return max(values, key=abs)
+
+
 def tone_amplitude(time, value, frequency, start, stop):
     """Peak amplitude of one tone over a whole number of periods in [start, stop]."""
     periods = math.floor((stop - start) * frequency + 1e-6)

@@ -440,6 +440,69 @@ script, and the cocotb bench and the Touchstone tests failed on import.
 Fix: the bench is benches/model_bench.py, model/ has an __init__.py, and the
 logic runner puts the project root first on the path that cocotb hands on.
 
+2.21 Detector not settled at the first probe
+--------------------------------------------
+
+The closed loop started with track and sample low, so hold and prev sat at
+the level that the operating point left on them (926 mV at tt, 1024 mV at
+ss_hot) until the first probe, where they fell toward the detector's level
+through the charge shared with the follower. At ss_hot hold was still falling
+about 13 mV a clock when prev froze, and read 13.1 mV below prev at the first
+strobe, where both carried code 10 (transient of the calibrate bench,
+`signoff sim`, extracted core, 2026-12-22, the design before this change).
+The first decision therefore kept code 10 against code 21, which has 0.43 dB
+more gain, and the loop held 15 where the ideal search on its own sweep holds
+18.
+
+Fix: the logic holds track and sample high in reset and through the wait, so
+the operating point drives both caps and they settle with the detector for
+eight clocks before the first probe. The calibrate bench prints landing_error,
+the held code less the code that the ideal search holds on the run's own
+sweep, with a project row of 1 at every corner. At tt it is 0 (signoff sim,
+extracted core, 2026-12-22).
+
+2.22 Equal codes that read unequal
+----------------------------------
+
+sample fell half a clock before track, so the sample switch's charge kicked
+the follower while hold still tracked it, and hold froze 15 ns later with part
+of that kick. At the first strobe of each decision, where hold and prev carry
+the same code, the same transients read hold less prev of +0.19 to +0.24 mV
+at tt and +0.13 to +0.21 mV at ss_hot in decisions 2 to 6, an error of every
+decision. The copy bench read 0.02 mV, because its timing was not the loop's.
+
+Fix: track and sample fall at the same falling clock edge through one gate in
+the logic, so both caps freeze at once on their mirrored paths and take equal
+switch charge. The copy bench now follows the search's timing (a wait with
+both switches closed, a first probe, a second probe with both strobes and the
+swap, and the next first probe). The calibrate bench prints same_code_mv, the
+largest difference at the first-probe strobes of its own loop. Without
+mismatch it is 0.00 mV at tt (signoff sim, extracted core, 2026-12-22), and
+the copy bench reads 0.00 mV at its same-code strobe at tt. Under mismatch the
+difference stays (Section 3.3).
+
+2.23 Two strobes and the side that an undecided pair keeps
+----------------------------------------------------------
+
+Each pair is now strobed with the comparator's inputs straight and then
+crossed, and a pair whose strobes agree keeps its first probe's side, so that
+the side it keeps alternates from one decision to the next. Working the rule
+through the model of the search (model/search.py, strobe by strobe, with the
+offset referred to the negative input and a share k of 0.65 of the difference
+reaching the crossed strobe) shows what it does and does not remove. With a
+positive offset both strobes can never read 1, so the pair answer is exactly
+the straight strobe's, as with one strobe. With a negative offset the second
+probe wins only above the offset over k, so the first probe is favoured by up
+to 1.5 times the offset. A study of 20,000 random single-peaked curves at an
+offset of 3 mV (a script outside the project, 2026-12-22) found the search
+ending more than the dead band below the top in 358 cases for both rules at
++3 mV, and in 366 (one strobe) against 870 (two strobes) at -3 mV. A decided
+pair is never wrong, and the comparator's offset no longer picks the side of
+an undecided pair, but the dead band still sets where a flat top ends. The
+cocotb bench and the model tests keep cases of both tie sides. A rule that
+drops both outer thirds of an undecided pair, whose peak most likely lies
+between its probes, is the next step and has not been tried.
+
 3 Figures still missed
 ======================
 
@@ -531,6 +594,37 @@ On the retuned design the extracted calibrate runs took 1755 to 1816 s each
 against 699 to 825 s for the schematic runs of the first CI run of 2026-12-22
 with eight sharing the machine: about 2.3 times. The aim of 2 times stays open
 in signoff/pending.
+
+3.3 Same-code difference under mismatch
+---------------------------------------
+
+Freezing hold and prev at one edge removes the systematic difference, but the
+charge of the track and sample switches still differs from device to device.
+The copy bench, which follows the search's timing, read the same-code
+difference under the eight fixed seeds at tt (`signoff sim --samples 8`,
+schematic, 2026-12-22). The attempts, each a copy of the project:
+
+=============================================  ============  ============  ====================
+detector variant                               sigma         worst         copy_error at ss_cold
+=============================================  ============  ============  ====================
+as built: switches 8 um (nMOS l = 1 um) and    0.20 mV       0.41 mV       0.02 mV
+8 um (pMOS), C_hold and C_prev 0.6 pF
+1. C_hold and C_prev of 1.2 pF                 0.11 mV       0.23 mV       not run
+2. switches of 2 um                            0.11 mV       0.18 mV       not run
+3. both of the above                           0.06 mV       0.13 mV       0.29 mV
+4. 20 kOhm in series with each switch gate     0.11 mV       0.23 mV       not run
+=============================================  ============  ============  ====================
+
+The worst figure is the largest of the same-code and following-probe strobes;
+the same-code strobe alone read 0.08 mV at worst in attempt 3. Attempt 3 is
+the only one near the 0.1 mV row, but at ss_cold its small switches no longer
+re-track hold within two and a half clocks after a strobe (copy_error
+0.29 mV against the 0.2 mV row), and its detector falls at 0.20 mV/ns against
+0.47 mV/ns. None is drawn. The next step is a larger hold cap with switches
+that keep their conductance at ss_cold (a bootstrapped gate or a lower-
+threshold device), or the comparison of each pair in both probe orders, which
+cancels the difference at the cost of a probe a decision and needs a faster
+clock to stay inside 2 us. same_code_mismatch stays open in signoff/pending.
 
 4 Recorded runs
 ===============

@@ -291,7 +291,144 @@ findings.
      - copy bench.
      - kept
 
-5 Runs
+5 Review of the signed-off design
+================================
+
+The design as it stood when every binding row was first met on the extracted
+core was read again, with closed loops outside CI and the CI run's own
+waveforms, and the plan changes that followed were reviewed once more. The
+table below lists the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 20 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - E1
+     - ss_cold under the eight mismatch seeds: three seeds held code 18 with
+       S11 of -9.43, -9.06 and -9.61 dB, four held 15, and every seed ended 4
+       to 8.8 dB worse than the reset code. The gain is within 0.008 dB from
+       code 15 to 31 there.
+     - high
+     - Decisions that the offset and settling cannot move, a window that
+       follows the varactor, and every corner judged by a validated model.
+     - make mismatch-corners (eight seeds at ss_cold and at ff, 1.08 V, 105 C);
+       model yield rows.
+     - open: the decisions are built (E3, E4, E9, E10); the window and the
+       model rows are later work, and mismatch-corners has not been run on this
+       design
+   * - E2
+     - tt under the eight seeds: four seeds held code 20 with S11 of -12.6 to
+       -13.0 dB where the nominal search holds 18 (-15.5 dB) and the reset code
+       gives -14.2 dB.
+     - high
+     - As E1.
+     - s11_mismatch at -10 dB today; a -12 dB row comes with the window.
+     - open: see Section 6 for the seeds of the last CI run
+   * - E3
+     - The detector fell from its idle level while the first probe was sampled
+       (hold 1024 mV at the op at ss_hot, still falling about 25 mV a clock in
+       the first probe), so the first decision kept code 10 over code 21 and
+       the loop held 15.
+     - high
+     - track and sample are high from reset through the wait, so hold and prev
+       settle with the detector before the first probe, and the operating point
+       drives them.
+     - landing_error, at most 1 at every corner (project row).
+     - fixed at tt: landing_error 0 (signoff sim, extracted core); the other
+       corners in the CI run
+   * - E4
+     - At the first-probe strobe hold and prev carried the same code yet
+       differed by 0.13 to 0.35 mV, because sample opened 15 ns before track.
+     - medium
+     - track and sample fall at the same clock edge through one gate in the
+       logic, so both caps freeze at the same instant with equal switch charge;
+       the copy bench follows the search's timing.
+     - same_code_mv at 0.1 mV or less at every corner and seed (project rows);
+       copy bench.
+     - fixed without mismatch (same_code 0.00 mV at tt); open under mismatch,
+       where switch charge mismatch leaves up to 0.41 mV (copy bench, 8 seeds,
+       design notes 3.3)
+   * - E5
+     - The DAC's window is a fixed share of vdd, so at ss_cold codes 16 to 31
+       barely tune and at ff, 1.08 V, 105 C the gain still rises at code 31.
+     - high
+     - Window centre from a varactor replica with matched body bias.
+     - peak_interior at the crossings; C per code from the varactor bench.
+     - open (later work)
+   * - E6
+     - The fixed step of three or five codes lands where S11 falls about 1.3 dB
+       a code.
+     - medium
+     - Step sized in capacitance on the new window.
+     - match centre at the held code; Touchstone files.
+     - open (later work)
+   * - E7
+     - model_gain is met by construction at code 16, the yield draws offsets
+       from six seeds, and the search was modelled with one comparison a
+       decision.
+     - medium
+     - The model predicts each loop's held code from its own sweep and offset,
+       with offsets from the comparator bench.
+     - model rows on the held code and on S11.
+     - open: model/search.py now searches strobe by strobe with the offset's
+       dead band (tests/test_search_model.py); the model rows are later work
+   * - E8
+     - Bench faults: ngspice errors on stderr went unread, a failed operating
+       point in the sweep printed the previous code, stability.sp held track
+       and sample low and skipped the held code, core.sp had Ls 2.4 nH, and
+       reset was released on a clock edge so cal_time counted 55 clocks.
+     - medium
+     - Fix each.
+     - tests/test_decks.py with a deck whose measure fails; the calibrate
+       bench.
+     - fixed: decks.py, calibrate_ac.sp and the mid-cycle reset (cal_time 1.923
+       us, 62 clocks); open: stability.sp and core.sp
+   * - E9
+     - An undecided pair always resolved toward more capacitance walks the
+       search down.
+     - high
+     - The side that an undecided pair keeps alternates with the decision.
+     - cocotb dead-band cases; model tests.
+     - built: an undecided pair keeps its first probe's side, which alternates.
+       For a positive offset the pair answer then equals one straight strobe,
+       and for a negative one the first probe is favoured by up to the offset
+       over the share (design notes 2.23)
+   * - E10
+     - Swapping at a strobe's falling edge carries 0.6 of the difference
+       across, so every pair reads undecided.
+     - high
+     - One more clock a decision, the second strobe half a clock after the
+       swap, the swap inside the reset.
+     - cal_time; decision bench with the cross switch.
+     - fixed: 62 clocks, cal_time 1.923 us at tt, decision_errors 0 at tt
+   * - E11
+     - A replica on the varactor's gate bias cannot centre the window at ss,
+       1.08 V, -40 C.
+     - high
+     - Replica with its bulk at vss and source on the centre node.
+     - varactor and dac benches at every corner and crossing.
+     - open (later work)
+   * - E12
+     - CI took 239 CPU-minutes; two more corners and a clock more a decision
+       would need 305.
+     - cost
+     - CI within 200 CPU-minutes, a closed loop within 600 s eight at once.
+     - .ci/run's times; run_time_s.
+     - open: see the design notes, Section 4.3
+   * - E13
+     - The output tank's loaded Q of 1.33 leaves no band to tune.
+     - blocks the second band
+     - Output load redesigned first.
+     - at that work.
+     - open (later work)
+
+6 Runs
 ======
 
 The states above come from the last CI run of 2026-12-22 (every bench of

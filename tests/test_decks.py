@@ -119,13 +119,48 @@ def test_loop_deck_tone_and_clock_match_the_script():
     assert high == pytest.approx(calibrate.CLOCK / 2, rel=1e-9)
 
 
-def test_loop_deck_bridges_range_end():
+def test_loop_deck_bridges_range_end_and_swap():
     text = loop_deck().replace("\n+", " ")
     logic = re.search(r"(?m)^Alogic +\[[^]]*\] +\[([^]]*)\] +search$", text).group(1).split()
     bridge = re.search(r"(?m)^Aout +\[([^]]*)\] +\[([^]]*)\] +bridge_out$", text)
     width = re.search(r"output +logic +\[(\d+):0\] +dout", (calibrate.ROOT / "rtl/niscal_cosim.sv").read_text())
     assert len(logic) == int(width.group(1)) + 1
     assert bridge.group(1).split() == logic
-    assert bridge.group(2).split()[:2] == ["range_end", "done"]
+    assert bridge.group(2).split()[:3] == ["lsw", "range_end", "done"]
+    assert re.search(r"(?m)^Xtop .* lck lsw better ", text)
     assert re.search(r"(?m)^wrdata tran\.txt .* v\(range_end\)( |$)", text)
     assert " range_end " not in re.search(r"(?m)^Xtop .*$", text).group(0) + " "
+
+
+# ------------------------------------------------------------------------------
+# Running ngspice
+# ------------------------------------------------------------------------------
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_run_reads_a_clean_deck(tmp_path):
+    text = decks.run_ngspice(tmp_path, "clean", (CASES / "measure_passes.sp").read_text())
+    crossing = [line for line in text.splitlines() if line.startswith("crossing_ns")]
+    assert crossing and abs(float(crossing[-1].split("=")[1]) - 1.5e-9) < 1e-12
+
+
+def test_run_fails_on_a_failed_measure(tmp_path):
+    with pytest.raises(decks.measure.MeasureError, match="measure_fails.sp|failing"):
+        decks.run_ngspice(tmp_path, "failing", (CASES / "measure_fails.sp").read_text())
+    assert "out of interval" in (tmp_path / "failing.log").read_text()
+
+
+@pytest.mark.parametrize("line", [
+    "Error: measure  tx  when(WHEN) : out of interval",
+    " meas tran tx when v(a)=2 rise=1 failed!",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-9",
+    "Error: no such vector gain",
+])
+def test_problem_lines_found(line):
+    assert decks.ngspice_problems(f"Circuit: * deck\n{line}\nNo. of Data Rows : 3\n") == [line.strip()]
+
+
+def test_clean_output_has_no_problem():
+    text = "Circuit: * deck\nNote: No compatibility mode selected!\nerrors: 0\ngain = 3.2\n"
+    assert decks.ngspice_problems(text) == []

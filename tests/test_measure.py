@@ -202,3 +202,99 @@ def test_read_wrdata_rejects_time_going_back(tmp_path):
     path.write_text("0 1\n2e-9 2\n1e-9 3\n")
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(path, ["a"])
+
+
+# ------------------------------------------------------------------------------
+# Same-code difference at the first-probe strobes
+# ------------------------------------------------------------------------------
+
+CLOCK = 31.25e-9
+
+
+def probe_waves(differences, vdd=1.2, extra_sample=False, drop_strobe=None):
+    """Hold, prev, strobe and sample of decisions of nine clocks each.
+
+    sample falls 2.5 clocks into each decision, the same-code strobe rises at
+    3, the two strobes of the second probe at 7 and 8.5. hold steps to the
+    second code at 4 clocks, where prev stays, so only the first strobe of a
+    decision sees the same-code difference.
+    """
+    time = np.arange(0, 9 * CLOCK * len(differences) + 2 * CLOCK, 0.05e-9)
+    hold = np.full_like(time, 0.8)
+    prev = np.full_like(time, 0.8)
+    strobe = np.zeros_like(time)
+    sample = np.zeros_like(time)
+    sample[time < 0.5 * CLOCK] = vdd
+    for decision, difference in enumerate(differences):
+        base = 9 * CLOCK * decision + CLOCK
+        sample[(time >= base) & (time < base + 2.5 * CLOCK)] = vdd
+        hold[(time >= base + 2.5 * CLOCK) & (time < base + 4 * CLOCK)] += difference
+        hold[(time >= base + 4 * CLOCK) & (time < base + 9 * CLOCK)] += 0.01
+        for start in (3, 7, 8.5):
+            if drop_strobe == decision and start == 3:
+                continue
+            strobe[(time >= base + start * CLOCK) & (time < base + (start + 0.5) * CLOCK)] = vdd
+    if extra_sample:
+        sample[(time >= 9 * CLOCK * len(differences) + 1.2 * CLOCK)] = vdd
+        sample[-1] = 0
+    return time, hold, prev, strobe, sample
+
+
+def test_same_code_differences_known():
+    time, hold, prev, strobe, sample = probe_waves([0.1e-3, -0.3e-3, 0.2e-3])
+    found = measure.same_code_differences(time, hold, prev, strobe, sample, 0.6, 3, after=0.6 * CLOCK)
+    assert found == pytest.approx([0.1e-3, -0.3e-3, 0.2e-3], abs=1e-9)
+
+
+def test_same_code_difference_of_prev_above_hold_is_negative():
+    time, hold, prev, strobe, sample = probe_waves([0.2e-3])
+    found = measure.same_code_differences(time, prev, hold, strobe, sample, 0.6, 1, after=0.6 * CLOCK)
+    assert found == pytest.approx([-0.2e-3], abs=1e-9)
+
+
+def test_same_code_reads_the_strobe_after_the_opening():
+    # a read at the second probe's strobe would give 10 mV more
+    time, hold, prev, strobe, sample = probe_waves([0.05e-3, 0.05e-3])
+    found = measure.same_code_differences(time, hold, prev, strobe, sample, 0.6, 2, after=0.6 * CLOCK)
+    assert max(abs(value) for value in found) < 1e-3
+
+
+def test_same_code_wrong_count_fails():
+    time, hold, prev, strobe, sample = probe_waves([0.1e-3, 0.1e-3])
+    with pytest.raises(measure.MeasureError, match="sample openings"):
+        measure.same_code_differences(time, hold, prev, strobe, sample, 0.6, 3, after=0.6 * CLOCK)
+    # the opening at the end of the wait counts unless the search starts later
+    with pytest.raises(measure.MeasureError, match="sample openings"):
+        measure.same_code_differences(time, hold, prev, strobe, sample, 0.6, 2)
+
+
+def test_same_code_missing_strobe_fails():
+    time, hold, prev, strobe, sample = probe_waves([0.1e-3, 0.1e-3], drop_strobe=1)
+    found = measure.same_code_differences(time, hold, prev, strobe, sample, 0.6, 2, after=0.6 * CLOCK)
+    # the first strobe after the second opening is then the second probe's
+    assert found[1] == pytest.approx(0.01, abs=1e-9)
+    time, hold, prev, strobe, sample = probe_waves([0.1e-3])
+    strobe[:] = 0
+    with pytest.raises(measure.MeasureError, match="no strobe"):
+        measure.same_code_differences(time, hold, prev, strobe, sample, 0.6, 1, after=0.6 * CLOCK)
+
+
+def test_crossings_both_directions():
+    time = np.linspace(0, 4, 401)
+    wave = np.where((time > 1) & (time < 3), 1.0, 0.0)
+    assert measure.crossings(time, wave, 0.5) == pytest.approx([1.005], abs=0.006)
+    assert measure.crossings(time, wave, 0.5, rising=False) == pytest.approx([3.0], abs=0.006)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings(time[:1], wave[:1], 0.5)
+
+
+@pytest.mark.parametrize("values, worst", [([0.1, -0.3, 0.2], -0.3), ([-0.1, 0.3, -0.2], 0.3)])
+def test_worst_magnitude_keeps_sign_in_both_orders(values, worst):
+    assert measure.worst_magnitude(values) == worst
+    assert measure.worst_magnitude(values[::-1]) == worst
+
+
+@pytest.mark.parametrize("values", [[], [0.1, float("nan")]])
+def test_worst_magnitude_of_nothing_fails(values):
+    with pytest.raises(measure.MeasureError):
+        measure.worst_magnitude(values)
