@@ -1,30 +1,8 @@
 * ==============================================================================
-* comparator.sp  StrongARM comparator with input cross switch
+* comparator.sp  StrongARM comparator with NAND SR latch
 * ==============================================================================
 
-.subckt comparator inp inn clk swap outp vdd vss
-
-* ------------------------------------------------------------------------------
-* Input cross switch
-* ------------------------------------------------------------------------------
-
-* swap crosses the inputs so that each pair is strobed in both orders and the
-* offset falls out of the decision. It must change only while clk is low: with
-* the pair inverted its 1 pF of gate would carry most of the difference across.
-* Small transmission gates, because every femtofarad on gp and gn shares the
-* difference away at the swap. The nMOS is long, where its threshold is lower,
-* so that it conducts at the 0.53 V held at ss_cold.
-XISWN swap_b  swap  vss   vss sg13_lv_nmos w=0.5u l=0.13u
-XISWP swap_b  swap  vdd   vdd sg13_lv_pmos w=1u   l=0.13u
-
-XSPN  inp     swap_b gp   vss sg13_lv_nmos w=2u   l=1u
-XSPP  inp     swap   gp   vdd sg13_lv_pmos w=2u   l=0.13u
-XSNN  inn     swap_b gn   vss sg13_lv_nmos w=2u   l=1u
-XSNP  inn     swap   gn   vdd sg13_lv_pmos w=2u   l=0.13u
-XCPN  inp     swap   gn   vss sg13_lv_nmos w=2u   l=1u
-XCPP  inp     swap_b gn   vdd sg13_lv_pmos w=2u   l=0.13u
-XCNN  inn     swap   gp   vss sg13_lv_nmos w=2u   l=1u
-XCNP  inn     swap_b gp   vdd sg13_lv_pmos w=2u   l=0.13u
+.subckt comparator inp inn clk outp vdd vss
 
 * ------------------------------------------------------------------------------
 * StrongARM latch
@@ -36,8 +14,8 @@ XCNP  inn     swap_b gp   vdd sg13_lv_pmos w=2u   l=0.13u
 XMT   tail  clk   vss   vss sg13_lv_nmos w=2u   l=0.5u
 
 * 64 um^2 per input device gives 0.5 mV of threshold sigma each (3.9 mV um).
-XMIP  xp    gp    tail  vss sg13_lv_nmos w=64u  l=1u   ng=16
-XMIN  xn    gn    tail  vss sg13_lv_nmos w=64u  l=1u   ng=16
+XMIP  xp    inp   tail  vss sg13_lv_nmos w=64u  l=1u   ng=16
+XMIN  xn    inn   tail  vss sg13_lv_nmos w=64u  l=1u   ng=16
 
 * Cross-coupled pairs at 8 um^2. They still add about 0.9 mV of offset,
 * since the input phase gains only about 2.5 before they engage.

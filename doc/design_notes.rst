@@ -479,7 +479,10 @@ swap, and the next first probe). The calibrate bench prints same_code_mv, the
 largest difference at the first-probe strobes of its own loop. Without
 mismatch it is 0.00 mV at tt (signoff sim, extracted core, 2026-12-22), and
 the copy bench reads 0.00 mV at its same-code strobe at tt. Under mismatch the
-difference stays (Section 3.3).
+difference stays (Section 3.3). Because hold now freezes at 2.5 clocks after
+a code step in place of 3, the approach bench reads 0.093 mV at tt (signoff
+sim, 2026-12-22) against 0.045 mV before, inside its 0.1 mV row but with
+little margin.
 
 2.23 Two strobes and the side that an undecided pair keeps
 ----------------------------------------------------------
