@@ -440,71 +440,78 @@ script, and the cocotb bench and the Touchstone tests failed on import.
 Fix: the bench is benches/model_bench.py, model/ has an __init__.py, and the
 logic runner puts the project root first on the path that cocotb hands on.
 
-2.21 Detector not settled at the first probe
---------------------------------------------
+2.21 Two strobes a decision, returned for the comparator's offset
+------------------------------------------------------------------
 
-The closed loop started with track and sample low, so hold and prev sat at
-the level that the operating point left on them (926 mV at tt, 1024 mV at
-ss_hot) until the first probe, where they fell toward the detector's level
-through the charge shared with the follower. At ss_hot hold was still falling
-about 13 mV a clock when prev froze, and read 13.1 mV below prev at the first
-strobe, where both carried code 10 (transient of the calibrate bench,
-`signoff sim`, extracted core, 2026-12-22, the design before this change).
-The first decision therefore kept code 10 against code 21, which has 0.43 dB
-more gain, and the loop held 15 where the ideal search on its own sweep holds
-18.
+The closed loop held the match only where a decision's errors were small
+against the difference of its two probes. The transients of the calibrate
+bench on the design as landed (`signoff sim`, extracted core, tt and ss_hot,
+2026-12-22) show three errors of every decision:
 
-Fix: the logic holds track and sample high in reset and through the wait, so
-the operating point drives both caps and they settle with the detector for
-eight clocks before the first probe. The calibrate bench prints landing_error,
-the held code less the code that the ideal search holds on the run's own
-sweep, with a project row of 1 at every corner. At tt it is 0 (signoff sim,
-extracted core, 2026-12-22).
+* track and sample were low in reset and through the wait, so hold and prev
+  sat at the operating point's level (926 mV at tt, 1024 mV at ss_hot) until
+  the first probe. At ss_hot hold was still falling about 13 mV a clock when
+  prev froze, and read 13.1 mV below prev at the first strobe, where both
+  carried code 10. The first decision then kept code 10 against code 21, and
+  the loop held 15 where the ideal search on its own sweep holds 18;
+* sample falls half a clock before track, so at the first strobe of
+  decisions 2 to 6, where hold and prev carry the same code, hold read
+  +0.19 to +0.24 mV above prev at tt and +0.13 to +0.21 mV at ss_hot;
+* the comparator's offset (1.22 mV sigma) decides every pair whose probes
+  differ by less.
 
-2.22 Equal codes that read unequal
-----------------------------------
+A design that fixed all three was built and run through CI once (commit
+e1103d4). track and sample were high from reset through the wait and fell at
+one clock edge, 2.5 clocks into a probe. The comparator got a cross switch of
+2 um transmission gates ahead of the StrongARM, and each pair was strobed with
+the inputs straight at 3 clocks and crossed at 4.5 clocks, the swap coming at
+4 clocks inside the latch's reset, which made 62 clocks (1.923 us from the
+release of reset). A pair whose two strobes agreed kept its first probe's
+side. The table below gives that CI run (.ci/run on a clean clone, this
+machine, 2026-12-22, extracted core; the detuned loops and the core's own
+configuration were stopped before they ended).
 
-sample fell half a clock before track, so the sample switch's charge kicked
-the follower while hold still tracked it, and hold froze 15 ns later with part
-of that kick. At the first strobe of each decision, where hold and prev carry
-the same code, the same transients read hold less prev of +0.19 to +0.24 mV
-at tt and +0.13 to +0.21 mV at ss_hot in decisions 2 to 6, an error of every
-decision. The copy bench read 0.02 mV, because its timing was not the loop's.
+=======================  ======  ======  =======  =======  ==================
+figure                   tt      ss_hot  ss_cold  ff_cold  eight seeds at tt
+=======================  ======  ======  =======  =======  ==================
+held code                18      18      13       20       10, 15 or 18
+landing_error            0       0       0        0        0 to 8
+same_code_mv             0.00    0.00    0.00     0.00     0.07 to 0.35
+S11 at held code (dB)    -15.49  -12.71  -13.42   -17.37   -13.98 to -17.30
+calibration loss (dB)    0.136   0.043   0.058    0.218    0.115 to 0.615
+=======================  ======  ======  =======  =======  ==================
 
-Fix: track and sample fall at the same falling clock edge through one gate in
-the logic, so both caps freeze at once on their mirrored paths and take equal
-switch charge. The copy bench now follows the search's timing (a wait with
-both switches closed, a first probe, a second probe with both strobes and the
-swap, and the next first probe). The calibrate bench prints same_code_mv, the
-largest difference at the first-probe strobes of its own loop. Without
-mismatch it is 0.00 mV at tt (signoff sim, extracted core, 2026-12-22), and
-the copy bench reads 0.00 mV at its same-code strobe at tt. Under mismatch the
-difference stays (Section 3.3). Because hold now freezes at 2.5 clocks after
-a code step in place of 3, the approach bench reads 0.093 mV at tt (signoff
-sim, 2026-12-22) against 0.045 mV before, inside its 0.1 mV row but with
-little margin.
+The settled and equal samples did what they were for: the loop held the ideal
+search's code at every corner, ss_hot moved from 15 to 18, and the same-code
+difference was zero without mismatch. Six of the eight seeds held 18, where
+four of them had held 20 before. But seed 7 held code 10 with a calibration
+loss of 0.615 dB, against the specification's 0.5 dB. Its first decision
+compared codes 10 and 21 with hold 6.08 mV above prev at the straight strobe
+and 3.86 mV at the crossed one, and both strobes read 1, so the pair was
+undecided and code 21's third was dropped. The cross switch is the cause. The
+comparator bench gave an offset sigma of 2.76 mV over its 30 seeds, against
+1.22 mV without the switch, because the kick of the inverting input pair now
+flows through mismatched switch resistance during the decision. Wider gates
+brought it to 1.82 mV (8 um) and 1.38 mV (16 um) in the same bench (copies of
+the project), but their larger capacitance would share more of the difference
+away at the swap, and neither was run in the loop.
 
-2.23 Two strobes and the side that an undecided pair keeps
-----------------------------------------------------------
+The design was returned to the single strobe and the comparator without a
+switch. The calibrate bench keeps what was learnt: it prints same_code_mv and
+landing_error (not gated), and reset is released mid-cycle so that cal_time
+counts every clock.
 
-Each pair is now strobed with the comparator's inputs straight and then
-crossed, and a pair whose strobes agree keeps its first probe's side, so that
-the side it keeps alternates from one decision to the next. Working the rule
-through the model of the search (model/search.py, strobe by strobe, with the
-offset referred to the negative input and a share k of 0.65 of the difference
-reaching the crossed strobe) shows what it does and does not remove. With a
-positive offset both strobes can never read 1, so the pair answer is exactly
-the straight strobe's, as with one strobe. With a negative offset the second
-probe wins only above the offset over k, so the first probe is favoured by up
-to 1.5 times the offset. A study of 20,000 random single-peaked curves at an
-offset of 3 mV (a script outside the project, 2026-12-22) found the search
+Working the two-strobe rule through the model of the search also showed its
+limit. With a positive offset both strobes can never read 1, so the pair
+answer is exactly the straight strobe's, and with a negative one the first
+probe is favoured by up to the offset over the share of the difference that
+reaches the crossed strobe (0.65 assumed). A study of 20,000 random
+single-peaked curves at 3 mV (a script outside the project) found the search
 ending more than the dead band below the top in 358 cases for both rules at
 +3 mV, and in 366 (one strobe) against 870 (two strobes) at -3 mV. A decided
-pair is never wrong, and the comparator's offset no longer picks the side of
-an undecided pair, but the dead band still sets where a flat top ends. The
-cocotb bench and the model tests keep cases of both tie sides. A rule that
-drops both outer thirds of an undecided pair, whose peak most likely lies
-between its probes, is the next step and has not been tried.
+pair is never wrong, but the dead band still sets where a flat top ends. A
+rule that drops both outer thirds of an undecided pair, whose peak most likely
+lies between its probes, has not been tried.
 
 3 Figures still missed
 ======================
@@ -601,11 +608,11 @@ in signoff/pending.
 3.3 Same-code difference under mismatch
 ---------------------------------------
 
-Freezing hold and prev at one edge removes the systematic difference, but the
-charge of the track and sample switches still differs from device to device.
-The copy bench, which follows the search's timing, read the same-code
-difference under the eight fixed seeds at tt (`signoff sim --samples 8`,
-schematic, 2026-12-22). The attempts, each a copy of the project:
+With hold and prev frozen at one edge (Section 2.21) the systematic
+difference went, but the charge of the track and sample switches still
+differs from device to device. The copy bench, set to that design's timing,
+read the same-code difference under the eight fixed seeds at tt (`signoff sim
+--samples 8`, schematic, 2026-12-22). The attempts, each a copy of the project:
 
 =============================================  ============  ============  ====================
 detector variant                               sigma         worst         copy_error at ss_cold
@@ -620,14 +627,14 @@ as built: switches 8 um (nMOS l = 1 um) and    0.20 mV       0.41 mV       0.02 
 
 The worst figure is the largest of the same-code and following-probe strobes;
 the same-code strobe alone read 0.08 mV at worst in attempt 3. Attempt 3 is
-the only one near the 0.1 mV row, but at ss_cold its small switches no longer
+the only one near 0.1 mV, but at ss_cold its small switches no longer
 re-track hold within two and a half clocks after a strobe (copy_error
 0.29 mV against the 0.2 mV row), and its detector falls at 0.20 mV/ns against
-0.47 mV/ns. None is drawn. The next step is a larger hold cap with switches
-that keep their conductance at ss_cold (a bootstrapped gate or a lower-
-threshold device), or the comparison of each pair in both probe orders, which
-cancels the difference at the cost of a probe a decision and needs a faster
-clock to stay inside 2 us. same_code_mismatch stays open in signoff/pending.
+0.47 mV/ns. None is drawn. The closed loops of that design read up to
+0.35 mV (seed 4 at tt, Section 2.21). The next step is a larger hold cap with
+switches that keep their conductance at ss_cold, or the comparison of each
+pair in both probe orders, which cancels the difference at the cost of a
+probe a decision and needs a faster clock to stay inside 2 us.
 
 4 Recorded runs
 ===============

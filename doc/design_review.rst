@@ -319,65 +319,58 @@ table below lists the findings.
        follows the varactor, and every corner judged by a validated model.
      - make mismatch-corners (eight seeds at ss_cold and at ff, 1.08 V, 105 C);
        model yield rows.
-     - open: the decisions are built (E3, E4, E9, E10); the window and the
-       model rows are later work, and mismatch-corners has not been run on this
-       design
+     - open. mismatch-corners exists as a target and has not been run
    * - E2
      - tt under the eight seeds: four seeds held code 20 with S11 of -12.6 to
        -13.0 dB where the nominal search holds 18 (-15.5 dB) and the reset code
        gives -14.2 dB.
      - high
      - As E1.
-     - s11_mismatch at -10 dB today; a -12 dB row comes with the window.
-     - open: see Section 6 for the seeds of the last CI run
+     - s11_mismatch at -10 dB; a -12 dB row comes with the window.
+     - open. The two-strobe design held 18 in six seeds but lost 0.615 dB in
+       seed 7 and was returned (design notes, Section 2.21)
    * - E3
      - The detector fell from its idle level while the first probe was sampled
-       (hold 1024 mV at the op at ss_hot, still falling about 25 mV a clock in
-       the first probe), so the first decision kept code 10 over code 21 and
-       the loop held 15.
+       (hold at 1024 mV from the operating point at ss_hot), so the first
+       decision kept code 10 over code 21 and the loop held 15.
      - high
-     - track and sample are high from reset through the wait, so hold and prev
-       settle with the detector before the first probe, and the operating point
-       drives them.
-     - landing_error, at most 1 at every corner (project row).
-     - fixed at tt: landing_error 0 (signoff sim, extracted core); the other
-       corners in the CI run
+     - track and sample high from reset through the wait.
+     - landing_error, printed by the calibrate bench.
+     - open. The fix gave landing_error 0 at every corner in the two-strobe
+       design's CI run, and went back with it
    * - E4
      - At the first-probe strobe hold and prev carried the same code yet
-       differed by 0.13 to 0.35 mV, because sample opened 15 ns before track.
+       differed by 0.13 to 0.35 mV, because sample opened half a clock before
+       track.
      - medium
-     - track and sample fall at the same clock edge through one gate in the
-       logic, so both caps freeze at the same instant with equal switch charge;
-       the copy bench follows the search's timing.
-     - same_code_mv at 0.1 mV or less at every corner and seed (project rows);
-       copy bench.
-     - fixed without mismatch (same_code 0.00 mV at tt); open under mismatch,
-       where switch charge mismatch leaves up to 0.41 mV (copy bench, 8 seeds,
-       design notes 3.3)
+     - track and sample fall at one clock edge.
+     - same_code_mv, printed by the calibrate bench; copy bench at the search's
+       timing.
+     - open. The fix gave 0.00 mV at every corner and up to 0.35 mV under
+       mismatch in the two-strobe design, and went back with it (design notes,
+       Sections 2.21 and 3.3)
    * - E5
      - The DAC's window is a fixed share of vdd, so at ss_cold codes 16 to 31
        barely tune and at ff, 1.08 V, 105 C the gain still rises at code 31.
      - high
      - Window centre from a varactor replica with matched body bias.
      - peak_interior at the crossings; C per code from the varactor bench.
-     - open (later work)
+     - open
    * - E6
      - The fixed step of three or five codes lands where S11 falls about 1.3 dB
        a code.
      - medium
      - Step sized in capacitance on the new window.
      - match centre at the held code; Touchstone files.
-     - open (later work)
+     - open
    * - E7
      - model_gain is met by construction at code 16, the yield draws offsets
-       from six seeds, and the search was modelled with one comparison a
+       from six seeds, and the search is modelled with one comparison a
        decision.
      - medium
-     - The model predicts each loop's held code from its own sweep and offset,
-       with offsets from the comparator bench.
+     - The model predicts each loop's held code from its own sweep and offset.
      - model rows on the held code and on S11.
-     - open: model/search.py now searches strobe by strobe with the offset's
-       dead band (tests/test_search_model.py); the model rows are later work
+     - open
    * - E8
      - Bench faults: ngspice errors on stderr went unread, a failed operating
        point in the sweep printed the previous code, stability.sp held track
@@ -387,46 +380,45 @@ table below lists the findings.
      - Fix each.
      - tests/test_decks.py with a deck whose measure fails; the calibrate
        bench.
-     - fixed: decks.py, calibrate_ac.sp and the mid-cycle reset (cal_time 1.923
-       us, 62 clocks); open: stability.sp and core.sp
+     - fixed for decks.py, calibrate_ac.sp and the reset release; open for
+       stability.sp and core.sp
    * - E9
      - An undecided pair always resolved toward more capacitance walks the
        search down.
      - high
      - The side that an undecided pair keeps alternates with the decision.
      - cocotb dead-band cases; model tests.
-     - built: an undecided pair keeps its first probe's side, which alternates.
-       For a positive offset the pair answer then equals one straight strobe,
-       and for a negative one the first probe is favoured by up to the offset
-       over the share (design notes 2.23)
+     - open. Built and returned with the two-strobe design; its rule equals one
+       strobe for a positive offset (design notes, Section 2.21)
    * - E10
      - Swapping at a strobe's falling edge carries 0.6 of the difference
        across, so every pair reads undecided.
      - high
-     - One more clock a decision, the second strobe half a clock after the
-       swap, the swap inside the reset.
+     - One more clock a decision, the swap inside the reset.
      - cal_time; decision bench with the cross switch.
-     - fixed: 62 clocks, cal_time 1.923 us at tt, decision_errors 0 at tt
+     - open. The swap inside the reset worked (decision_errors 0, cal_time
+       1.923 us), but the cross switch raised the offset sigma to 2.76 mV
    * - E11
      - A replica on the varactor's gate bias cannot centre the window at ss,
        1.08 V, -40 C.
      - high
      - Replica with its bulk at vss and source on the centre node.
      - varactor and dac benches at every corner and crossing.
-     - open (later work)
+     - open
    * - E12
      - CI took 239 CPU-minutes; two more corners and a clock more a decision
        would need 305.
      - cost
      - CI within 200 CPU-minutes, a closed loop within 600 s eight at once.
      - .ci/run's times; run_time_s.
-     - open: see the design notes, Section 4.3
+     - open. A closed loop took 1578 to 1816 s eight at once on this machine
+       (design notes, Section 2.21)
    * - E13
      - The output tank's loaded Q of 1.33 leaves no band to tune.
      - blocks the second band
      - Output load redesigned first.
      - at that work.
-     - open (later work)
+     - open
 
 6 Runs
 ======

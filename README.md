@@ -142,6 +142,7 @@ doc/design_notes.rst.
 |---|---|
 | `make sim-corners` | the calibrate bench at the four corners |
 | `make detuned` | the closed loop with Lg at 0.8 and 1.2 times nominal |
+| `make mismatch-corners` | the calibrate bench under the eight seeds at ss_cold and at ff, 1.08 V, 105 C (not yet run) |
 | `make crossings` | each block's shortest bench at the crossing corners |
 | `make powerup`, `make reset-midway` | the closed loop from a supply ramp, and with a reset in mid-search |
 | `make yield` | the model's calibration over 2000 offset draws and a coil spread |
