@@ -721,6 +721,16 @@ CPU-minutes there, with calibrate runs of 1911 to 2529 s.
 The first CI run of 2026-12-22, on the core's schematic, failed on the
 approach row (0.371 mV against 0.1 mV), which led to Section 2.14.
 
+Two later runs of the same day, on this machine, which is now about 2.3 times
+slower than in the run above (a calibrate run took 1550 to 1610 s eight at a
+time, against 662 to 688 s), are the two-strobe design's run of Section 2.21,
+stopped after its calibrate loops, and the run of the returned design with
+the calibrate bench's new figures. In the latter the loops gave the same codes
+and S11 as before, with same_code_mv of 0.36, 13.16, 0.57 and 0.32 mV at tt,
+ss_hot, ss_cold and ff_cold and up to 0.75 mV under the seeds, landing_error
+of 3 at ss_hot and 0 at the other corners, and cal_time of 1.736 us now that
+reset is released mid-cycle.
+
 4.4 Input network detuned
 -------------------------
 
