@@ -120,11 +120,11 @@ def closed_loop(folder, header, netlist, vdd, lg, powerup=False, midway=False):
     emf = measure.tone_amplitude(t, wave["emf"], F_TONE, *window)
     code = measure.bits_to_code([np.interp(window[1], t, wave[f"c{k}"]) for k in range(5)], vdd)
     power = vdd * measure.window_mean(t, -wave["idd"], *window)
-    same_code = measure.same_code_differences(t, wave["hold"], wave["prev"], wave["strobe"], wave["sample"],
-                                              vdd / 2, DECISIONS, after=start)
+    same_code = measure.worst_magnitude(measure.same_code_differences(
+        t, wave["hold"], wave["prev"], wave["strobe"], wave["sample"], vdd / 2, DECISIONS, after=start))
     return {
-        "same_code_mv": abs(measure.worst_magnitude(same_code)) * 1e3,
-        "same_code_signed_mv": measure.worst_magnitude(same_code) * 1e3,
+        "same_code_mv": abs(same_code) * 1e3,
+        "same_code_signed_mv": same_code * 1e3,
         "cal_time_us": (t_done - start) * 1e6,
         "cal_code": code,
         "range_end": flag_at_end(t, wave["range_end"], vdd),
