@@ -15,7 +15,7 @@
 * ------------------------------------------------------------------------------
 * Top and mixer load
 * ------------------------------------------------------------------------------
-Xtop   rfin out iref lc0 lc1 lc2 lc3 lc4 len ltr lsa lck better vdd 0 niscal lg=@{lg}
+Xtop   rfin out iref lc0 lc1 lc2 lc3 lc4 len ltr lsa lck lsw better vdd 0 niscal lg=@{lg}
 Vdd    vdd  0    @{supply}
 Iref   vdd  iref @{reference}
 Cmix   out  vdd  200f
@@ -37,9 +37,9 @@ Vrst   rstn 0    @{reset}
 * reaches the logic as x, and 0 to x to 1 would be two rising clock edges.
 * range_end drives no pin of the core, so it has no kit buffer.
 Ain    [better rstn clk] [dbetter drstn dclk] bridge_in
-Alogic [dbetter drstn dclk] [dend ddone dck dsa dtr den d4 d3 d2 d1 d0] search
-Aout   [dend ddone dck dsa dtr den d4 d3 d2 d1 d0]
-+      [range_end done lck lsa ltr len lc4 lc3 lc2 lc1 lc0] bridge_out
+Alogic [dbetter drstn dclk] [dsw dend ddone dck dsa dtr den d4 d3 d2 d1 d0] search
+Aout   [dsw dend ddone dck dsa dtr den d4 d3 d2 d1 d0]
++      [lsw range_end done lck lsa ltr len lc4 lc3 lc2 lc1 lc0] bridge_out
 
 .model bridge_in  adc_bridge(in_low=@{threshold} in_high=@{threshold} rise_delay=50p fall_delay=50p)
 .model bridge_out dac_bridge(out_low=0 out_high=@{vdd} t_rise=50p t_fall=50p)

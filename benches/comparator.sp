@@ -2,6 +2,10 @@
 * comparator.sp  Comparator offset on the detector's floating caps
 * ==============================================================================
 
+* One seed's transient stalls on the clock edge with the default charge
+* tolerance (timestep too small at tt, seed 3); a tighter one steps through it.
+.option chgtol=1e-16
+
 * ------------------------------------------------------------------------------
 * Supply, reference and detector input
 * ------------------------------------------------------------------------------
@@ -23,9 +27,9 @@ Rlna     lna      in       100
 * One strobe: sample opens, the input steps, track opens, clock rises
 * ------------------------------------------------------------------------------
 
-Vtrack   track_l  0 pwl(0 {vdd} {3*period} {vdd} {3*period+edge} 0)
+Vtrack   track_l  0 pwl(0 {vdd} {2.5*period} {vdd} {2.5*period+edge} 0)
 Vsample  sample_l 0 pwl(0 {vdd} {0.5*period} {vdd} {0.5*period+edge} 0)
-Vclk     clk_l    0 pwl(0 0 {3.5*period} 0 {3.5*period+edge} {vdd} {4*period} {vdd} {4*period+edge} 0)
+Vclk     clk_l    0 pwl(0 0 {3*period} 0 {3*period+edge} {vdd} {3.5*period} {vdd} {3.5*period+edge} 0)
 Ven      en_l     0 {vdd}
 
 Rtrack   track_l  track_a  1k
@@ -38,18 +42,18 @@ XBCLK    clk      clk_a    vdd 0 sg13g2_buf_2
 XBEN     en       en_a     vdd 0 sg13g2_buf_2
 
 XDET     in en track sample hold prev det_bias vdd 0 peakdet
-XCMP     hold prev clk outp vdd 0 comparator
+XCMP     hold prev clk 0 outp vdd 0 comparator
 XBOUT    better outp vdd 0 sg13g2_buf_2
 
 .control
 save v(hold) v(prev) v(outp) v(vdd)
 
 * The differential is read 0.2 ns before the clock edge and the decision at
-* 3.9 periods, after the SR latch has settled.
+* 3.4 periods, after the SR latch has settled.
 let low    = -0.015
 let high   = 0.015
-let strobe = 3.5*31.25e-9 - 0.2e-9
-let read   = 3.9*31.25e-9
+let strobe = 3*31.25e-9 - 0.2e-9
+let read   = 3.4*31.25e-9
 let rise   = 0.5*31.25e-9 + 1e-9
 let steady = rise + 1e-9
 let trials = 12

@@ -25,34 +25,43 @@ Btone    lna      0        V = {vdd-0.09} + v(envelope)*sin(2*pi*2.44e9*time)
 Rlna     lna      in       100
 
 * ------------------------------------------------------------------------------
-* Probe timing: a warm-up probe, a probe with sample, a probe without
+* Probe timing of the search at a steady tone
 * ------------------------------------------------------------------------------
+* Track and sample are high from the start, as in the search's wait, and fall
+* together at 6.5 periods, the end of a decision's first probe. Its same-code
+* strobe follows at 7. The second probe tracks from 8 to 10.5 with strobes at
+* 11 (straight) and 12.5 (crossed, swap high from 12 to 13). The next
+* decision's first probe tracks and samples from 13 to 15.5 and strobes at 16.
 
-Vtrack   track_l  0 pwl(0 {vdd} {3*period} {vdd} {3*period+edge} 0
-+                       {4*period} 0 {4*period+edge} {vdd} {7*period} {vdd} {7*period+edge} 0
-+                       {8*period} 0 {8*period+edge} {vdd} {11*period} {vdd} {11*period+edge} 0)
-Vsample  sample_l 0 pwl(0 {vdd} {2.5*period} {vdd} {2.5*period+edge} 0
-+                       {4*period} 0 {4*period+edge} {vdd} {6.5*period} {vdd} {6.5*period+edge} 0)
-Vclk     clk_l    0 pwl(0 0 {3.5*period} 0 {3.5*period+edge} {vdd} {4*period} {vdd} {4*period+edge} 0
-+                       {7.5*period} 0 {7.5*period+edge} {vdd} {8*period} {vdd} {8*period+edge} 0
-+                       {11.5*period} 0 {11.5*period+edge} {vdd} {12*period} {vdd} {12*period+edge} 0)
+Vtrack   track_l  0 pwl(0 {vdd} {6.5*period} {vdd} {6.5*period+edge} 0
++                       {8*period} 0 {8*period+edge} {vdd} {10.5*period} {vdd} {10.5*period+edge} 0
++                       {13*period} 0 {13*period+edge} {vdd} {15.5*period} {vdd} {15.5*period+edge} 0)
+Vsample  sample_l 0 pwl(0 {vdd} {6.5*period} {vdd} {6.5*period+edge} 0
++                       {13*period} 0 {13*period+edge} {vdd} {15.5*period} {vdd} {15.5*period+edge} 0)
+Vclk     clk_l    0 pwl(0 0 {7*period} 0 {7*period+edge} {vdd} {7.5*period} {vdd} {7.5*period+edge} 0
++                       {11*period} 0 {11*period+edge} {vdd} {11.5*period} {vdd} {11.5*period+edge} 0
++                       {12.5*period} 0 {12.5*period+edge} {vdd} {13*period} {vdd} {13*period+edge} 0
++                       {16*period} 0 {16*period+edge} {vdd} {16.5*period} {vdd} {16.5*period+edge} 0)
+Vswap    swap_l   0 pwl(0 0 {12*period} 0 {12*period+edge} {vdd} {13*period} {vdd} {13*period+edge} 0)
 Ven      en_l     0 {vdd}
 
 Rtrack   track_l  track_a  1k
 Rsample  sample_l sample_a 1k
 Rclk     clk_l    clk_a    1k
 Ren      en_l     en_a     1k
+Rswap    swap_l   swap_a   1k
 XBTRACK  track    track_a  vdd 0 sg13g2_buf_2
 XBSAMPLE sample   sample_a vdd 0 sg13g2_buf_2
 XBCLK    clk      clk_a    vdd 0 sg13g2_buf_2
 XBEN     en       en_a     vdd 0 sg13g2_buf_2
+XBSWAP   swap     swap_a   vdd 0 sg13g2_buf_2
 
 * ------------------------------------------------------------------------------
 * Detector, comparator and the logic input behind it
 * ------------------------------------------------------------------------------
 
 XDET     in en track sample hold prev det_bias vdd_det 0 peakdet
-XCMP     hold prev clk outp vdd 0 comparator
+XCMP     hold prev clk swap outp vdd 0 comparator
 XBOUT    better outp vdd 0 sg13g2_buf_2
 
 .control
@@ -60,16 +69,35 @@ let period = 31.25e-9
 save v(hold) v(prev) v(in) v(lna) v(vdd) i(vdet)
 
 * ------------------------------------------------------------------------------
-* Copy: prev against hold at the strobe of the probe without sample
+* Copy: prev against hold at the straight strobes
 * ------------------------------------------------------------------------------
 
-* Read just before the last strobe, so that the copy, both switch openings
-* and the first strobe are all in the figure.
-tran 10p 380n 0 10p
-let tstrobe = 11.5*period - 0.2e-9
+* Read 0.2 ns before the same-code strobes at 7 and 16 periods and the second
+* probe's straight strobe at 11, so that both switch openings, the strobes
+* before and, at 16, the swap are in the figure.
+tran 10p 540n 0 10p
+let tstrobe = 7*period - 0.2e-9
 meas tran prev_strobe find v(prev) at=$&tstrobe > /dev/null
 meas tran hold_strobe find v(hold) at=$&tstrobe > /dev/null
-let copy_signed = (prev_strobe - hold_strobe)*1e3
+let copy_at_7 = (prev_strobe - hold_strobe)*1e3
+let tstrobe = 11*period - 0.2e-9
+meas tran prev_strobe find v(prev) at=$&tstrobe > /dev/null
+meas tran hold_strobe find v(hold) at=$&tstrobe > /dev/null
+let copy_at_11 = (prev_strobe - hold_strobe)*1e3
+let tstrobe = 16*period - 0.2e-9
+meas tran prev_strobe find v(prev) at=$&tstrobe > /dev/null
+meas tran hold_strobe find v(hold) at=$&tstrobe > /dev/null
+let copy_at_16 = (prev_strobe - hold_strobe)*1e3
+let copy_signed = copy_at_7
+if abs(copy_at_11) gt abs(copy_signed)
+  let copy_signed = copy_at_11
+end
+if abs(copy_at_16) gt abs(copy_signed)
+  let copy_signed = copy_at_16
+end
+echo "copy_same_code_mv = $&copy_at_7"
+echo "copy_next_probe_mv = $&copy_at_11"
+echo "copy_after_swap_mv = $&copy_at_16"
 
 let tcopy = 6.5*period - 0.1e-9
 let tripple = tcopy - 5/2.44e9

@@ -24,9 +24,9 @@ Rdrive   drive    in       200
 * ------------------------------------------------------------------------------
 * One strobe: sample opens, the input steps, track opens, clock rises
 * ------------------------------------------------------------------------------
-Vtrack   track_l  0 pwl(0 @{vdd} 93.75n @{vdd} 93.85n 0)
+Vtrack   track_l  0 pwl(0 @{vdd} 78.125n @{vdd} 78.225n 0)
 Vsample  sample_l 0 pwl(0 @{vdd} 15.625n @{vdd} 15.725n 0)
-Vclk     clk_l    0 pwl(0 0 109.375n 0 109.475n @{vdd} 125n @{vdd} 125.1n 0)
+Vclk     clk_l    0 pwl(0 0 93.75n 0 93.85n @{vdd} 109.375n @{vdd} 109.475n 0)
 Ven      en_l     0 @{vdd}
 
 Rtrack   track_l  track_a  1k
@@ -39,7 +39,7 @@ XBCLK    clk      clk_a    vdd 0 sg13g2_buf_2
 XBEN     en       en_a     vdd 0 sg13g2_buf_2
 
 XDET     in en track sample hold prev det_bias vdd 0 peakdet
-XCMP     hold prev clk outp vdd 0 comparator
+XCMP     hold prev clk 0 outp vdd 0 comparator
 XBOUT    better outp vdd 0 sg13g2_buf_2
 
 .options method=gear
@@ -48,15 +48,15 @@ XBOUT    better outp vdd 0 sg13g2_buf_2
 * Bisection on the step
 * ------------------------------------------------------------------------------
 * The difference is read 0.2 ns before the clock edge and the decision at
-* 3.9 periods of 31.25 ns, after the SR latch has settled.
+* 3.4 periods of 31.25 ns, after the SR latch has settled.
 .control
 save v(hold) v(prev) v(outp)
 let low    = -@{bound}
 let high   = @{bound}
 let rise   = 16.625e-9
 let steady = 17.625e-9
-let strobe = 109.175e-9
-let read   = 121.875e-9
+let strobe = 93.55e-9
+let read   = 106.25e-9
 let trial  = 0
 let difference      = 0
 let low_difference  = 0

@@ -12,7 +12,7 @@
 Vdd vdd 0 {vdd}
 
 * code 0, port 1 driven
-Xc0p1  rc0p1 oc0p1 ic0p1 bc0p1_0 bc0p1_1 bc0p1_2 bc0p1_3 bc0p1_4 0 0 0 0 btc0p1 vdd 0 niscal
+Xc0p1  rc0p1 oc0p1 ic0p1 bc0p1_0 bc0p1_1 bc0p1_2 bc0p1_3 bc0p1_4 0 0 0 0 0 btc0p1 vdd 0 niscal
 Ic0p1  vdd ic0p1 88u
 Cmc0p1 oc0p1 vdd 200f
 Rmc0p1 oc0p1 vdd 2k noisy=0
@@ -27,7 +27,7 @@ Vbc0p1_2 bc0p1_2 0 0
 Vbc0p1_3 bc0p1_3 0 0
 Vbc0p1_4 bc0p1_4 0 0
 * code 0, port 2 driven
-Xc0p2  rc0p2 oc0p2 ic0p2 bc0p2_0 bc0p2_1 bc0p2_2 bc0p2_3 bc0p2_4 0 0 0 0 btc0p2 vdd 0 niscal
+Xc0p2  rc0p2 oc0p2 ic0p2 bc0p2_0 bc0p2_1 bc0p2_2 bc0p2_3 bc0p2_4 0 0 0 0 0 btc0p2 vdd 0 niscal
 Ic0p2  vdd ic0p2 88u
 Cmc0p2 oc0p2 vdd 200f
 Rmc0p2 oc0p2 vdd 2k noisy=0
@@ -42,7 +42,7 @@ Vbc0p2_2 bc0p2_2 0 0
 Vbc0p2_3 bc0p2_3 0 0
 Vbc0p2_4 bc0p2_4 0 0
 * code 16, port 1 driven
-Xc16p1  rc16p1 oc16p1 ic16p1 bc16p1_0 bc16p1_1 bc16p1_2 bc16p1_3 bc16p1_4 0 0 0 0 btc16p1 vdd 0 niscal
+Xc16p1  rc16p1 oc16p1 ic16p1 bc16p1_0 bc16p1_1 bc16p1_2 bc16p1_3 bc16p1_4 0 0 0 0 0 btc16p1 vdd 0 niscal
 Ic16p1  vdd ic16p1 88u
 Cmc16p1 oc16p1 vdd 200f
 Rmc16p1 oc16p1 vdd 2k noisy=0
@@ -57,7 +57,7 @@ Vbc16p1_2 bc16p1_2 0 0
 Vbc16p1_3 bc16p1_3 0 0
 Vbc16p1_4 bc16p1_4 0 {vdd}
 * code 16, port 2 driven
-Xc16p2  rc16p2 oc16p2 ic16p2 bc16p2_0 bc16p2_1 bc16p2_2 bc16p2_3 bc16p2_4 0 0 0 0 btc16p2 vdd 0 niscal
+Xc16p2  rc16p2 oc16p2 ic16p2 bc16p2_0 bc16p2_1 bc16p2_2 bc16p2_3 bc16p2_4 0 0 0 0 0 btc16p2 vdd 0 niscal
 Ic16p2  vdd ic16p2 88u
 Cmc16p2 oc16p2 vdd 200f
 Rmc16p2 oc16p2 vdd 2k noisy=0
@@ -72,7 +72,7 @@ Vbc16p2_2 bc16p2_2 0 0
 Vbc16p2_3 bc16p2_3 0 0
 Vbc16p2_4 bc16p2_4 0 {vdd}
 * code 31, port 1 driven
-Xc31p1  rc31p1 oc31p1 ic31p1 bc31p1_0 bc31p1_1 bc31p1_2 bc31p1_3 bc31p1_4 0 0 0 0 btc31p1 vdd 0 niscal
+Xc31p1  rc31p1 oc31p1 ic31p1 bc31p1_0 bc31p1_1 bc31p1_2 bc31p1_3 bc31p1_4 0 0 0 0 0 btc31p1 vdd 0 niscal
 Ic31p1  vdd ic31p1 88u
 Cmc31p1 oc31p1 vdd 200f
 Rmc31p1 oc31p1 vdd 2k noisy=0
@@ -87,7 +87,7 @@ Vbc31p1_2 bc31p1_2 0 {vdd}
 Vbc31p1_3 bc31p1_3 0 {vdd}
 Vbc31p1_4 bc31p1_4 0 {vdd}
 * code 31, port 2 driven
-Xc31p2  rc31p2 oc31p2 ic31p2 bc31p2_0 bc31p2_1 bc31p2_2 bc31p2_3 bc31p2_4 0 0 0 0 btc31p2 vdd 0 niscal
+Xc31p2  rc31p2 oc31p2 ic31p2 bc31p2_0 bc31p2_1 bc31p2_2 bc31p2_3 bc31p2_4 0 0 0 0 0 btc31p2 vdd 0 niscal
 Ic31p2  vdd ic31p2 88u
 Cmc31p2 oc31p2 vdd 200f
 Rmc31p2 oc31p2 vdd 2k noisy=0

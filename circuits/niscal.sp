@@ -6,7 +6,7 @@
 * kit buffers, as the standard cells drive them on silicon.
 
 .subckt niscal rfin out iref code0 code1 code2 code3 code4 det_en track sample
-+ cmp_clk better vdd vss lg=8n
++ cmp_clk swap better vdd vss lg=8n
 
 * ------------------------------------------------------------------------------
 * Signal path
@@ -25,7 +25,7 @@ Xdac   c0 c1 c2 c3 c4  vtune vdd vss dac
 * ------------------------------------------------------------------------------
 * Comparator
 * ------------------------------------------------------------------------------
-Xcmp   hold   prev     clk_b better vdd vss comparator
+Xcmp   hold   prev     clk_b swap_b better vdd vss comparator
 
 * ------------------------------------------------------------------------------
 * Logic interface cells
@@ -39,6 +39,7 @@ Xben   en_b      det_en     vdd vss sg13g2_buf_2
 Xbtr   track_b   track      vdd vss sg13g2_buf_2
 Xbsa   sample_b  sample     vdd vss sg13g2_buf_2
 Xbck   clk_b     cmp_clk    vdd vss sg13g2_buf_2
+Xbsw   swap_b    swap       vdd vss sg13g2_buf_2
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads

@@ -14,7 +14,7 @@ rppd string DAC, tunes the input network. At power-up a -30 dBm tone at
 amplitude into a DC level, a StrongARM comparator compares it with the level
 sampled at the previous probe, and a search state machine finds the code of
 highest gain. The logic then steps toward more varactor capacitance, where the
-best input match lies, and holds the code. Calibration takes 1.75 us and
+best input match lies, and holds the code. Calibration takes 1.94 us and
 keeps the input match within the specification when the input network is off
 its nominal value.
 
@@ -57,7 +57,10 @@ det_en              to niscal   detector load on, high from reset to done
 track               to niscal   detector output onto C_hold
 sample              to niscal   detector output onto C_prev
 cmp_clk             to niscal   comparator strobe
-better              to logic    high when hold is above prev at the strobe
+swap                to niscal   comparator inputs crossed, high between the
+                                two strobes of a decision
+better              to logic    high when the comparator's positive input is
+                                above its negative input at the strobe
 ==================  ==========  ==============================================
 
 3 Operating conditions
@@ -178,8 +181,9 @@ The table below gives the sequence after rst_n rises. Every clock is 31.25 ns.
 ==========  =======  ==========================================================
 step        clocks   what happens
 ==========  =======  ==========================================================
-wait        8        reset synchroniser, detector and gate bias settle at code 10
-search      48       six decisions of two probes, each probe four clocks
+wait        8        reset synchroniser, detector, hold, prev and gate bias
+                     settle at code 10
+search      54       six decisions of two probes, four and five clocks
 step        0        the held code is written with done
 ==========  =======  ==========================================================
 
@@ -187,10 +191,20 @@ Each decision probes two codes a third of the interval in from its ends and
 drops the third beyond the worse probe (a ternary search over intervals of
 32, 22, 15, 10, 7 and 5 codes). The detector's output is sampled onto C_prev
 at the first probe of a decision and tracked onto C_hold at the second, and
-the comparator compares hold with prev. prev is sampled 2.5 clocks and hold
-3 clocks after a code step. The order of the two probes
-alternates from one decision to the next, so that a comparator offset does
-not favour one end of the range. done rises 56 clocks (1.75 us) after reset
+the comparator compares hold with prev. track and sample are high from reset
+through the wait, so that both caps settle with the detector before the first
+probe. In the first probe of a decision both fall together 2.5 clocks after
+the code step, so that hold and prev freeze at the same instant with equal
+switch charge, and the comparator is strobed once at 3 clocks with both
+carrying the same code (that answer is ignored). In the second probe track
+falls at 2.5 clocks, the comparator is strobed at 3 clocks with its inputs
+straight, swap rises at 4 clocks while the latch is in reset, and the second
+strobe at 4.5 clocks reads the inputs crossed. The second probe is taken as
+better only when the straight strobe reads 1 and the crossed one 0, and the
+first when they read 0 and 1. A pair whose strobes agree lies inside the
+comparator's offset and keeps the first probe's side. The order of the two
+probes alternates from one decision to the next, so the side that such a
+pair keeps alternates too. done rises 62 clocks (1.94 us) after reset
 whatever the comparator answers, and det_en then falls, which turns the
 detector's load off.
 
@@ -293,13 +307,15 @@ transmission gates whose nMOS is 1 um long, because its threshold is lower
 there and it conducts at the held level at ss_cold, while the pMOS carries
 the high levels at ff. C_hold and C_prev are equal MIM capacitors on mirrored
 paths, so that the comparator sees equal parasitics and equal switch charge. The comparator is a StrongARM latch
-with an input pair of 60 um^2 or more a device and a NAND latch.
+with an input pair of 64 um^2 a device and a NAND latch, behind a cross
+switch of small transmission gates that lets each pair be strobed in both
+input orders.
 
 6.4 Search
 ----------
 
 A ternary search keeps the peak of any single-peaked curve and takes a fixed
-56 clocks. A bisection on the slope discarded the peak on skewed curves, and a
+62 clocks. A bisection on the slope discarded the peak on skewed curves, and a
 walk toward the better neighbour took up to 52 probes near a flat top.
 
 7 Model and logic implementation

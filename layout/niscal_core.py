@@ -51,9 +51,9 @@ SIZES = {
     "CF":   dict(side=20.0),
     "ITN":  dict(w=0.5,   l=0.13, ng=1),
     "ITP":  dict(w=1.0,   l=0.13, ng=1),
-    "RT":   dict(w=1.0,   l=16.0, b=0),
-    "TN":   dict(w=8.0,   l=1.0,  ng=4),
-    "TP":   dict(w=8.0,   l=0.13, ng=4),
+    "RT":   dict(w=1.0,   l=8.0,  b=0),
+    "TN":   dict(w=1.0,   l=0.5,  ng=1),
+    "TP":   dict(w=4.0,   l=0.13, ng=4),
     "CH":   dict(side=20.0),
 }
 

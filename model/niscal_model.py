@@ -15,7 +15,7 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-from model.search import CODES, ideal, search
+from model.search import CODES, SHARE, search, with_offset
 
 # ------------------------------------------------------------------------------
 # Constants
@@ -268,9 +268,9 @@ class Detector:
                                np.diff(self.level) / np.diff(self.amplitude)))
 
 
-def offset_comparator(offset):
-    """Decision of a comparator whose offset (V) adds to prev."""
-    return lambda prev, hold: ideal(prev + offset, hold)
+def offset_comparator(offset, share=SHARE):
+    """Strobe output of a comparator whose offset (V) adds to its negative input."""
+    return with_offset(offset, share)
 
 
 def tone_emf_amplitude(power_dbm=TONE_DBM, resistance=R_SOURCE):
@@ -394,7 +394,11 @@ class Model:
         return self.detector.hold(amplitude)
 
     def calibrate(self, gain_db, offset=0.0):
-        """Search result on the detector levels with a comparator offset (V)."""
+        """Search result on the detector levels with a comparator offset (V).
+
+        Each pair is strobed straight and crossed, and a pair inside the
+        offset's dead band keeps its first probe's side.
+        """
         levels = [float(level) for level in self.detector_levels(gain_db)]
         return search(levels, offset_comparator(offset))
 

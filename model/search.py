@@ -18,6 +18,7 @@ CODES      = 32
 TOP_CODE   = CODES - 1
 DECISIONS  = 6
 PROBES     = 2 * DECISIONS
+STROBES    = 2 * DECISIONS
 RESET_CODE = 10
 
 # Codes stepped down after the search, clamped at code 0: the gain peak lies
@@ -39,6 +40,11 @@ STEP_HIGH = 5
 LOW_END  = 1
 HIGH_END = TOP_CODE - 1
 
+# Fraction of a probe difference that reaches the second strobe, because the
+# cross switch shares the held charge with the comparator's input capacitance.
+# Hand analysis gives 0.62 to 0.69, and a measured figure will replace it.
+SHARE = 0.65
+
 
 @dataclass(frozen=True)
 class Search:
@@ -47,34 +53,70 @@ class Search:
     peak:      int
     code:      int
     range_end: bool
+    strobes:   tuple[bool, ...]
+    undecided: int
 
 
 # ------------------------------------------------------------------------------
 # Comparators
 # ------------------------------------------------------------------------------
 
-def ideal(prev, hold):
-    """True when the level held at the second probe is above the sampled one."""
-    return hold > prev
+def ideal(prev, hold, swapped):
+    """Output at one strobe: hold above prev straight, prev above hold swapped."""
+    return prev > hold if swapped else hold > prev
 
 
-def replay(answers):
-    """Comparator that gives the listed decisions in order, whatever the levels."""
-    answers = [_checked_answer(answer) for answer in answers]
-    if len(answers) != DECISIONS:
-        raise ValueError(f"expected {DECISIONS} answers, got {len(answers)}")
-    queue = iter(answers)
+def with_offset(offset, share=SHARE):
+    """Comparator with an input offset (V) referred to its negative input.
 
-    def compare(prev, hold):
+    Straight it reads hold > prev + offset. Swapped, the cross switch leaves
+    share times the difference at its inputs, so it reads
+    share * (prev - hold) > offset.
+    """
+    offset = _checked_number(offset, "offset")
+    share = _checked_number(share, "share")
+    if not 0 < share <= 1:
+        raise ValueError(f"share must lie in (0, 1], not {share!r}")
+
+    def compare(prev, hold, swapped):
+        if swapped:
+            return share * (prev - hold) > offset
+        return hold > prev + offset
+
+    return compare
+
+
+def replay(strobes):
+    """Comparator that gives the listed strobe outputs in order, whatever the levels."""
+    strobes = [_checked_answer(strobe) for strobe in strobes]
+    if len(strobes) != STROBES:
+        raise ValueError(f"expected {STROBES} strobe outputs, got {len(strobes)}")
+    queue = iter(strobes)
+
+    def compare(prev, hold, swapped):
         return next(queue)
 
     return compare
+
+
+def pair_strobes(answers):
+    """Strobe outputs that give these pair answers (True: second probe better)."""
+    answers = [_checked_answer(answer) for answer in answers]
+    if len(answers) != DECISIONS:
+        raise ValueError(f"expected {DECISIONS} answers, got {len(answers)}")
+    return [strobe for answer in answers for strobe in (answer, not answer)]
 
 
 def _checked_answer(answer):
     if isinstance(answer, (bool, np.bool_)):
         return bool(answer)
     raise TypeError(f"a comparator answers True or False, not {answer!r}")
+
+
+def _checked_number(value, name):
+    if isinstance(value, bool) or not isinstance(value, Real | np.number) or not math.isfinite(value):
+        raise ValueError(f"{name} must be a finite number, not {value!r}")
+    return float(value)
 
 
 # ------------------------------------------------------------------------------
@@ -92,24 +134,34 @@ def search(curve=None, compare=ideal):
 
     curve is 32 levels (a gain in dB or a detector voltage), or a function of
     the code that returns the level at that probe. Without a curve the
-    comparator is called with None for both levels.
+    comparator is called with None for both levels. compare(prev, hold,
+    swapped) gives the comparator's output at one strobe, and each decision
+    strobes once straight and once swapped.
     """
     if not callable(compare):
-        raise TypeError("compare must be a function of (prev, hold)")
+        raise TypeError("compare must be a function of (prev, hold, swapped)")
     if curve is None and compare is ideal:
         raise ValueError("the ideal comparator needs a curve")
     level = _level_function(curve)
 
     low, high = 0, TOP_CODE
-    probes, answers = [], []
+    probes, answers, strobes = [], [], []
+    undecided = 0
     for decision in range(DECISIONS):
         lower, upper = probe_pair(low, high)
         first, second = (lower, upper) if decision % 2 == 0 else (upper, lower)
 
         prev = level(first)
         hold = level(second)
-        better = _checked_answer(compare(prev, hold))
+        straight = _checked_answer(compare(prev, hold, False))
+        crossed = _checked_answer(compare(prev, hold, True))
         probes += [first, second]
+        strobes += [straight, crossed]
+
+        # Two equal outputs lie inside the offset's dead band and keep the
+        # first probe's side, which alternates with the probe order.
+        better = straight and not crossed
+        undecided += straight == crossed
         answers.append(better)
 
         # discard the part beyond the worse probe, which stays in
@@ -127,7 +179,8 @@ def search(curve=None, compare=ideal):
         high -= 1
     peak = (low + high) // 2
     range_end = peak <= LOW_END or peak >= HIGH_END
-    return Search(tuple(probes), tuple(answers), peak, landing_code(peak), range_end)
+    return Search(tuple(probes), tuple(answers), peak, landing_code(peak), range_end,
+                  tuple(strobes), undecided)
 
 
 def landing_code(code):
@@ -174,7 +227,7 @@ def peak_distances():
     """
     counts = {}
     for answers in product((False, True), repeat=DECISIONS):
-        result = search(None, replay(answers))
+        result = search(None, replay(pair_strobes(answers)))
         for peak in consistent_peaks(result):
             distance = abs(result.peak - peak)
             counts[distance] = counts.get(distance, 0) + 1

@@ -6,10 +6,10 @@
 
 // ngspice hands a vector its nodes most significant bit first, so an instance
 // lists [better rst_n clk] and
-// [range_end done cmp_clk sample track det_en c4 c3 c2 c1 c0].
+// [swap range_end done cmp_clk sample track det_en c4 c3 c2 c1 c0].
 module niscal_cosim (
     input  logic [2:0]  din,
-    output logic [10:0] dout
+    output logic [11:0] dout
 );
 
   niscal_search search (
@@ -22,7 +22,8 @@ module niscal_cosim (
       .sample   (dout[7]),
       .cmp_clk  (dout[8]),
       .done     (dout[9]),
-      .range_end(dout[10])
+      .range_end(dout[10]),
+      .swap     (dout[11])
   );
 
 endmodule

@@ -13,6 +13,7 @@ module niscal_search (
     output logic       track,
     output logic       sample,
     output logic       cmp_clk,
+    output logic       swap,
     output logic       done,
     output logic       range_end
 );
@@ -33,6 +34,11 @@ module niscal_search (
 
   // The reset synchroniser takes the first two of the eight wait clocks.
   localparam logic [2:0] WAIT_LAST     = 3'd5;
+
+  // A first probe takes four clocks and a second probe five, because the
+  // second strobes the comparator twice, once with its inputs crossed.
+  localparam logic [2:0] FIRST_LAST    = 3'd3;
+  localparam logic [2:0] SECOND_LAST   = 3'd4;
 
   typedef enum logic [1:0] {
     WAITING,
@@ -80,13 +86,15 @@ module niscal_search (
   stage_t     stage;
   logic [1:0] reset_sync;
   logic [2:0] wait_count;
-  logic [1:0] phase;
+  logic [2:0] phase;
   logic [2:0] decision;
   logic       second;
+  logic       straight;
   logic [4:0] low;
   logic [4:0] high;
+  logic       track_window;
   logic       sample_window;
-  logic       sample_gate;
+  logic       freeze_gate;
   logic       strobe_window;
   logic       strobe_gate;
 
@@ -97,6 +105,7 @@ module niscal_search (
   logic       odd;
   logic [4:0] lower;
   logic [4:0] upper;
+  logic       second_better;
   logic       lower_worse;
   logic [4:0] next_low;
   logic [4:0] next_high;
@@ -106,14 +115,18 @@ module niscal_search (
   // Even decisions probe the lower code first, odd ones the upper code.
   assign odd = decision[0];
 
+  // The second probe is better only when the straight strobe reads 1 and the
+  // crossed one 0. Two equal readings lie inside the comparator's offset and
+  // keep the first probe's side, which alternates with the probe order.
   always_comb begin
-    lower       = low + third(decision);
-    upper       = high - third(decision);
-    lower_worse = better ^ odd;
-    next_low    = lower_worse ? lower : low;
-    next_high   = lower_worse ? high : upper;
-    next_first  = odd ? next_low + third(decision + 3'd1)
-                      : next_high - third(decision + 3'd1);
+    lower         = low + third(decision);
+    upper         = high - third(decision);
+    second_better = straight & !better;
+    lower_worse   = second_better ^ odd;
+    next_low      = lower_worse ? lower : low;
+    next_high     = lower_worse ? high : upper;
+    next_first    = odd ? next_low + third(decision + 3'd1)
+                        : next_high - third(decision + 3'd1);
 
     // The last decision leaves four codes with its worse probe at one end.
     // That probe is dropped, so the better one is the middle of the rest.
@@ -129,16 +142,18 @@ module niscal_search (
       reset_sync    <= 2'b00;
       stage         <= WAITING;
       wait_count    <= 3'd0;
-      phase         <= 2'd0;
+      phase         <= 3'd0;
       decision      <= 3'd0;
       second        <= 1'b0;
+      straight      <= 1'b0;
       low           <= 5'd0;
       high          <= TOP_CODE;
       code          <= FIRST_PROBE;
       det_en        <= 1'b1;
-      track         <= 1'b0;
-      sample_window <= 1'b0;
+      track_window  <= 1'b1;
+      sample_window <= 1'b1;
       strobe_window <= 1'b0;
+      swap          <= 1'b0;
       done          <= 1'b0;
       range_end     <= 1'b0;
     end else begin
@@ -149,32 +164,43 @@ module niscal_search (
       case (stage)
         WAITING: begin
           if (reset_sync[1]) begin
-            if (wait_count == WAIT_LAST) begin
-              stage         <= PROBING;
-              track         <= 1'b1;
-              sample_window <= 1'b1;
-            end else begin
+            if (wait_count == WAIT_LAST)
+              stage <= PROBING;
+            else
               wait_count <= wait_count + 3'd1;
-            end
           end
         end
 
         PROBING: begin
-          phase <= phase + 2'd1;
+          phase <= phase + 3'd1;
           case (phase)
-            2'd2: begin
-              track         <= 1'b0;
+            3'd2: begin
+              track_window  <= 1'b0;
               sample_window <= 1'b0;
               strobe_window <= 1'b1;
             end
 
-            2'd3: begin
-              strobe_window <= 1'b0;
+            FIRST_LAST: begin
               if (!second) begin
-                second <= 1'b1;
-                code   <= odd ? lower : upper;
-                track  <= 1'b1;
-              end else if (decision == LAST_DECISION) begin
+                phase         <= 3'd0;
+                strobe_window <= 1'b0;
+                second        <= 1'b1;
+                code          <= odd ? lower : upper;
+                track_window  <= 1'b1;
+              end else begin
+                straight <= better;
+                swap     <= 1'b1;
+              end
+            end
+
+            SECOND_LAST: begin
+              // swap falls with the second strobe as the next probe starts.
+              // That probe drives hold and prev again through track and
+              // sample, so the crossing at this edge is harmless.
+              phase         <= 3'd0;
+              strobe_window <= 1'b0;
+              swap          <= 1'b0;
+              if (decision == LAST_DECISION) begin
                 stage     <= HOLDING;
                 code      <= landing(final_code);
                 done      <= 1'b1;
@@ -185,7 +211,7 @@ module niscal_search (
                 low           <= next_low;
                 high          <= next_high;
                 code          <= next_first;
-                track         <= 1'b1;
+                track_window  <= 1'b1;
                 sample_window <= 1'b1;
               end
             end
@@ -203,19 +229,23 @@ module niscal_search (
   // Half-clock edges
   // ----------------------------------------------------------------------------
 
-  // sample and cmp_clk each AND a rising-edge register with a falling-edge one.
-  // The two never switch at the same edge, so the gate cannot glitch.
+  // Each half-clock output ANDs a rising-edge register with a falling-edge
+  // one, and the two never switch at the same edge, so the gate cannot
+  // glitch. track and sample share one gate, so hold and prev freeze at the
+  // same edge. The strobe gate resets low, because a reset while the gate is
+  // low and its window high would otherwise pulse cmp_clk.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      sample_gate <= 1'b1;
+      freeze_gate <= 1'b1;
       strobe_gate <= 1'b0;
     end else begin
-      sample_gate <= !(stage == PROBING && phase == 2'd2);
-      strobe_gate <= strobe_window;
+      freeze_gate <= !(stage == PROBING && phase == 3'd2);
+      strobe_gate <= !(stage == PROBING && phase == FIRST_LAST);
     end
   end
 
-  assign sample  = sample_window & sample_gate;
+  assign track   = track_window & freeze_gate;
+  assign sample  = sample_window & freeze_gate;
   assign cmp_clk = strobe_window & strobe_gate;
 
 endmodule

@@ -122,6 +122,13 @@ def test_copy_bench_reports_an_error_when_hold_never_falls(tmp_path):
 # Decision bench: wrong answers of the comparator in the whole circuit
 # ------------------------------------------------------------------------------
 
+DECISION_TOP = CASES / "niscal_decision_ideal.sp"
+
+
+def decision_params(exchange=0, crossing=1, stuck=0):
+    return {"exchange": exchange, "crossing": crossing, "stuck": stuck}
+
+
 def run_decision(tmp_path, top, params):
     circuits = tmp_path / "circuits"
     circuits.mkdir()
@@ -131,28 +138,35 @@ def run_decision(tmp_path, top, params):
 
 
 def test_decision_right_answers_count_no_error(tmp_path):
-    code, log, figures = run_decision(tmp_path, CASES / "niscal_decision_ideal.sp", {"swap": 0, "stuck": 0})
+    code, log, figures = run_decision(tmp_path, DECISION_TOP, decision_params())
     assert code == 0, log[-2000:]
     assert number(figures, "decision_errors") == 0
-    assert number(figures, "decision_first_v") == pytest.approx(1.2, abs=0.01)
-    assert number(figures, "decision_second_v") == pytest.approx(0.0, abs=0.01)
+    assert number(figures, "decision_first_straight_v") == pytest.approx(1.2, abs=0.01)
+    assert number(figures, "decision_first_crossed_v") == pytest.approx(0.0, abs=0.01)
+    assert number(figures, "decision_second_straight_v") == pytest.approx(0.0, abs=0.01)
+    assert number(figures, "decision_second_crossed_v") == pytest.approx(1.2, abs=0.01)
 
 
-def test_decision_exchanged_answers_count_two_errors(tmp_path):
-    code, log, figures = run_decision(tmp_path, CASES / "niscal_decision_ideal.sp", {"swap": 1, "stuck": 0})
+def test_decision_exchanged_answers_count_four_errors(tmp_path):
+    code, log, figures = run_decision(tmp_path, DECISION_TOP, decision_params(exchange=1))
+    assert number(figures, "decision_errors") == 4
+
+
+def test_decision_switch_that_never_crosses_counts_two_errors(tmp_path):
+    code, log, figures = run_decision(tmp_path, DECISION_TOP, decision_params(crossing=0))
     assert number(figures, "decision_errors") == 2
 
 
 @pytest.mark.parametrize("stuck", [1, -1])
-def test_decision_stuck_answer_counts_one_error(tmp_path, stuck):
-    code, log, figures = run_decision(tmp_path, CASES / "niscal_decision_ideal.sp", {"swap": 0, "stuck": stuck})
-    assert number(figures, "decision_errors") == 1
+def test_decision_stuck_answer_counts_two_errors(tmp_path, stuck):
+    code, log, figures = run_decision(tmp_path, DECISION_TOP, decision_params(stuck=stuck))
+    assert number(figures, "decision_errors") == 2
 
 
 def test_decision_bench_gives_no_figure_without_a_top(tmp_path):
     empty = tmp_path / "empty.sp"
     empty.write_text("* no niscal subcircuit\n")
-    code, log, figures = run_decision(tmp_path, empty, {"swap": 0, "stuck": 0})
+    code, log, figures = run_decision(tmp_path, empty, decision_params())
     with pytest.raises((KeyError, ValueError)):
         number(figures, "decision_errors")
 

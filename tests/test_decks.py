@@ -119,14 +119,15 @@ def test_loop_deck_tone_and_clock_match_the_script():
     assert high == pytest.approx(calibrate.CLOCK / 2, rel=1e-9)
 
 
-def test_loop_deck_bridges_range_end():
+def test_loop_deck_bridges_range_end_and_swap():
     text = loop_deck().replace("\n+", " ")
     logic = re.search(r"(?m)^Alogic +\[[^]]*\] +\[([^]]*)\] +search$", text).group(1).split()
     bridge = re.search(r"(?m)^Aout +\[([^]]*)\] +\[([^]]*)\] +bridge_out$", text)
     width = re.search(r"output +logic +\[(\d+):0\] +dout", (calibrate.ROOT / "rtl/niscal_cosim.sv").read_text())
     assert len(logic) == int(width.group(1)) + 1
     assert bridge.group(1).split() == logic
-    assert bridge.group(2).split()[:2] == ["range_end", "done"]
+    assert bridge.group(2).split()[:3] == ["lsw", "range_end", "done"]
+    assert re.search(r"(?m)^Xtop .* lck lsw better ", text)
     assert re.search(r"(?m)^wrdata tran\.txt .* v\(range_end\)( |$)", text)
     assert " range_end " not in re.search(r"(?m)^Xtop .*$", text).group(0) + " "
 

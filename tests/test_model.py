@@ -207,11 +207,29 @@ def test_detector_interpolates_and_refuses_the_outside():
 
 def test_offset_comparator_sign():
     positive = nm.offset_comparator(1e-3)
-    assert not positive(0.0, 0.5e-3)
-    assert positive(0.0, 1.5e-3)
+    assert not positive(0.0, 0.5e-3, False)
+    assert positive(0.0, 1.5e-3, False)
     negative = nm.offset_comparator(-1e-3)
-    assert negative(0.0, -0.5e-3)
-    assert not negative(0.0, -1.5e-3)
+    assert negative(0.0, -0.5e-3, False)
+    assert not negative(0.0, -1.5e-3, False)
+
+
+def test_offset_comparator_crossed_strobe():
+    # 0.65 of 1.6 mV clears a 1 mV offset, 0.65 of 1.5 mV does not
+    positive = nm.offset_comparator(1e-3)
+    assert positive(1.6e-3, 0.0, True)
+    assert not positive(1.5e-3, 0.0, True)
+    assert not positive(0.0, 1.6e-3, True)
+    assert nm.offset_comparator(1e-3, share=1.0)(1.5e-3, 0.0, True)
+    negative = nm.offset_comparator(-1e-3)
+    assert negative(0.0, 1.5e-3, True)
+    assert not negative(0.0, 1.6e-3, True)
+
+
+@pytest.mark.parametrize("offset", [float("nan"), None, "1m"])
+def test_offset_comparator_refuses_a_garbled_offset(offset):
+    with pytest.raises(ValueError):
+        nm.offset_comparator(offset)
 
 
 def test_tone_emf_amplitude():
@@ -230,8 +248,13 @@ def test_calibration_lands_the_step_below_the_peak():
         result = network.calibrate(single_peak(peak))
         assert result.peak == peak
         assert result.code == landing_code(peak)
-    # an offset far beyond the level differences turns every answer to False
-    assert network.calibrate(single_peak(23), offset=0.1).peak != 23
+    # An offset far beyond the level differences leaves every pair undecided
+    # whatever its sign, so each keeps its first probe's side.
+    for offset in (0.1, -0.1):
+        wide = network.calibrate(single_peak(23), offset=offset)
+        assert wide.undecided == 6
+        assert wide.answers == (False,) * 6
+        assert wide.peak == 13
 
 
 def test_outcome_and_yield():

@@ -19,6 +19,7 @@ SEARCH_TESTS = (
     "test_skewed_curve",
     "test_single_peaked_curves",
     "test_range_end",
+    "test_dead_band",
     "test_stuck_comparator",
     "test_alternating_comparator",
     "test_random_comparator",

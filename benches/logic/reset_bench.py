@@ -10,7 +10,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge, Timer, ValueChange
 
-from model.search import DECISIONS, replay, search
+from model.search import DECISIONS, pair_strobes, replay, search
 from search_timing import CLOCK_NS, OUTPUTS, TRACE_CLOCKS, expected_trace, first_difference, reset_state
 
 # ------------------------------------------------------------------------------
@@ -20,7 +20,7 @@ from search_timing import CLOCK_NS, OUTPUTS, TRACE_CLOCKS, expected_trace, first
 SETTLE_NS     = 5
 LATCH_NS      = 2
 RESET_CLOCKS  = 4
-MIDWAY_CLOCKS = 27.8
+MIDWAY_CLOCKS = 34.7
 SEED          = 2480
 EDGE_ANSWERS  = [True, False] * (DECISIONS // 2)
 
@@ -58,14 +58,18 @@ class Observer:
 
 
 async def latch(dut, answers, seed):
-    """Comparator latch: unknown until its first strobe, then 0 or 1."""
+    """Comparator latch: unknown until its first strobe, then 0 or 1.
+
+    Each decision strobes three times, and the first, on one code, gets a
+    seeded random answer.
+    """
     filler = random.Random(seed)
-    queue = iter(answers)
+    queue = iter(pair_strobes(answers))
     strobes = 0
     while True:
         await RisingEdge(dut.cmp_clk)
+        answer = filler.random() < 0.5 if strobes % 3 == 0 else next(queue)
         strobes += 1
-        answer = next(queue) if strobes % 2 == 0 else filler.random() < 0.5
         await Timer(LATCH_NS, unit="ns")
         dut.better.value = int(answer)
 
@@ -105,7 +109,7 @@ async def test_reset_unknowns(dut):
     problems = []
     draw = random.Random(SEED)
     answers = [draw.random() < 0.5 for _ in range(DECISIONS)]
-    reference = search(None, replay(answers))
+    reference = search(None, replay(pair_strobes(answers)))
     expected = expected_trace(reference)
 
     # reset before the first clock edge
@@ -128,7 +132,7 @@ async def test_reset_unknowns(dut):
     if difference:
         problems.append(f"power-up run {difference}")
 
-    # reset asserted while cmp_clk is high
+    # reset asserted in the crossed strobe
     strobe_task.cancel()
     dut.rst_n.value = 0
     await ClockCycles(dut.clk, RESET_CLOCKS)
@@ -136,8 +140,8 @@ async def test_reset_unknowns(dut):
     await release(dut)
     await Timer(round((MIDWAY_CLOCKS * CLOCK_NS - CLOCK_NS / 2 - SETTLE_NS) * 1000), unit="ps")
     strobe_task.cancel()
-    if str(dut.cmp_clk.value) != "1":
-        problems.append("cmp_clk low when reset was asserted in mid-search")
+    if (str(dut.cmp_clk.value), str(dut.swap.value)) != ("1", "1"):
+        problems.append("cmp_clk or swap low when reset was asserted in mid-search")
     outputs = await outputs_in_reset(dut, observer)
     if outputs != reset_state(reference.probes[0]):
         problems.append(f"outputs {outputs} after reset in mid-search")
@@ -153,7 +157,7 @@ async def test_reset_unknowns(dut):
     strobe_task.cancel()
 
     # reset after a search that sets range_end
-    edge = search(None, replay(EDGE_ANSWERS))
+    edge = search(None, replay(pair_strobes(EDGE_ANSWERS)))
     dut.rst_n.value = 0
     await ClockCycles(dut.clk, RESET_CLOCKS)
     strobe_task = cocotb.start_soon(latch(dut, EDGE_ANSWERS, SEED))

@@ -10,9 +10,20 @@ import numpy as np
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge, Timer
 
-from model.search import CODES, DECISIONS, ideal, landing_code, replay, search, worst_peak_distance
+from model.search import (
+    CODES,
+    DECISIONS,
+    ideal,
+    landing_code,
+    pair_strobes,
+    replay,
+    search,
+    with_offset,
+    worst_peak_distance,
+)
 from search_timing import (
     CLOCK_NS,
+    DONE,
     DONE_CLOCK,
     OUTPUTS,
     TRACE_CLOCKS,
@@ -44,10 +55,11 @@ RANGE_END     = OUTPUTS.index("range_end")
 class Comparator:
     """Drives better as the comparator's SR latch does.
 
-    The level of the probe is copied into prev when sample opens and into hold
-    when track opens. cmp_clk strobes every probe, and only the strobe of a
-    probe without a sample pulse is a decision. Other strobes leave a seeded
-    random answer, which the logic must ignore.
+    The level of the probe is copied into prev when sample falls and into hold
+    when track falls. A strobe in a probe with a sample pulse compares one
+    code with itself and leaves a seeded random answer, which the logic must
+    ignore. The others answer from the comparator function, with swap read at
+    the rising edge of cmp_clk.
     """
 
     def __init__(self, dut):
@@ -59,20 +71,29 @@ class Comparator:
         cocotb.start_soon(self._watch_track())
         cocotb.start_soon(self._watch_strobe())
 
-    def load(self, curve=None, answers=None, seed=0):
+    def load(self, curve=None, answers=None, offset=None, seed=0):
+        """A curve for the ideal comparator or one with an offset (V), or pair answers to replay."""
         self.curve = curve
-        self.answers = answers
+        self.strobes = pair_strobes(answers) if answers is not None else None
+        self.offset = offset
         self.seed = seed
         self.restart()
 
     def restart(self):
-        self.queue = iter(self.answers) if self.answers is not None else None
+        if self.strobes is not None:
+            self.compare = replay(self.strobes)
+        elif self.offset is not None:
+            self.compare = with_offset(self.offset)
+        else:
+            self.compare = ideal
         self.filler = random.Random(self.seed)
         self.sampled = False
 
     def reference(self):
-        if self.answers is not None:
-            return search(None, replay(self.answers))
+        if self.strobes is not None:
+            return search(None, replay(self.strobes))
+        if self.offset is not None:
+            return search(self.curve, with_offset(self.offset))
         return search(self.curve)
 
     def _level(self):
@@ -92,14 +113,12 @@ class Comparator:
     async def _watch_strobe(self):
         while True:
             await RisingEdge(self.dut.cmp_clk)
-            decision = not self.sampled
-            self.sampled = False
-            if not decision:
+            crossed = str(self.dut.swap.value) == "1"
+            if self.sampled:
                 answer = self.filler.random() < 0.5
-            elif self.queue is not None:
-                answer = next(self.queue)
             else:
-                answer = ideal(self.prev, self.hold)
+                answer = self.compare(self.prev, self.hold, crossed)
+            self.sampled = False
             await Timer(LATCH_NS, unit="ns")
             self.dut.better.value = int(answer)
 
@@ -157,7 +176,7 @@ def check(name, trace, reference, peak=None):
     if difference:
         problems.append(f"{name}: {difference}")
 
-    done_clocks = [clock for clock, (early, _) in enumerate(trace, start=1) if early[5] == 1]
+    done_clocks = [clock for clock, (early, _) in enumerate(trace, start=1) if early[DONE] == 1]
     if not done_clocks or done_clocks[0] > DONE_CLOCK:
         problems.append(f"{name}: done not raised by clock {DONE_CLOCK}")
     final = trace[-1][1][0]
@@ -227,6 +246,28 @@ def random_curve(rng, top_width=1):
     falling = np.cumsum(rng.exponential(rng.uniform(0.1, 3.0), CODES - peak - top_width))
     curve = [-float(step) for step in rising] + [0.0] * top_width + [-float(step) for step in falling]
     return curve
+
+
+def flat_top_curve(first, last, step=5e-3):
+    """Detector levels (V) equal from code first to code last, falling by step outside."""
+    return [0.8 - step * max(first - code, code - last, 0) for code in range(CODES)]
+
+
+def sloped_top_curve():
+    """Steep sides and a top that rises 0.5 mV a code from 12 to 20 (V)."""
+    return [0.8 - 5e-3 * max(12 - code, 0) - 0.5e-3 * (20 - min(max(code, 12), 20))
+            - 5e-3 * max(code - 20, 0) for code in range(CODES)]
+
+
+def close_pair_curve():
+    """A pair 2.5 mV apart (codes 7 and 14) on the left of a sharp peak at 16 (V)."""
+    codes, levels = zip(*((0, -23e-3), (14, -18e-3), (16, -8e-3), (22, -26e-3), (31, -40e-3)))
+    return [0.8 + float(level) for level in np.interp(range(CODES), codes, levels)]
+
+
+def undecided_decisions(reference):
+    pairs = zip(reference.strobes[::2], reference.strobes[1::2])
+    return tuple(decision for decision, (straight, crossed) in enumerate(pairs) if straight == crossed)
 
 
 def single_peaked_curves():
@@ -299,6 +340,46 @@ async def test_range_end(dut):
 
 
 # ------------------------------------------------------------------------------
+# Comparator offset and dead band
+# ------------------------------------------------------------------------------
+
+# Each case lists the decisions whose two strobes agree in the model. Both
+# strobes read 0 with a positive offset and 1 with a negative one.
+DEAD_BAND_CASES = {
+    "flat top 14 to 18, +2 mV":   (flat_top_curve(14, 18), 2e-3, (4, 5)),
+    "flat top 14 to 18, -2 mV":   (flat_top_curve(14, 18), -2e-3, (4, 5)),
+    "flat top 5 to 26, +2 mV":    (flat_top_curve(5, 26), 2e-3, (0, 1, 2, 3, 4, 5)),
+    "flat top 5 to 26, -2 mV":    (flat_top_curve(5, 26), -2e-3, (0, 1, 2, 3, 4, 5)),
+    "sloped top, +1 mV":          (sloped_top_curve(), 1e-3, (4, 5)),
+    "sloped top, -1 mV":          (sloped_top_curve(), -1e-3, (4,)),
+    "sloped top, -2 mV":          (sloped_top_curve(), -2e-3, (2, 3, 4, 5)),
+    "close pair, -3 mV":          (close_pair_curve(), -3e-3, (1, 3)),
+    "close pair, +3 mV":          (close_pair_curve(), 3e-3, (0, 1, 3)),
+}
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def test_dead_band(dut):
+    comparator = await start_clock(dut)
+    problems = []
+    for seed, (name, (curve, offset, undecided)) in enumerate(DEAD_BAND_CASES.items()):
+        comparator.load(curve=curve, offset=offset, seed=100 + seed)
+        reference = comparator.reference()
+        if undecided_decisions(reference) != undecided:
+            problems.append(f"{name}: model leaves decisions {undecided_decisions(reference)} undecided, "
+                            f"case expects {undecided}")
+        trace = await fresh_run(dut, comparator)
+        problems += check(name, trace, reference)
+
+    # the sloped top at +1 mV ends two codes short of the ideal search
+    ideal_end = search(sloped_top_curve()).peak
+    offset_end = search(sloped_top_curve(), with_offset(1e-3)).peak
+    if (ideal_end, offset_end) != (20, 18):
+        problems.append(f"sloped top: searches end at {ideal_end} and {offset_end}, expected 20 and 18")
+    report(problems, len(DEAD_BAND_CASES))
+
+
+# ------------------------------------------------------------------------------
 # Comparators that ignore the levels
 # ------------------------------------------------------------------------------
 
@@ -349,9 +430,13 @@ async def test_every_answer_sequence(dut):
 # ------------------------------------------------------------------------------
 
 # Reset is asserted this many clocks after the rising edge before its release:
-# in the synchroniser, in the wait, in each phase of a probe, at and after a
-# decision, and after done.
-RESET_POINTS = (1.3, 5.6, 8.2, 9.7, 10.6, 11.7, 12.1, 15.8, 33.4, 54.9, 55.7, 56.3, 60.2)
+# in the synchroniser, in the wait, in each half clock of a first probe from
+# 8 and of a second probe from 12 (16.2 lies between its two strobes), at and
+# after a decision, in the last strobe and after done.
+RESET_POINTS = (1.3, 5.6,
+                8.2, 9.7, 10.3, 10.6, 11.2, 11.7,
+                12.1, 14.3, 14.8, 15.2, 15.7, 16.2, 16.7,
+                17.1, 35.4, 60.9, 61.7, 62.3, 64.2)
 
 
 async def reset_midway(dut, comparator, clocks):

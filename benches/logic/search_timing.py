@@ -2,23 +2,32 @@
 # search_timing.py  Expected output trace of the search logic
 # ==============================================================================
 
-from model.search import PROBES
+from model.search import DECISIONS, PROBES
 
 # ------------------------------------------------------------------------------
 # Clock and sequence
 # ------------------------------------------------------------------------------
 
-CLOCK_NS     = 31.25
-WAIT_CLOCKS  = 8
-PROBE_CLOCKS = 4
-DONE_CLOCK   = WAIT_CLOCKS + PROBES * PROBE_CLOCKS
-TRACE_CLOCKS = DONE_CLOCK + 4
+CLOCK_NS        = 31.25
+WAIT_CLOCKS     = 8
+FIRST_CLOCKS    = 4
+SECOND_CLOCKS   = 5
+DECISION_CLOCKS = FIRST_CLOCKS + SECOND_CLOCKS
+DONE_CLOCK      = WAIT_CLOCKS + DECISIONS * DECISION_CLOCKS
+TRACE_CLOCKS    = DONE_CLOCK + 4
 
-OUTPUTS = ("code", "det_en", "track", "sample", "cmp_clk", "done", "range_end")
+OUTPUTS = ("code", "det_en", "track", "sample", "cmp_clk", "swap", "done", "range_end")
+DONE    = OUTPUTS.index("done")
 
 
 def reset_state(first_probe):
-    return (first_probe, 1, 0, 0, 0, 0, 0)
+    return (first_probe, 1, 1, 1, 0, 0, 0, 0)
+
+
+def probe_start(probe):
+    """Rising edge, counted from the release of reset, that applies a probe's code."""
+    decision, second = divmod(probe, 2)
+    return WAIT_CLOCKS + decision * DECISION_CLOCKS + second * FIRST_CLOCKS
 
 
 def expected_state(clock, late, reference):
@@ -31,14 +40,16 @@ def expected_state(clock, late, reference):
     if clock < WAIT_CLOCKS:
         return reset_state(probes[0])
     if clock >= DONE_CLOCK:
-        return (reference.code, int(clock == DONE_CLOCK), 0, 0, 0, 1, int(reference.range_end))
+        return (reference.code, int(clock == DONE_CLOCK), 0, 0, 0, 0, 1, int(reference.range_end))
 
-    probe, phase = divmod(clock - WAIT_CLOCKS, PROBE_CLOCKS)
-    first = probe % 2 == 0
-    track = phase < 3
-    sample = first and (phase < 2 or (phase == 2 and not late))
-    strobe = phase == 3 and late
-    return (probes[probe], 1, int(track), int(sample), int(strobe), 0, 0)
+    decision, offset = divmod(clock - WAIT_CLOCKS, DECISION_CLOCKS)
+    second = offset >= FIRST_CLOCKS
+    phase = offset - FIRST_CLOCKS if second else offset
+    track = phase < 2 or (phase == 2 and not late)
+    sample = track and not second
+    strobe = (phase == 3 and not late) or (phase == 4 and late)
+    swap = phase == 4
+    return (probes[2 * decision + second], 1, int(track), int(sample), int(strobe), int(swap), 0, 0)
 
 
 def expected_trace(reference, clocks=TRACE_CLOCKS):
@@ -65,4 +76,4 @@ def first_difference(trace, expected):
 
 def probe_codes(trace):
     """Codes applied at the first clock of each probe."""
-    return tuple(trace[WAIT_CLOCKS + PROBE_CLOCKS * probe - 1][0][0] for probe in range(PROBES))
+    return tuple(trace[probe_start(probe) - 1][0][0] for probe in range(PROBES))

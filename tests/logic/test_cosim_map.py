@@ -12,8 +12,15 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches" / "logic"))
 from logic_runner import BUILD, ROOT  # noqa: E402
-from model.search import replay, search  # noqa: E402
-from search_timing import DONE_CLOCK, TRACE_CLOCKS, expected_trace, first_difference, reset_state  # noqa: E402
+from model.search import pair_strobes, replay, search  # noqa: E402
+from search_timing import (  # noqa: E402
+    DONE_CLOCK,
+    OUTPUTS,
+    TRACE_CLOCKS,
+    expected_trace,
+    first_difference,
+    reset_state,
+)
 
 DECK      = ROOT / "tests" / "cases" / "cosim_map.sp"
 SOURCES   = (ROOT / "rtl" / "niscal_cosim.sv", ROOT / "rtl" / "niscal_search.sv")
@@ -21,7 +28,7 @@ WORK      = BUILD / "cosim"
 THRESHOLD = 0.6
 SETTLE    = 5e-9
 COLUMNS   = ("time", "v(clk)", "v(rst_n)", "v(c0)", "v(c1)", "v(c2)", "v(c3)", "v(c4)",
-             "v(det_en)", "v(track)", "v(sample)", "v(cmp_clk)", "v(done)", "v(range_end)")
+             "v(det_en)", "v(track)", "v(sample)", "v(cmp_clk)", "v(swap)", "v(done)", "v(range_end)")
 ANSWERS   = [True, False, True, False, True, False]
 
 
@@ -52,9 +59,9 @@ def crossings(time, voltage, rising):
 
 def outputs_at(waves, when):
     bits = {name: int(np.interp(when, waves["time"], waves[f"v({name})"]) > THRESHOLD)
-            for name in ("c0", "c1", "c2", "c3", "c4", "det_en", "track", "sample", "cmp_clk", "done", "range_end")}
+            for name in ("c0", "c1", "c2", "c3", "c4") + OUTPUTS[1:]}
     code = sum(bits[f"c{bit}"] << bit for bit in range(5))
-    return (code, bits["det_en"], bits["track"], bits["sample"], bits["cmp_clk"], bits["done"], bits["range_end"])
+    return (code,) + tuple(bits[name] for name in OUTPUTS[1:])
 
 
 def trace_after_release(waves, clocks):
@@ -92,30 +99,30 @@ def waves():
 
 
 def test_sequence_matches_model(waves):
-    reference = search(None, replay(ANSWERS))
+    reference = search(None, replay(pair_strobes(ANSWERS)))
     _, trace = trace_after_release(waves, TRACE_CLOCKS)
     assert first_difference(trace, expected_trace(reference)) is None
 
 
 def test_range_end_rises_with_done(waves):
-    reference = search(None, replay(ANSWERS))
+    reference = search(None, replay(pair_strobes(ANSWERS)))
     assert (reference.peak, reference.range_end) == (30, True)
     _, trace = trace_after_release(waves, TRACE_CLOCKS)
-    flags = [late[-1] for _, late in trace]
-    dones = [late[-2] for _, late in trace]
+    flags = [late[OUTPUTS.index("range_end")] for _, late in trace]
+    dones = [late[OUTPUTS.index("done")] for _, late in trace]
     assert flags == dones
     assert flags.index(1) == DONE_CLOCK - 1
 
 
 def test_reset_state_before_release(waves):
-    reference = search(None, replay(ANSWERS))
+    reference = search(None, replay(pair_strobes(ANSWERS)))
     release, _ = trace_after_release(waves, TRACE_CLOCKS)
     for when in np.linspace(SETTLE, release - SETTLE, 8):
         assert outputs_at(waves, when) == reset_state(reference.probes[0])
 
 
 def test_sequence_shows_bit_order():
-    reference = search(None, replay(ANSWERS))
+    reference = search(None, replay(pair_strobes(ANSWERS)))
     reversed_codes = [int(f"{code:05b}"[::-1], 2) for code in reference.probes]
     assert reversed_codes != list(reference.probes)
 

@@ -10,8 +10,11 @@ the previous probe, and a search state machine sets a gate-node varactor
 through a 5-bit rppd string DAC. A ternary search of six decisions finds the
 code of highest gain, and the logic then steps three codes (five from code
 20 up) toward more varactor capacitance, because the best input match lies
-there. The whole calibration takes 56 clocks of 32 MHz (1.75 us) whatever the
-comparator answers, and the code is held when done rises. range_end rises
+there. Each pair of probes is strobed twice, with the comparator's inputs
+straight and then crossed, and a pair whose two answers agree lies inside the
+comparator's offset and keeps its first probe's side. The whole calibration
+takes 62 clocks of 32 MHz (1.94 us) whatever the comparator answers, and the
+code is held when done rises. range_end rises
 with done when the gain peak lies at an end of the code range.
 
 ```
@@ -25,7 +28,7 @@ with done when the gain peak lies at an end of the code range.
       code[4:0] ──► dac                              │     └── mixer 2k ∥ 200f
                                                 peakdet ── hold ─┬─ comparator ── better ──► search
       iref ──► bias ──► vbias (R_b to gate)                prev ──┘       ▲           (SystemVerilog)
-                   └──► det_bias          track, sample, det_en ◄─────────┴── cmp_clk, code, done, range_end
+                   └──► det_bias          track, sample, det_en ◄─────────┴── cmp_clk, swap, code, done, range_end
 ```
 
 lna, varactor and peakdet are drawn as one cell, niscal_core, shown below
@@ -95,7 +98,7 @@ them with their ports in order.
 | varactor | gate vtune vdd vss | C_c of 4.1 pF, R_v to vdd, nMOS varactor of 20 fingers of 6 um at 0.24 um, 3.6 pF bypass on vtune |
 | dac | c0 c1 c2 c3 c4 vtune vdd vss | rppd string of binary-weighted segments shorted by nMOS and pMOS switches, 0.394 to 0.831 of vdd |
 | peakdet | in en track sample hold prev det_bias vdd vss | source follower, gated active load, track and sample switches onto equal caps |
-| comparator | inp inn clk outp vdd vss | StrongARM latch and NAND SR latch |
+| comparator | inp inn clk swap outp vdd vss | input cross switch, StrongARM latch and NAND SR latch |
 
 circuits/niscal.sp joins them with the lumped coils (circuits/inductor_q10.sp)
 and the kit buffers (sg13g2_buf_2) through which each logic output reaches its
