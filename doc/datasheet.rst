@@ -84,9 +84,9 @@ calibration clock        32                                          MHz
 4 Results
 =========
 
-The table below gives the figures of the CI run of 2026-12-22 that signed off
-this design (`signoff run signoff/niscal.toml`); the closed loops gave the
-same figures in the earlier CI run of that day. Every whole-circuit
+The table below gives the figures of the CI run of 2026-12-23 (`signoff run
+signoff/niscal.toml`, which ends SIGNOFF OPEN: every row is met except those
+in signoff/pending). The mismatch seeds ran at tt only. Every whole-circuit
 figure comes from the extracted niscal_core with the bias, DAC, comparator
 and kit buffers on their schematics, and the closed loop from a transient of
 the whole circuit with the logic in cosimulation. Limits are the
@@ -95,20 +95,22 @@ specification's, or the project's own where marked.
 ==================================  ========  ==========================  ==============
 figure                              tt        worst corner or seed        limit
 ==================================  ========  ==========================  ==============
-S11, 2.40 to 2.48 GHz, held code    -15.5 dB  -12.6 dB (seed 4 at tt)     -10 dB max
+S11, 2.40 to 2.48 GHz, held code    -15.5 dB  -12.7 dB (seed 3 at tt)     -10 dB max
 gain, source EMF to mixer load      16.6 dB   16.2 dB (ff_cold)           13 dB min
 gain in the closed loop             16.6 dB   16.2 dB (ff_cold)           13 dB min
-noise figure at 2.44 GHz            2.37 dB   2.81 dB (ss_hot)            4.0 dB max
-calibration loss                    0.14 dB   0.38 dB (seed 8)            0.5 dB max
-calibration time                    1.72 us   1.72 us                     2 us max
+noise figure at 2.44 GHz            2.37 dB   2.76 dB (ss_hot)            4.0 dB max
+calibration loss                    0.14 dB   0.22 dB (ff_cold)           0.5 dB max
+calibration time                    1.92 us   1.92 us                     2 us max
 supply power, iref included         4.80 mW                               8 mW max
 stability, least mu                 1.071     1.063 (ss_cold)             1.0 min
 gain peak code                      23        16 (ss_cold) to 25          2 to 29 (own)
 IIP3                                -7.1 dBm                              -10 dBm (stretch)
 varactor C(code 0) / C(code 31)     2.51      2.43 (ss_hot)               reported
 DAC settling, 16-code step          29.9 ns   36.3 ns (ss_hot)            40 ns max (own)
-copy error, prev less hold          0.021 mV  0.044 mV (ff_cold)          0.2 mV max (own)
-approach error                      0.045 mV                              0.1 mV max (own)
+copy error, prev less hold          0.051 mV  0.112 mV (ff_cold)          0.2 mV max (own)
+approach error                      0.089 mV                              0.1 mV max (own)
+same-code difference in the loop    0.000 mV  0.050 mV (seed 7 at tt)     0.1 mV max (own)
+held code less the ideal search's   0         0 (every corner)            1 max (own)
 comparator decisions wrong          0                                     0 (own)
 ==================================  ========  ==========================  ==============
 
@@ -118,20 +120,19 @@ The table below gives the closed loop at each corner of the same run.
 figure              tt      ss_hot  ss_cold  ff_cold  unit
 ==================  ======  ======  =======  =======  ====
 gain peak code      23      23      16       25
-held code           18      15      13       20
+held code           18      18      13       20
 S11 at reset code   -14.32  -16.35  -17.54   -12.97   dB
-S11 at held code    -15.49  -16.44  -13.42   -17.37   dB
-gain                16.62   16.65   17.31    16.20    dB
-noise figure        2.37    2.81    1.94     2.03     dB
-calibration loss    0.136   0.218   0.058    0.218    dB
+S11 at held code    -15.49  -12.71  -13.42   -17.37   dB
+gain                16.62   16.83   17.31    16.20    dB
+noise figure        2.37    2.76    1.94     2.03     dB
+calibration loss    0.136   0.043   0.058    0.218    dB
 supply power        4.80    4.00    3.85     5.65     mW
 ==================  ======  ======  =======  =======  ====
 
 4.1 Block figures
 -----------------
 
-The table below gives the block benches of the CI run of 2026-12-22 that
-signed off this design. The stability bench holds the whole circuit with the
+The table below gives the block benches of the CI run of 2026-12-23. The stability bench holds the whole circuit with the
 extracted core; the varactor, DAC, copy and comparator benches hold their
 blocks' schematics; the core row is the extracted niscal_core alone
 (signoff/niscal_core.toml).
@@ -143,10 +144,10 @@ least mu, 0.05 to 20 GHz, codes 0, 16, 31      1.071   1.066   1.063    1.077   
 core gain at the code-16 level (dB)            15.53   15.79   16.27    14.94    13 min
 varactor C(code 0) / C(code 31)                2.51    2.43    2.46     2.55     reported
 DAC settling, 16-code step (ns)                29.9    36.3    35.1     24.6     40 max (own)
-copy error, prev less hold (mV)                0.021   0.012   0.013    0.044    0.2 max (own)
-approach error, code 20 from 16 and 24 (mV)    0.045                             0.1 max (own)
+copy error, prev less hold (mV)                0.051   0.068   0.051    0.112    0.2 max (own)
+approach error, code 20 from 16 and 24 (mV)    0.089                             0.1 max (own)
 comparator decisions wrong, codes 0 and 20     0                                 0 (own)
-comparator offset, sigma of 30 seeds (mV)      1.22                              reported
+comparator offset, sigma of 30 seeds (mV)      1.24                              reported
 IIP3, two tones of -35 dBm (dBm)               -7.06                             -10 min (stretch)
 =============================================  ======  ======  =======  =======  =================
 
@@ -158,8 +159,7 @@ into the loaded LNA against frequency at each corner, at the code that the
 search and the step give for that corner's 32-code sweep (AC runs of the
 extracted core by `make touchstone` on 2026-12-22, ideal comparator, no
 mismatch). The
-closed loop held that code at tt, ss_cold and ff_cold, and code 15 in place
-of 18 at ss_hot.
+closed loops of the CI run of 2026-12-23 held that code at every corner.
 
 .. image:: gain_s11_frequency.png
 
@@ -223,17 +223,18 @@ Section 2.16).
 
 The table below gives S11 at the reset code (10) and at the held code for Lg
 off its nominal value, at tt. The columns at 0.85, 1 and 1.15 times nominal
-are the calibrate benches of signoff/niscal.toml, and those at 0.8 and 1.2
-the runs of `make detuned` (all extracted core, 2026-12-22).
+are the calibrate benches of signoff/niscal.toml in the CI run of
+2026-12-23, and those at 0.8 and 1.2 the runs of `make detuned` of
+2026-12-22, on the design before the two strobes (all extracted core).
 
 ==================  =========  =========  =========  =========  =========
 figure              6.4 nH     6.8 nH     8.0 nH     9.2 nH     9.6 nH
 ==================  =========  =========  =========  =========  =========
 gain peak code      18         19         23         31         31
-held code           15         15         18         25         25
-range_end           0          0          0          1          1
+held code           15         15         18         23         25
+range_end           0          0          0          0          1
 S11 at reset code   -9.80 dB   -11.45 dB  -14.32 dB  -9.75 dB   -8.51 dB
-S11 at held code    -9.17 dB   -10.76 dB  -15.49 dB  -14.50 dB  -16.99 dB
+S11 at held code    -9.17 dB   -10.76 dB  -15.49 dB  -16.39 dB  -16.99 dB
 ==================  =========  =========  =========  =========  =========
 
 Above nominal Lg the calibration turns a missed match into one with 4.5 to
@@ -243,15 +244,17 @@ because the step is sized for the comparator's offset at nominal Lg, and at
 range_end is read with done; it is high where the search ended on code 30.
 
 The plot below shows the 32-code sweeps at 0.85, 1 and 1.15 times nominal Lg
-(calibrate benches of the CI run).
+(calibrate benches of the CI run of 2026-12-23, extracted core).
 
 .. image:: gain_s11_code.png
 
 The plot below shows a calibration at tt: the code and the detector levels
-on C_hold and C_prev against time (calibrate bench of the CI run). Each level
-drops by about 11 mV when its switch opens, equally on both paths, and the
-comparator's strobe pulls both inputs down together, which is its kickback;
-the decision is taken on their difference at the strobe.
+on C_hold and C_prev against time (calibrate bench of the CI run of
+2026-12-23, extracted core). Both levels settle from the operating point
+through the wait and freeze together at each first probe. The short dips are
+the comparator's strobes pulling both inputs down together, which is its
+kickback; each decision is taken on the difference just before its
+strobes.
 
 .. image:: calibration_transient.png
 
@@ -259,11 +262,16 @@ the decision is taken on their difference at the strobe.
 ---------------------
 
 The comparator has no trim. Its offset (sigma of 30 seeds, reported in
-Section 4.1) adds to the difference of two probes, which is below 1 mV near
-the gain peak because the top of the gain curve is flat. An offset therefore
-moves the end of the search by up to five codes, which the step of Section
-5.2 tolerates: the worst seed loses 0.38 dB of gain against 0.5 dB. No offset
-cancellation is built.
+Section 4.1, untrimmed, inputs straight) is mostly shared by the two input
+orders, so it moves no decided pair: a pair whose two strobes read the same
+lies inside it and keeps its first probe's side. What the two orders do not cancel is the part that differs
+between them: the cross switch's own mismatch, which shifts hold against
+prev between the two strobes by -0.32 to +0.57 mV in CI's eight seeds of
+2026-12-23, while the crossed strobe sees about half of the pair's
+difference (design notes, Section 2.22). Near the gain peak two probes
+differ by less than 1 mV, so this shift can still move the end of the
+search: seven seeds held code 18 and one held 20, and the worst seed loses
+0.14 dB of gain against 0.5 dB.
 
 6 Design choices
 ================
@@ -303,13 +311,19 @@ the window that covers the C-V transition at every corner. It settles into the
 
 The detector is an nMOS source follower on the LNA output with an active load
 that det_en turns off after calibration. Its track and sample switches are
-transmission gates whose nMOS is 1 um long, because its threshold is lower
-there and it conducts at the held level at ss_cold, while the pMOS carries
-the high levels at ff. C_hold and C_prev are equal MIM capacitors on mirrored
-paths, so that the comparator sees equal parasitics and equal switch charge. The comparator is a StrongARM latch
-with an input pair of 64 um^2 a device and a NAND latch, behind a cross
-switch of small transmission gates that lets each pair be strobed in both
-input orders.
+transmission gates of a 1 um nMOS at 0.5 um and a 4 um pMOS behind 8 um
+rppds. They are small because their channel charge, which differs from device
+to device, is what makes hold and prev differ when both freeze on the same
+code; the nMOS still conducts at the held level at ss_cold, and the pMOS
+carries ss_cold's and ff's levels. C_hold and C_prev are equal MIM capacitors
+on mirrored paths, so that the comparator sees equal parasitics and equal
+switch charge. The comparator is a StrongARM latch with an input pair of
+64 um^2 a device and a NAND latch, behind a cross switch of 16 um
+transmission gates that lets each pair be strobed in both input orders. The
+gates are wide because the input pair's kick flows through them during the
+decision, so their mismatch is an offset that differs between the two orders;
+an inverter chain opens the straight gates before the crossed ones close, so
+that hold and prev are never joined (design notes, Section 2.22).
 
 6.4 Search
 ----------
@@ -403,11 +417,14 @@ CI run time                        30 min, 160 CPU-minutes     35 min, 197 minut
 
 At 1.15 Lg the gain still rises at code 31, because the varactor's least
 capacitance lies above that Lg's gain peak. The loop still holds a matched
-code there (-14.5 dB) and sets range_end. Two cases are not covered by any
+code there (-16.4 dB in the CI run of 2026-12-23, where the search ended on
+code 28 of a top flat within 0.01 dB, so range_end stayed low). Two cases are not covered by any
 row and are open as well. The closed loops under mismatch run at tt only,
 and at ss_cold the model's yield is 67.5%, since the comparator's offset sets
 the landing on a gain top flat within 0.02 dB (Section 7.1). The detuned
-loops run without mismatch. No offset cancellation is built. The plan's
+loops run without mismatch. Each pair is strobed in both comparator input
+orders, but the crossed strobe's own mismatch is not cancelled (design
+notes, Section 2.22). The plan's
 design rule of -12 dB over the codes within 0.3 dB of the best gain is not
 met (-9.1 to -9.2 dB); the step after the search is what lands the loop in
 the window.

@@ -513,6 +513,144 @@ pair is never wrong, but the dead band still sets where a flat top ends. A
 rule that drops both outer thirds of an undecided pair, whose peak most likely
 lies between its probes, has not been tried.
 
+2.22 Two strobes again, with a cross switch that keeps the offset
+-----------------------------------------------------------------
+
+The two-strobe design of Section 2.21 was built again, with the logic, the
+model, the benches and the tests of commit e1103d4, after two changes that
+aim at its two misses: the offset that the cross switch added, and the
+same-code difference under mismatch.
+
+Cross switch. A pair strobed in both orders decides only where the straight
+and the crossed strobe see the same offset; the part that differs between
+the two orders is not cancelled. The comparator bench was run under its 30
+fixed seeds at tt in both orders (`signoff sim --samples 30`, copies of the
+project, 2026-12-23): the deck as it is, and a copy with the inputs and swap
+exchanged, so that the same input devices decide through the crossed
+switches with the same polarity.
+
+====================  ===============  ==============  ========================
+switch gates          straight sigma   crossed sigma   sigma of their difference
+====================  ===============  ==============  ========================
+2 um, first built     2.71 mV          2.76 mV         2.49 mV
+8 um                  1.66 mV          1.53 mV         1.24 mV
+16 um                 1.28 mV          1.24 mV         0.60 mV
+====================  ===============  ==============  ========================
+
+Without the switch the bench gives 1.22 mV. The difference falls as the
+gates widen, which points at the switch resistance that the input pair's
+kick flows through during the decision. The switches are now 16 um. With
+the larger gates the swap was also given break-before-make. In the first
+design swap drove the straight pMOS and the crossed nMOS, and through one
+small inverter the crossed pMOS and the straight nMOS, so for the inverter's
+delay both nMOS could conduct and join hold to prev where the nMOS are on
+(ss_cold); this was found by reading the circuit, not in a run. An inverter
+chain now turns the straight gates off before the crossed ones on.
+
+Same-code difference. The charge that the track and sample switches leave on
+hold and prev differs from device to device, and the difference is an error
+of every decision that no comparator order cancels (Section 3.3). The copy
+bench ran each detector variant under the eight seeds at tt and without
+mismatch at ss_cold (`signoff sim`, schematic, copies of the project,
+2026-12-23). The same-code figure is copy_same_code_mv, the difference at the
+first-probe strobe; copy_error at ss_cold is the largest difference after
+the next probe has re-tracked hold, whose row allows 0.2 mV.
+
+====================================================  =================  =====================
+detector variant (C_hold and C_prev 0.6 pF unless     same-code, worst   copy_error at ss_cold
+said)                                                 seed at tt
+====================================================  =================  =====================
+as built: nMOS 8 um at l = 1 um, pMOS 8 um            0.32 mV (8)        0.02 mV (Section 3.3)
+nMOS and pMOS 2 um                                    0.11 mV (8)        0.05 mV
+both 2 um, 1.2 pF                                     0.07 mV (8)        0.55 mV
+both 1 um, 1.2 pF                                     0.04 mV (8)        not run
+both 1 um                                             0.07 mV (3)        0.40 mV
+both 2 um, 0.9 pF                                     0.08 mV (3)        0.21 mV
+nMOS as built, pMOS 2 um                              0.16 mV (1)        not run
+nMOS as built, pMOS 1 um                              0.15 mV (1)        not run
+nMOS 1 um at l = 0.5 um, pMOS 2 um                    0.05 mV (5)        0.20 mV
+nMOS 1 um at l = 0.5 um, pMOS 1 um                    0.04 mV (2)        0.37 mV
+nMOS 2 um at l = 0.5 um, pMOS 2 um                    0.07 mV (1)        0.04 mV
+nMOS 1 um at l = 0.5 um, pMOS 4 um                    0.02 mV (1)        0.06 mV
+as above, pMOS 8 um                                   0.15 mV (8)        not run
+as above, pMOS 4 um, rppd 8 um (kept)                 0.06 mV (7)        0.05 mV
+====================================================  =================  =====================
+
+The figure in brackets is the number of seeds that ended before the run was
+stopped to free the machine. The nMOS's gate area sets most of the
+difference even at tt, where it barely conducts: the charge that a threshold
+mismatch moves grows with the square root of the area. Larger caps divide
+the difference but slow the re-tracking at ss_cold, where the detector's
+level is lowest and the switches conduct least. The kept variant shortens
+the nMOS to 0.5 um, where it still conducts at ss_cold, and widens the pMOS,
+which carries ss_cold's level once the nMOS is small. A pMOS of 8 um
+brought back the difference in two seeds (0.11 and 0.15 mV).
+
+The smaller switches cost the approach row: with the core drawn to them,
+code 20 reached from code 24 read 0.103 mV above code 20 reached from code 16
+(approach bench, extracted core, tt), against 0.1 mV, because hold lagged the
+detector's slow tail through the rppd and the switch. A pMOS of 8 um gave
+0.099 mV, and an rppd of 8 um in place of 16 um, with the 4 um pMOS, gave
+0.089 mV, which is kept; the ripple on hold rose from 0.07 to 0.11 mV at tt.
+The drawn core follows (nMOS of one finger, pMOS of four 1 um fingers, so
+that the two switches' fingers are equally tall and the paths route as
+before). DRC and LVS pass (`signoff run signoff/niscal_core.toml --only
+drc,lvs,pex`).
+
+The comparator bench with the kept comparator gave an offset sigma of
+1.24 mV over its 30 seeds (`signoff sim`, 2026-12-23); one seed's transient
+first stalled on a clock edge (timestep too small), and the bench now sets a
+tighter charge tolerance, as the copy bench does.
+
+The closed loops of this design are CI's run of 2026-12-23 (.ci/run on a
+clean clone, this machine, extracted core), in the table below.
+
+=======================  ======  ======  =======  =======  =========================
+figure                   tt      ss_hot  ss_cold  ff_cold  eight seeds at tt
+=======================  ======  ======  =======  =======  =========================
+held code                18      18      13       20       18 (seed 3: 20)
+landing_error            0       0       0        0        0 (seed 3: 2)
+same_code_mv             0.0000  0.0000  0.0001   0.0001   0.008 to 0.050
+S11 at held code (dB)    -15.49  -12.71  -13.42   -17.37   -12.66 (seed 3) to -15.62
+S11 at reset code (dB)   -14.32  -16.35  -17.54   -12.97   -14.24 to -14.57
+calibration loss (dB)    0.136   0.043   0.058    0.218    0.035 to 0.142
+run_time_s               1637    1670    1655     1724     1643 to 1744
+=======================  ======  ======  =======  =======  =========================
+
+Every corner holds the ideal search's code on its own sweep, ss_hot now 18
+where the single-strobe design held 15, and seven of the eight seeds hold
+18, where four seeds of the landed single-strobe design held 20. The
+same-code difference under mismatch is 0.05 mV at worst in the loop itself,
+against 0.35 mV in the first two-strobe design and 0.75 mV in the
+single-strobe one, and the worst calibration loss under the seeds fell from
+0.376 to 0.142 dB. cal_time is 1.923 us.
+
+A first set of closed loops, started before the rppd was shortened (the
+nominal tt, ss_hot and ss_cold, the eight tt seeds and make
+mismatch-corners, 16 loops at a time on 8 cores), ran past the calibrate bench's 45-minute time-out and was
+stopped; only seed 8 at tt ended, with code 18, same_code_mv 0.021 mV,
+landing_error 0 and 0.137 dB of calibration loss (1790 s).
+
+The loops' waveforms show how much of a pair's difference the crossed strobe
+sees. Over the six decisions of each loop, hold less prev at the crossed
+strobe is a fixed share of its value at the straight strobe plus a shift
+(a straight-line fit, residual 0.002 mV or less). Without mismatch the share
+is 0.49 at tt, 0.52 at ss_hot, 0.50 at ss_cold and 0.44 at ff_cold, below
+the 0.65 that model/search.py assumes, and the shift is zero. Under
+mismatch the share stays at 0.49 but the shift is +0.01, +0.11, -0.32,
+-0.14, +0.01, +0.04, +0.57 and +0.52 mV in CI's seeds 1 to 8: the
+swap or the straight strobe's kick moves hold against prev by a part of a
+millivolt between the two strobes. The shift acts as an offset of the
+crossed strobe alone, which the two orders do not cancel, and is about what
+the comparator bench's difference between the orders predicts (0.60 mV
+sigma, half of it on each strobe's reading). With a positive shift a pair
+whose second probe reads up to twice the shift below its first is
+undecided and keeps its first probe's side, which is the better one; with a
+negative shift the same band keeps the worse probe, which is why seed 3 held
+code 20 where the ideal search on its sweep holds 18. Which of the swap's
+charge and the strobe's kick causes the shift is not yet known; that, and
+the model's share taken from these fits, is the next step.
+
 3 Figures still missed
 ======================
 
@@ -630,11 +768,10 @@ the same-code strobe alone read 0.08 mV at worst in attempt 3. Attempt 3 is
 the only one near 0.1 mV, but at ss_cold its small switches no longer
 re-track hold within two and a half clocks after a strobe (copy_error
 0.29 mV against the 0.2 mV row), and its detector falls at 0.20 mV/ns against
-0.47 mV/ns. None is drawn. The closed loops of that design read up to
-0.35 mV (seed 4 at tt, Section 2.21). The next step is a larger hold cap with
-switches that keep their conductance at ss_cold, or the comparison of each
-pair in both probe orders, which cancels the difference at the cost of a
-probe a decision and needs a faster clock to stay inside 2 us.
+0.47 mV/ns. None of these is drawn. The closed loops of that design read up to
+0.35 mV (seed 4 at tt, Section 2.21). Met since: Section 2.22 gives the
+further variants and the kept one (a 1 um nMOS at 0.5 um and a 4 um pMOS),
+whose closed loops read 0.05 mV at worst under the eight seeds.
 
 4 Recorded runs
 ===============
@@ -730,6 +867,23 @@ and S11 as before, with same_code_mv of 0.36, 13.16, 0.57 and 0.32 mV at tt,
 ss_hot, ss_cold and ff_cold and up to 0.75 mV under the seeds, landing_error
 of 3 at ss_hot and 0 at the other corners, and cal_time of 1.736 us now that
 reset is released mid-cycle.
+
+The run of .ci/run on 2026-12-23 (commit 264ce58, the design of Section
+2.22, a clean clone with an empty HOME, this machine) exited 1 after 5059 s
+of wall time and 490 minutes of CPU time. pytest passed 265 cases.
+`signoff run signoff/niscal.toml` passed 31 of 33 spec items after 4465 s
+and caught the three planted faults (404 s). The two misses were
+peak_interior_lg115, which is pending, and same_code: without mismatch the
+figure is 0.00001 to 0.00014 mV at the four corners, which signoff took for
+a unit slip against the 0.1 mV row. The calibrate bench now declares
+same_code_mv as printed (signoff's as_printed key); the figure and the row
+are unchanged. Because the first configuration failed, .ci/run stopped
+before signoff/niscal_core.toml, which was then run by itself on the same
+commit's layout and ended SIGNOFF PASS. The sixteen calibrate runs took 1637
+to 1744 s each, eight or more at a time; Section 2.22 gives their figures.
+After the as_printed change, the calibrate run at ss_cold was repeated with
+`signoff sim` on the committed configuration: the same figures, and the
+same_code row met at 0.00014 mV. The full .ci/run has not been repeated.
 
 4.4 Input network detuned
 -------------------------

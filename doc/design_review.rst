@@ -292,7 +292,7 @@ findings.
      - kept
 
 5 Review of the signed-off design
-================================
+=================================
 
 The design as it stood when every binding row was first met on the extracted
 core was read again, with closed loops outside CI and the CI run's own
@@ -319,7 +319,10 @@ table below lists the findings.
        follows the varactor, and every corner judged by a validated model.
      - make mismatch-corners (eight seeds at ss_cold and at ff, 1.08 V, 105 C);
        model yield rows.
-     - open. mismatch-corners exists as a target and has not been run
+     - open. mismatch-corners exists as a target; its one run on the present
+       design was stopped at the calibrate bench's time-out with 26 loops
+       sharing 8 cores, and it has not been run to its end (design notes,
+       Section 2.22)
    * - E2
      - tt under the eight seeds: four seeds held code 20 with S11 of -12.6 to
        -13.0 dB where the nominal search holds 18 (-15.5 dB) and the reset code
@@ -327,8 +330,10 @@ table below lists the findings.
      - high
      - As E1.
      - s11_mismatch at -10 dB; a -12 dB row comes with the window.
-     - open. The two-strobe design held 18 in six seeds but lost 0.615 dB in
-       seed 7 and was returned (design notes, Section 2.21)
+     - open. With two strobes through 16 um cross-switch gates and the
+       smaller detector switches, seven of CI's eight seeds held 18 and seed 3
+       held 20 (S11 -12.66 dB), because the crossed strobe's own mismatch
+       shift is not cancelled (design notes, Section 2.22)
    * - E3
      - The detector fell from its idle level while the first probe was sampled
        (hold at 1024 mV from the operating point at ss_hot), so the first
@@ -336,8 +341,8 @@ table below lists the findings.
      - high
      - track and sample high from reset through the wait.
      - landing_error, printed by the calibrate bench.
-     - open. The fix gave landing_error 0 at every corner in the two-strobe
-       design's CI run, and went back with it
+     - fixed. landing_error (at most 1) is 0 at the four corners in CI's run
+       of 2026-12-23; ss_hot holds 18
    * - E4
      - At the first-probe strobe hold and prev carried the same code yet
        differed by 0.13 to 0.35 mV, because sample opened half a clock before
@@ -346,9 +351,10 @@ table below lists the findings.
      - track and sample fall at one clock edge.
      - same_code_mv, printed by the calibrate bench; copy bench at the search's
        timing.
-     - open. The fix gave 0.00 mV at every corner and up to 0.35 mV under
-       mismatch in the two-strobe design, and went back with it (design notes,
-       Sections 2.21 and 3.3)
+     - fixed. same_code_mv is 0.0001 mV or less at the four corners and
+       0.015 mV or less under CI's seeds (rows same_code and
+       same_code_mismatch, 0.1 mV), with the smaller track and sample
+       switches of design notes, Section 2.22
    * - E5
      - The DAC's window is a fixed share of vdd, so at ss_cold codes 16 to 31
        barely tune and at ff, 1.08 V, 105 C the gain still rises at code 31.
@@ -388,16 +394,20 @@ table below lists the findings.
      - high
      - The side that an undecided pair keeps alternates with the decision.
      - cocotb dead-band cases; model tests.
-     - open. Built and returned with the two-strobe design; its rule equals one
-       strobe for a positive offset (design notes, Section 2.21)
+     - built: an undecided pair keeps its first probe's side, which
+       alternates with the probe order. Open in substance: that rule equals
+       one strobe for a positive offset (design notes, Section 2.21), and a
+       rule that keeps the middle of an undecided pair has not been tried
    * - E10
      - Swapping at a strobe's falling edge carries 0.6 of the difference
        across, so every pair reads undecided.
      - high
      - One more clock a decision, the swap inside the reset.
      - cal_time; decision bench with the cross switch.
-     - open. The swap inside the reset worked (decision_errors 0, cal_time
-       1.923 us), but the cross switch raised the offset sigma to 2.76 mV
+     - fixed. The swap inside the reset, with break-before-make, gives
+       decision_errors 0 and cal_time 1.923 us; with 16 um gates the offset
+       sigma is 1.24 mV. The crossed strobe sees 0.44 to 0.52 of the
+       difference, not the 0.65 that the model assumes
    * - E11
      - A replica on the varactor's gate bias cannot centre the window at ss,
        1.08 V, -40 C.
@@ -411,8 +421,8 @@ table below lists the findings.
      - cost
      - CI within 200 CPU-minutes, a closed loop within 600 s eight at once.
      - .ci/run's times; run_time_s.
-     - open. A closed loop took 1578 to 1816 s eight at once on this machine
-       (design notes, Section 2.21)
+     - open. A closed loop took 1637 to 1744 s eight at once on this
+       machine, and CI 5059 s and 490 CPU-minutes (design notes, Section 4.3)
    * - E13
      - The output tank's loaded Q of 1.33 leaves no band to tune.
      - blocks the second band
@@ -423,7 +433,7 @@ table below lists the findings.
 6 Runs
 ======
 
-The states above come from the last CI run of 2026-12-22 (every bench of
+The states above come from the CI run of 2026-12-23 (every bench of
 signoff/niscal.toml and signoff/niscal_core.toml) and from the runs recorded
 in the design notes. The whole-circuit figures are on the extracted core,
 except where a row or note names the schematic (the block benches of the

@@ -27,7 +27,8 @@ RUNS    = ROOT / "build/signoff/niscal/spec"
 CODES   = list(range(32))
 COLORS  = ["tab:orange", "tab:blue", "tab:green", "tab:red", "tab:purple"]
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
-WAVES   = ["out", "emf", "idd", "done", "c0", "c1", "c2", "c3", "c4", "range_end", "hold", "prev"]
+WAVES   = ["out", "emf", "idd", "done", "c0", "c1", "c2", "c3", "c4", "range_end", "hold", "prev",
+           "strobe", "sample"]
 
 DEFAULT_CODE_RUNS = [
     ("Lg 6.8 nH", RUNS / "calibrate_lg085/tt/command.log"),
