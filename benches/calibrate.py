@@ -40,6 +40,11 @@ STEP_SETTLE = 40e-9         # DAC and gate after the post-search step
 IREF        = 88e-6
 PROBES      = ["xtop.xbias.xm1r", "xtop.xcmp.xmip", "xtop.xcmp.xmin", "xtop.xdac.xsb4"]
 
+# Columns of the loop deck's wrdata after time, in its order; doc/plots.py
+# reads the same file through this list.
+WAVES       = ["out", "emf", "idd", "done", "c0", "c1", "c2", "c3", "c4", "range_end", "hold", "prev",
+               "strobe", "sample"]
+
 RAMP        = 1e-6          # supply and reference ramp of the power-up run
 MIDWAY      = 24            # clock at which the reset-midway run asserts reset
 
@@ -108,9 +113,7 @@ def closed_loop(folder, header, netlist, vdd, lg, powerup=False, midway=False):
     stop = start + CAL_CLOCKS * CLOCK + AFTER_DONE
     deck = transient_deck(header, netlist, vdd, vvp, stop, lg, release, powerup, midway)
     text = decks.run_ngspice(folder, "transient", deck)
-    names = ["out", "emf", "idd", "done", "c0", "c1", "c2", "c3", "c4", "range_end", "hold", "prev",
-             "strobe", "sample"]
-    t, wave = measure.read_wrdata(folder / "tran.txt", names)
+    t, wave = measure.read_wrdata(folder / "tran.txt", WAVES)
 
     t_done = measure.first_crossing(t, wave["done"], vdd / 2, after=start)
     window = (t_done + STEP_SETTLE, t_done + AFTER_DONE)

@@ -40,10 +40,11 @@ XISP  sample_b sample   vdd      vdd sg13_lv_pmos w=1u   l=0.13u
 * code: the nMOS's gate area sets most of it even at tt, where the nMOS is
 * nearly off. Over the eight seeds of the copy bench at tt the same-code
 * difference read 0.32 mV at worst with switches of 8 um (nMOS l = 1 um) and
-* 0.11 mV with 2 um, and about a third of the latter with this nMOS of 1 um at
-* l = 0.5 um (design notes). The nMOS still conducts at 0.5 V at ss_cold, and
-* the 4 um pMOS carries ss_cold's and ff's levels, so that hold re-tracks
-* within a probe (copy_error 0.06 mV at ss_cold; 0.37 mV with a 1 um pMOS).
+* 0.11 mV with 2 um, and 0.064 mV over seven seeds with these switches and
+* rppds (design notes). The nMOS of 1 um at l = 0.5 um still conducts at
+* 0.5 V at ss_cold, and the 4 um pMOS carries ss_cold's and ff's levels, so
+* that hold re-tracks within a probe (copy_error 0.05 mV at ss_cold; 0.37 mV
+* with a 1 um pMOS).
 *
 * The rppd is 8 um (about 2 kOhm). With 16 um and these switches hold lagged
 * the detector's slow tail, so a code reached from above read 0.103 mV above

@@ -21,14 +21,13 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
+from calibrate import WAVES  # noqa: E402
 import touchstone  # noqa: E402
 
 RUNS    = ROOT / "build/signoff/niscal/spec"
 CODES   = list(range(32))
 COLORS  = ["tab:orange", "tab:blue", "tab:green", "tab:red", "tab:purple"]
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
-WAVES   = ["out", "emf", "idd", "done", "c0", "c1", "c2", "c3", "c4", "range_end", "hold", "prev",
-           "strobe", "sample"]
 
 DEFAULT_CODE_RUNS = [
     ("Lg 6.8 nH", RUNS / "calibrate_lg085/tt/command.log"),
