@@ -636,7 +636,8 @@ sees. Over the six decisions of each loop, hold less prev at the crossed
 strobe is a fixed share of its value at the straight strobe plus a shift
 (a straight-line fit, residual 0.002 mV or less). Without mismatch the share
 is 0.49 at tt, 0.52 at ss_hot, 0.50 at ss_cold and 0.44 at ff_cold, below
-the 0.65 that model/search.py assumes, and the shift is zero. Under
+the 0.65 that model/search.py assumed from hand analysis, and the shift is
+zero. Under
 mismatch the share stays at 0.49 but the shift is +0.01, +0.11, -0.32,
 -0.14, +0.01, +0.04, +0.57 and +0.52 mV in CI's seeds 1 to 8: the
 swap or the straight strobe's kick moves hold against prev by a part of a
@@ -648,8 +649,11 @@ whose second probe reads up to twice the shift below its first is
 undecided and keeps its first probe's side, which is the better one; with a
 negative shift the same band keeps the worse probe, which is why seed 3 held
 code 20 where the ideal search on its sweep holds 18. Which of the swap's
-charge and the strobe's kick causes the shift is not yet known; that, and
-the model's share taken from these fits, is the next step.
+charge and the strobe's kick causes the shift is not yet known. The model
+of the search now takes the tt share, 0.49: its dead band for an offset V_os
+runs from -V_os/0.49 to V_os, wider than with 0.65, and three of the cocotb
+bench's nine dead-band cases and two model tests now expect the wider band
+(one more undecided decision each).
 
 3 Figures still missed
 ======================

@@ -407,7 +407,8 @@ table below lists the findings.
      - fixed. The swap inside the reset, with break-before-make, gives
        decision_errors 0 and cal_time 1.923 us; with 16 um gates the offset
        sigma is 1.24 mV. The crossed strobe sees 0.44 to 0.52 of the
-       difference, not the 0.65 that the model assumes
+       difference; the model's share, 0.65 from hand analysis, is now the
+       fitted 0.49
    * - E11
      - A replica on the varactor's gate bias cannot centre the window at ss,
        1.08 V, -40 C.

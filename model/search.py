@@ -42,8 +42,11 @@ HIGH_END = TOP_CODE - 1
 
 # Fraction of a probe difference that reaches the second strobe, because the
 # cross switch shares the held charge with the comparator's input capacitance.
-# Hand analysis gives 0.62 to 0.69, and a measured figure will replace it.
-SHARE = 0.65
+# Fitted on the closed loops' waveforms of the extracted core (crossed against
+# straight strobe over each loop's six decisions): 0.49 at tt and under the
+# eight tt seeds, 0.52 at ss_hot, 0.50 at ss_cold, 0.44 at ff_cold. Hand
+# analysis had given 0.62 to 0.69.
+SHARE = 0.49
 
 
 @dataclass(frozen=True)

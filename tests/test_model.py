@@ -215,15 +215,15 @@ def test_offset_comparator_sign():
 
 
 def test_offset_comparator_crossed_strobe():
-    # 0.65 of 1.6 mV clears a 1 mV offset, 0.65 of 1.5 mV does not
+    # 0.49 of 2.1 mV clears a 1 mV offset, 0.49 of 2.0 mV does not
     positive = nm.offset_comparator(1e-3)
-    assert positive(1.6e-3, 0.0, True)
-    assert not positive(1.5e-3, 0.0, True)
-    assert not positive(0.0, 1.6e-3, True)
+    assert positive(2.1e-3, 0.0, True)
+    assert not positive(2.0e-3, 0.0, True)
+    assert not positive(0.0, 2.1e-3, True)
     assert nm.offset_comparator(1e-3, share=1.0)(1.5e-3, 0.0, True)
     negative = nm.offset_comparator(-1e-3)
-    assert negative(0.0, 1.5e-3, True)
-    assert not negative(0.0, 1.6e-3, True)
+    assert negative(0.0, 2.0e-3, True)
+    assert not negative(0.0, 2.1e-3, True)
 
 
 @pytest.mark.parametrize("offset", [float("nan"), None, "1m"])

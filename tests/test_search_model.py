@@ -150,16 +150,16 @@ def test_offset_comparator_straight():
 
 
 def test_offset_comparator_crossed_shares_charge():
-    assert SHARE == 0.65
-    # 0.65 of 1.6 mV clears 1 mV, 0.65 of 1.5 mV does not
+    assert SHARE == 0.49
+    # 0.49 of 2.1 mV clears 1 mV, 0.49 of 2.0 mV does not
     positive = with_offset(1e-3)
-    assert positive(1.6e-3, 0.0, True) is True
-    assert positive(1.5e-3, 0.0, True) is False
-    assert positive(0.0, 1.6e-3, True) is False
+    assert positive(2.1e-3, 0.0, True) is True
+    assert positive(2.0e-3, 0.0, True) is False
+    assert positive(0.0, 2.1e-3, True) is False
     assert with_offset(1e-3, share=1.0)(1.5e-3, 0.0, True) is True
     negative = with_offset(-1e-3)
-    assert negative(0.0, 1.5e-3, True) is True
-    assert negative(0.0, 1.6e-3, True) is False
+    assert negative(0.0, 2.0e-3, True) is True
+    assert negative(0.0, 2.1e-3, True) is False
 
 
 def test_zero_offset_follows_the_ideal_comparator():
@@ -244,9 +244,9 @@ def test_close_pair_no_longer_walks_the_search_down():
     result = search(curve, with_offset(-3e-3))
     assert result.probes == (10, 21, 14, 7, 12, 16, 18, 15, 17, 19, 18, 16)
     assert result.strobes[2:4] == (True, True)
-    assert result.answers == (False, False, True, False, False, True)
-    assert result.undecided == 2
-    assert result.peak == 16
+    assert result.answers == (False, False, True, False, False, False)
+    assert result.undecided == 3
+    assert result.peak == 18
 
     band = 3e-3 * (1 + 1 / SHARE)
     assert max(curve) - curve[result.peak] <= band

@@ -351,10 +351,10 @@ DEAD_BAND_CASES = {
     "flat top 5 to 26, +2 mV":    (flat_top_curve(5, 26), 2e-3, (0, 1, 2, 3, 4, 5)),
     "flat top 5 to 26, -2 mV":    (flat_top_curve(5, 26), -2e-3, (0, 1, 2, 3, 4, 5)),
     "sloped top, +1 mV":          (sloped_top_curve(), 1e-3, (4, 5)),
-    "sloped top, -1 mV":          (sloped_top_curve(), -1e-3, (4,)),
+    "sloped top, -1 mV":          (sloped_top_curve(), -1e-3, (2, 4)),
     "sloped top, -2 mV":          (sloped_top_curve(), -2e-3, (2, 3, 4, 5)),
-    "close pair, -3 mV":          (close_pair_curve(), -3e-3, (1, 3)),
-    "close pair, +3 mV":          (close_pair_curve(), 3e-3, (0, 1, 3)),
+    "close pair, -3 mV":          (close_pair_curve(), -3e-3, (1, 3, 5)),
+    "close pair, +3 mV":          (close_pair_curve(), 3e-3, (0, 1, 3, 4)),
 }
 
 
