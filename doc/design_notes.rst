@@ -648,8 +648,39 @@ sigma, half of it on each strobe's reading). With a positive shift a pair
 whose second probe reads up to twice the shift below its first is
 undecided and keeps its first probe's side, which is the better one; with a
 negative shift the same band keeps the worse probe, which is why seed 3 held
-code 20 where the ideal search on its sweep holds 18. Which of the swap's
-charge and the strobe's kick causes the shift is not yet known. The model
+code 20 where the ideal search on its sweep holds 18.
+
+The waveforms place the shift at the swap, not at the straight strobe: in
+every decision of seeds 3, 7 and 8 hold less prev returns to its value
+before the straight strobe within 20 ns of it (the kick is taken back as the
+latch resets) and moves by the seed's shift between 31 and 36 ns after it,
+across the swap. A study deck (a copy of the project, not kept: the detector
+and the comparator with hold and prev on one level, the clock and swap of
+one decision, `signoff sim` with 16 seeds, 2026-12-23) gave the same spread:
+a shift of -0.43 to +0.61 mV at tt (sigma 0.26 mV), 0.16 mV sigma at ss_cold
+and 0.36 mV at ff_cold. It follows the cross switch, not the latch:
+
+==============================================  ===================
+variant (tt, 16 seeds)                          sigma of the shift
+==============================================  ===================
+as built (16 um gates, nMOS at l = 1 um)        0.26 mV
+nMOS at l = 0.13 um                             0.22 mV
+nMOS 4 um                                       0.25 mV
+pMOS 4 um                                       0.17 mV
+nMOS and pMOS 4 um                              0.10 mV
+input pair 16 um in place of 64 um              0.29 mV
+==============================================  ===================
+
+The shift is the switches' channel charge, which differs from gate to gate
+with the threshold: the straight gates release theirs onto hold and prev as
+they open and the crossed ones draw theirs as they close. It grows about as
+the root of the gate area, the short pMOS carrying most of it at tt. Narrower
+gates would shrink it, but the comparator bench's difference between the
+orders grows as the gates narrow (the first table above: 2.49 mV at
+2 um), and referred to the inputs the two errors are about equal at 16 um
+(0.60 mV, and 0.26/0.49 = 0.53 mV), near the width that gives their least
+sum. The gates stay at 16 um; the shift is left as the crossed strobe's own
+offset, about 0.5 mV sigma at the inputs. The model
 of the search now takes the tt share, 0.49: its dead band for an offset V_os
 runs from -V_os/0.49 to V_os, wider than with 0.65, and three of the cocotb
 bench's nine dead-band cases and two model tests now expect the wider band

@@ -333,7 +333,10 @@ table below lists the findings.
      - open. With two strobes through 16 um cross-switch gates and the
        smaller detector switches, seven of CI's eight seeds held 18 and seed 3
        held 20 (S11 -12.66 dB), because the crossed strobe's own mismatch
-       shift is not cancelled (design notes, Section 2.22)
+       shift is not cancelled. A study deck places that shift at the swap,
+       in the cross switch's channel charge (0.26 mV sigma at tt), which
+       narrower gates would trade for a larger kick error (design notes,
+       Section 2.22)
    * - E3
      - The detector fell from its idle level while the first probe was sampled
        (hold at 1024 mV from the operating point at ss_hot), so the first
