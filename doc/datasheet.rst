@@ -267,8 +267,8 @@ orders, so it moves no decided pair: a pair whose two strobes read the same
 lies inside it and keeps its first probe's side. What the two orders do not cancel is the part that differs
 between them: the cross switch's own mismatch, which shifts hold against
 prev between the two strobes by -0.32 to +0.57 mV in CI's eight seeds of
-2026-12-23, while the crossed strobe sees about half of the pair's
-difference (design notes, Section 2.22). Near the gain peak two probes
+2026-12-23 (the gates' channel charge at the swap), while the crossed strobe
+sees about half of the pair's difference (design notes, Section 2.22). Near the gain peak two probes
 differ by less than 1 mV, so this shift can still move the end of the
 search: seven seeds held code 18 and one held 20, and the worst seed loses
 0.14 dB of gain against 0.5 dB.
@@ -419,9 +419,12 @@ At 1.15 Lg the gain still rises at code 31, because the varactor's least
 capacitance lies above that Lg's gain peak. The loop still holds a matched
 code there (-16.4 dB in the CI run of 2026-12-23, where the search ended on
 code 28 of a top flat within 0.01 dB, so range_end stayed low). Two cases are not covered by any
-row and are open as well. The closed loops under mismatch run at tt only,
-and at ss_cold the model's yield is 67.5%, since the comparator's offset sets
-the landing on a gain top flat within 0.02 dB (Section 7.1). The detuned
+row and are open as well. CI's closed loops under mismatch run at tt only.
+At ss_cold, where the gain top is flat within 0.01 dB, the comparator's
+offset sets the landing: the model's yield there is 67.5% (Section 7.1), and
+`make mismatch-corners` (2026-12-23, extracted core, outside CI) held S11 of
+-9.13 to -9.44 dB in seven of the eight seeds, against -10 dB, and -13.09 dB
+or better in every seed at ff, 1.08 V, 105 C (design notes, Section 4.10). The detuned
 loops run without mismatch. Each pair is strobed in both comparator input
 orders, but the crossed strobe's own mismatch is not cancelled (design
 notes, Section 2.22). The plan's

@@ -1135,3 +1135,68 @@ the detector, so the search ends wherever the offset sends it. About a third
 of the draws end at code 23 and hold code 18 after the five-code step, where
 S11 is -9.3 dB in both the model and the transistor sweep. The closed-loop
 rows under mismatch run at tt only, so CI does not show this case.
+
+4.10 Mismatch at ss_cold and at ff, 1.08 V, 105 C
+-------------------------------------------------
+
+`make mismatch-corners` ran the calibrate bench under the eight seeds and
+without mismatch at ss_cold and at ff, 1.08 V, 105 C (ff_hot_1v08), on the
+extracted core, on 2026-12-23 (commit 46badf5, whose circuits are those of
+Section 2.22; 18 loops, eight at a time on 8 cores, 1952 to 2243 s a loop,
+107 minutes in all). "Ideal" is the ideal search on the loop's own sweep
+(predicted_code) and its S11; the reset code is 10. S11 is the worst from
+2.40 to 2.48 GHz.
+
+=========  ====  ==========  ========  =====  ===========  =======  =========
+corner,    held  S11 held    S11 at    ideal  S11 at       landing  cal. loss
+seed       code  (dB)        reset     code   ideal (dB)   error    (dB)
+=========  ====  ==========  ========  =====  ===========  =======  =========
+ss_cold    13    -13.42      -17.54    13     -13.42       0        0.058
+seed 1     18    -9.44       -17.64    13     -13.52       5        0.002
+seed 2     18    -9.22       -17.31    13     -13.14       5        0.003
+seed 3     18    -9.35       -17.50    13     -13.47       5        0.002
+seed 4     18    -9.35       -17.50    13     -13.39       5        0.002
+seed 5     18    -9.13       -17.11    13     -12.96       5        0.003
+seed 6     18    -9.40       -17.53    13     -13.37       5        0.002
+seed 7     15    -11.28      -17.68    13     -13.61       2        0.010
+seed 8     18    -9.31       -17.54    13     -13.56       5        0.003
+ff_hot     25    -13.11      -13.18    25     -13.11       0        0.048
+seed 1     18    -17.44      -13.14    25     -13.20       7        0.407
+seed 2     23    -15.35      -13.29    25     -12.98       2        0.128
+seed 3     23    -15.50      -13.21    25     -13.12       2        0.135
+seed 4     23    -15.49      -13.21    25     -13.11       2        0.135
+seed 5     23    -15.21      -13.41    25     -12.85       2        0.121
+seed 6     25    -13.09      -13.19    25     -13.09       0        0.048
+seed 7     18    -17.42      -13.11    25     -13.24       7        0.407
+seed 8     23    -15.64      -13.19    25     -13.19       2        0.142
+=========  ====  ==========  ========  =====  ===========  =======  =========
+
+same_code_mv is 0.062 mV at worst (ff_hot seed 7) and cal_time 1.923 us in
+every run. Without mismatch both corners hold the ideal search's code.
+
+At ss_cold seven seeds hold code 18 with S11 of -9.13 to -9.44 dB, against
+the specification's -10 dB, and seed 7 holds 15 (-11.28 dB); every seed ends
+3.7 to 8.4 dB worse than at the reset code. The landed single-strobe design
+held code 18 in three seeds (-9.06 to -9.61 dB) and 15 in four, so the two
+strobes have not moved this corner. The cause is the gain curve, not the
+strobes: from code 15 to 31 the gain stays within 0.01 dB, 0.09 mV of held
+level at the detector, far inside the comparator's dead band. Every pair
+there is undecided and keeps its first probe's side, so the seeds take one
+path to a search end of 23 and hold 18. The model's search, run here on
+ss_cold's sweep (the loop's gains, a -30 dBm tone and the model bench's
+detector slope of 0.69 at ss_cold, 11.7 mV of held level per dB), ends the
+same way for every offset from 0.1 to 1 mV of either sign, at 13 (held 10)
+for -2 mV, and at 16 (held 13) only without offset; it does not give seed
+7's 15. A window that follows the
+varactor's threshold, so that the gain rises and falls inside the range at
+this corner, is the cure; it is not built.
+
+At ff_hot the gain still rises at code 31 (peak_code 31, 0.05 dB above code
+25), so the nominal loop raises range_end, and every seed holds S11 of
+-13.09 dB or better. Two seeds hold 18, seven codes below the ideal search,
+with 0.41 dB of calibration loss against the specification's 0.5 dB, and
+the better match (-17.4 dB), because here too the top of the gain is flat
+within the dead band: the same model search on this sweep holds 23 for
+offsets of 0.2 to 1 mV of either sign and 18 for 2 mV. The peak_interior
+rows are missed at ff_hot, nominal and every seed, where the gain peaks
+beyond the range (Section 2.13).

@@ -319,10 +319,12 @@ table below lists the findings.
        follows the varactor, and every corner judged by a validated model.
      - make mismatch-corners (eight seeds at ss_cold and at ff, 1.08 V, 105 C);
        model yield rows.
-     - open. mismatch-corners exists as a target; its one run on the present
-       design was stopped at the calibrate bench's time-out with 26 loops
-       sharing 8 cores, and it has not been run to its end (design notes,
-       Section 2.22)
+     - open. make mismatch-corners on the two-strobe design (2026-12-23):
+       at ss_cold seven seeds held 18 (-9.13 to -9.44 dB) and one 15
+       (-11.28 dB), because the gain is within 0.01 dB from code 15 to 31
+       and every pair there is undecided; at ff, 1.08 V, 105 C every seed
+       held -13.09 dB or better (design notes, Section 4.10). The window
+       that follows the varactor is the remaining fix
    * - E2
      - tt under the eight seeds: four seeds held code 20 with S11 of -12.6 to
        -13.0 dB where the nominal search holds 18 (-15.5 dB) and the reset code

@@ -64,8 +64,10 @@ every figure, the calibration sequence and the design choices.
 | S11 at the held code, Lg 6.8 and 9.2 nH | -10.8, -16.4 dB | | -10 dB max (own) |
 
 The eight mismatch seeds of this table ran at tt only. `make
-mismatch-corners` runs them at ss_cold and at ff, 1.08 V, 105 C outside CI,
-and has not yet run to its end on this design.
+mismatch-corners` runs them at ss_cold and at ff, 1.08 V, 105 C outside CI.
+Its run of 2026-12-23 (extracted core) held S11 of -9.13 to -9.44 dB in seven
+seeds at ss_cold, which misses the -10 dB limit, and -13.09 dB or better in
+every seed at ff, 1.08 V, 105 C (doc/design_notes.rst, Section 4.10).
 
 Calibration is judged by what it does to the match. The table below gives
 S11 at the reset code (10) and at the code held after calibration, at tt with
@@ -150,7 +152,7 @@ doc/design_notes.rst.
 |---|---|
 | `make sim-corners` | the calibrate bench at the four corners |
 | `make detuned` | the closed loop with Lg at 0.8 and 1.2 times nominal |
-| `make mismatch-corners` | the calibrate bench under the eight seeds at ss_cold and at ff, 1.08 V, 105 C (not yet run to its end on this design) |
+| `make mismatch-corners` | the calibrate bench under the eight seeds at ss_cold and at ff, 1.08 V, 105 C (about 110 minutes on 8 cores) |
 | `make crossings` | each block's shortest bench at the crossing corners |
 | `make powerup`, `make reset-midway` | the closed loop from a supply ramp, and with a reset in mid-search |
 | `make yield` | the model's calibration over 2000 offset draws and a coil spread |
