@@ -58,31 +58,38 @@ def parse_results(text, keys):
 # Transient
 # ------------------------------------------------------------------------------
 
-def first_crossing(time, value, level, after=0.0, rising=True):
-    """Interpolated time at which value first crosses level after a given time."""
-    above = value > level
-    start = np.searchsorted(time, after)
-    for k in range(max(start, 1), len(time)):
-        if rising and above[k] and not above[k - 1]:
-            break
-        if not rising and above[k - 1] and not above[k]:
-            break
-    else:
-        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level} after {after}")
-    fraction = (level - value[k - 1]) / (value[k] - value[k - 1])
-    return time[k - 1] + fraction * (time[k] - time[k - 1])
-
-
-def crossings(time, value, level, rising=True):
-    """Interpolated times of every crossing of level in one direction."""
+def _crossing_edges(time, value, level, rising):
+    """Sample indices k with a crossing of level between k and k + 1, and the record."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if len(time) < 2 or len(time) != len(value):
         raise MeasureError("a crossing needs a record of two or more points")
     above = value > level
     edges = np.flatnonzero(above[1:] & ~above[:-1]) if rising else np.flatnonzero(above[:-1] & ~above[1:])
+    return time, value, edges
+
+
+def _interpolate(time, value, level, edges):
     fraction = (level - value[edges]) / (value[edges + 1] - value[edges])
     return time[edges] + fraction * (time[edges + 1] - time[edges])
+
+
+def first_crossing(time, value, level, after=0.0, rising=True):
+    """Interpolated time at which value first crosses level after a given time.
+
+    The first crossing whose later sample lies at or after the given time counts.
+    """
+    time, value, edges = _crossing_edges(time, value, level, rising)
+    edges = edges[edges + 1 >= np.searchsorted(time, after)]
+    if len(edges) == 0:
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level} after {after}")
+    return float(_interpolate(time, value, level, edges[:1])[0])
+
+
+def crossings(time, value, level, rising=True):
+    """Interpolated times of every crossing of level in one direction."""
+    time, value, edges = _crossing_edges(time, value, level, rising)
+    return _interpolate(time, value, level, edges)
 
 
 def same_code_differences(time, hold, prev, strobe, sample, level, count, after=0.0, before=0.2e-9):

@@ -55,6 +55,23 @@ def test_first_crossing_rising_and_falling():
     assert measure.first_crossing(time, value, 0.25, after=0) == pytest.approx(1.25)
 
 
+def test_first_crossing_after_skips_the_earlier_edge():
+    # rising edges at 0.5 and 4.125; the one after 2 is the second
+    time = np.array([0, 1, 2, 3, 4, 5.0])
+    value = np.array([0, 1, 1, 0, 0, 4.0])
+    assert measure.first_crossing(time, value, 0.5, after=2.0) == pytest.approx(4.125)
+    assert measure.first_crossing(time, value, 0.5, after=0.0) == pytest.approx(0.5)
+    # an edge whose later sample lies at the given time still counts
+    assert measure.first_crossing(time, value, 0.5, after=1.0) == pytest.approx(0.5)
+
+
+def test_first_crossing_garbled_record_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.first_crossing(np.array([0, 1, 2.0]), np.array([0, 1.0]), 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.first_crossing(np.array([0.0]), np.array([1.0]), 0.5)
+
+
 def test_first_crossing_missing_edge_fails():
     time = np.array([0, 1, 2.0])
     with pytest.raises(measure.MeasureError):
