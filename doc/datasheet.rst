@@ -348,24 +348,27 @@ code, the varactor through the DAC at every code, the detector at five tone
 amplitudes and the comparator over six seeds of its own. It then runs the
 search of the logic on the model's detector levels and compares the model
 with a 32-code AC sweep of the whole circuit with the extracted core. The
-table below gives its figures (model bench of the CI run of 2026-12-22).
+table below gives its figures (model bench of the last CI run of
+2026-12-23, with the crossed strobe's fitted share of 0.49).
 
 ================================================  ======  ======  =======  =======  ====
 figure                                            tt      ss_hot  ss_cold  ff_cold  unit
 ================================================  ======  ======  =======  =======  ====
 gain, model less transistors, worst of 32 codes   0.076   0.109   0.193    0.055    dB
 S11 after calibration with Ls 20% high (model)    -14.54  -14.95  -12.07   -16.49   dB
-yield over 200 offset draws (model)               100     100     72       98.5     %
+yield over 200 offset draws (model)               93      91.5    1        92       %
 ================================================  ======  ======  =======  =======  ====
 
-The plot below compares the model with the transistors at tt (same run).
+The plot below compares the model with the transistors at tt (model bench
+of the CI run of 2026-12-22; the gain figures above are unchanged since).
 
 .. image:: model_vs_transistors.png
 
 `make yield` runs the model's calibration over 2000 comparator offset draws,
 and again with Lg and Ls each spread with a 5% sigma. The yield was 100,
 99.95, 67.5 and 99.2% at tt, ss_hot, ss_cold and ff_cold without the spread,
-and 97.45, 96.4, 64.6 and 94.8% with it (run of 2026-12-22). At ss_cold the
+and 97.45, 96.4, 64.6 and 94.8% with it (run of 2026-12-22, with the
+single-strobe search of that day; not rerun since). At ss_cold the
 gain is flat within 0.02 dB from code 15 to 31, so the comparator's offset
 sets where the search ends, and about a third of the draws hold code 18,
 where S11 is -9.3 dB. The model's only mismatch is the comparator offset.

@@ -920,6 +920,23 @@ After the as_printed change, the calibrate run at ss_cold was repeated with
 `signoff sim` on the committed configuration: the same figures, and the
 same_code row met at 0.00014 mV. The full .ci/run has not been repeated.
 
+The last run of .ci/run (2026-12-23, commit 3d6382c: the circuits of
+Section 2.22 with the search model's share of 0.49, a clean clone with an
+empty HOME, this machine) exited 0 after 6813 s of wall time and 601 minutes
+of CPU time; for its first 30 minutes two loops of make mismatch-corners
+(Section 4.10) shared the machine with it. pytest passed 265 cases.
+`signoff run signoff/niscal.toml` ended SIGNOFF OPEN with 32 of 33 spec
+items passed, the open one peak_interior_lg115 (pending), and the three
+planted faults caught; same_code and landing_error are met.
+`signoff run signoff/niscal_core.toml` ended SIGNOFF PASS. The sixteen
+calibrate runs took 2207 to 2387 s each and gave the codes and S11 of the
+run before at every corner and seed. The model's yield (a stretch row,
+200 offset draws) fell with the wider dead band of the fitted share: 93,
+91.5, 1 and 92% at tt, ss_hot, ss_cold and ff_cold, against 97.5, 97, 0 and
+97.5% with 0.65. The run misses the 240 CPU-minute budget of this machine's
+earlier speed, the 200 CPU-minute budget and the 30-minute aim (pending
+ci_run_time).
+
 4.4 Input network detuned
 -------------------------
 
