@@ -86,7 +86,9 @@ calibration clock        32                                          MHz
 
 The table below gives the figures of the CI run of 2026-12-23 (`signoff run
 signoff/niscal.toml`, which ends SIGNOFF OPEN: every row is met except those
-in signoff/pending). The mismatch seeds ran at tt only. Every whole-circuit
+in signoff/pending). CI's mismatch seeds ran at tt only; `make
+mismatch-corners` ran them at ss_cold and at ff, 1.08 V, 105 C (Section 8).
+Every whole-circuit
 figure comes from the extracted niscal_core with the bias, DAC, comparator
 and kit buffers on their schematics, and the closed loop from a transient of
 the whole circuit with the logic in cosimulation. Limits are the
@@ -416,6 +418,7 @@ gain peak code at 1.15 Lg          2 to 29 (own row)           31               
 extracted calibrate run time       2 times the schematic run   2.3 times              3.2
 calibrate run time                 360 s                       662 s, eight at once   3.1
 CI run time                        30 min, 160 CPU-minutes     35 min, 197 minutes    4.3
+S11, ss_cold seeds (outside CI)    -10 dB max                  -9.13 dB, worst seed   4.10
 =================================  ==========================  =====================  ========
 
 At 1.15 Lg the gain still rises at code 31, because the varactor's least
