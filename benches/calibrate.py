@@ -169,6 +169,8 @@ def main():
     parser.add_argument("--lg", default="8n", help="input coil, to detune the network")
     parser.add_argument("--powerup", action="store_true", help="ramp vdd and iref from zero")
     parser.add_argument("--reset-midway", action="store_true", help="reset once in mid-search")
+    parser.add_argument("--reset-code", action="store_true",
+                        help="only the small-signal runs at the reset code, no closed loop")
     options = parser.parse_args()
 
     started = time.time()
@@ -177,6 +179,10 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     decks.spiceinit(folder)
+
+    if options.reset_code:
+        print_figures(reset_code_figures(folder, header, netlist, vdd, options.lg, started))
+        return
 
     loop, drawn_loop = closed_loop(folder, header, netlist, vdd, options.lg,
                                    options.powerup, options.reset_midway)
@@ -203,6 +209,21 @@ def main():
         figures[f"gain_code_{code}_db"] = gain[code]
         figures[f"s11_code_{code}_db"] = s11[code]
     figures["run_time_s"] = time.time() - started
+    print_figures(figures)
+
+
+def reset_code_figures(folder, header, netlist, vdd, lg, started):
+    """Noise, gain and S11 at the reset code, and the 32-code sweep, in a minute."""
+    noise, gain, s11, _ = small_signal(folder, header, netlist, vdd, RESET_CODE, lg)
+    gain_reset, s11_reset = measure.sweep_at(gain, s11, RESET_CODE)
+    figures = {"reset_code": RESET_CODE, "s11_max_db": s11_reset, "gain_db": gain_reset, **noise}
+    figures.update(measure.code_sweep_figures(gain, s11, RESET_CODE))
+    figures["predicted_code"] = search(gain).code
+    figures["run_time_s"] = time.time() - started
+    return figures
+
+
+def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

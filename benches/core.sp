@@ -12,7 +12,7 @@ Vs     emf    0      dc 0 ac 1
 Rs     emf    rfin   50
 XLg    rfin   in     inductor_q10 ind=8n
 Xcore  in     gate   src   out   vbias vtune en track sample hold prev det_bias vdd 0 niscal_core
-XLs    src    0      inductor_q10 ind=2.4n
+XLs    src    0      inductor_q10 ind=2.0n
 XLd    vdd    out    inductor_q10 ind=11n
 
 * ------------------------------------------------------------------------------

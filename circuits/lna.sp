@@ -20,7 +20,7 @@ XM1   d1    gate  src vss sg13_lv_nmos w=20u l=0.13u ng=2 m=10 rfmode=1     $ 18
 XM2   out   vdd   d1  vss sg13_lv_nmos w=128u l=0.13u ng=4                  $ 28 uA/um leaves 0.55 V across M1 at 1.2 V
 
 * Gain setting load, in parallel with Ld
-XRL   out   vdd   vss rppd w=4u l=4.35u b=0          $ 300 ohm: 15.1 dB from the source EMF at tt
+XRL   out   vdd   vss rppd w=4u l=4.35u b=0          $ 300 ohm: 16.6 dB from the source EMF at tt, held code 18
 
 * Local decoupling
 XCdec vdd   vss   cap_cmim w=60u l=60u               $ 5.4 pF

@@ -225,9 +225,10 @@ Section 2.16).
 
 The table below gives S11 at the reset code (10) and at the held code for Lg
 off its nominal value, at tt. The columns at 0.85, 1 and 1.15 times nominal
-are the calibrate benches of signoff/niscal.toml in the CI run of
-2026-12-23, and those at 0.8 and 1.2 the runs of `make detuned` of
-2026-12-22, on the design before the two strobes (all extracted core).
+are the calibrate benches of the CI run of 2026-12-23 (commit 3d6382c;
+the loops at 0.85 and 1.15 have since moved from CI to `make detuned`, which
+has not been run since), and those at 0.8 and 1.2 the runs of `make detuned`
+of 2026-12-22, on the design before the two strobes (all extracted core).
 
 ==================  =========  =========  =========  =========  =========
 figure              6.4 nH     6.8 nH     8.0 nH     9.2 nH     9.6 nH
@@ -298,7 +299,7 @@ capacitor, so that its reactance is small at 0.85 Lg.
 The varactor is an inversion-mode nMOS of 20 fingers of 6 um at 0.24 um, in
 two-finger cells of the RF model, because only that model has the channel
 resistance that sets its Q, and each instance has one gate resistance that
-ng does not divide. L of 0.24 um keeps its Q at 15.6 to 22 over the codes at
+ng does not divide. L of 0.24 um keeps its Q at 15.3 to 22 over the codes at
 the four corners (varactor bench of the CI run, schematic), since a lossier varactor
 tilts the gain toward code 31. Its gate is AC-coupled through C_c of 4.1 pF
 and biased from vdd through R_v of about 12 kOhm, so that vtune swings the

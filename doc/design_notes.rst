@@ -281,7 +281,7 @@ The drawn core (C_dc of 8.4 pF, since 12 pF broke MIM.g) put every peak two to
 five codes higher than the scaled netlists above: calibrate runs on the
 extracted core at tt gave the peak at code 19, 23 and 31 for 6.8, 8.0 and
 9.2 nH (2026-12-22, copies of the project). At 9.2 nH the gain is within
-0.01 dB from code 24 to 31 and still rising at 31, so the varactor's least
+0.023 dB from code 24 to 31 (0.01 dB from code 26) and still rising at 31, so the varactor's least
 capacitance lies above that network's optimum, and the row
 peak_interior_lg115 (2 to 29) is missed. The attempts, each a 32-code AC
 sweep at tt on that extracted netlist with the varactor scaled in it:
@@ -702,7 +702,8 @@ with the tt corner:
 
 1. Trapezoidal integration in place of gear: 30% fewer iterations, kept.
 2. A larger maximum step (15, 20 and 30 ps against 10 ps): no fewer time
-   points, because the truncation error sets the step.
+   points, because the truncation error sets the step, at the trtol of 1
+   that ngspice sets in a deck with XSPICE devices (Section 3.2, attempt 7).
 3. reltol of 1e-3: 25% fewer iterations, not kept, because 1e-3 of the 0.8 V
    detector level is larger than the detector steps near the gain peak.
 4. A DAC of 20 transistors in place of 113 (Section 2.6).
@@ -771,6 +772,28 @@ The attempts:
    resistance, which only the RF model has, sets its Q (Section 2.11).
 6. reltol of 2e-4 in place of 1e-4: no faster on a 100 ns slice (90 s against
    82 s), not kept. A 40 MHz clock is Section 3.1, attempt 5.
+7. ngspice's own trtol. ngspice lowers trtol from 7 to 1 in any deck that
+   holds an XSPICE device (its log says "Reducing trtol to 1 for xspice 'A'
+   devices"), so the loop deck has always run at trtol 1, and that, not the
+   truncation error at trtol 7, is why a larger step limit (Section 3.1,
+   attempt 2) or a trtol of 14 or 30 changed nothing. On 150 ns slices of the
+   tt loop deck with the logic pins on fixed sources, one adc_bridge with
+   still inputs took the median step from 18.2 ps to 9.35 ps (2026-12-23).
+   With `.options xtrtol=7` and a step limit of 20 ps (copies of the project,
+   `signoff sim`, 2026-12-23), the tt loop took 898 s against 1796 s for the
+   unchanged deck beside it (four loops sharing the machine; 1014 s at a 40 ps
+   limit, which rejects more steps), and the three other corners and the nine
+   tt runs of the seeds took 1321 to 1414 s each, twelve at a time. The held
+   code, S11 and landing error were those of CI's runs at tt, ss_hot,
+   ff_cold and under the eight seeds (seed 3 again held 20), but at ss_cold
+   the loop held code 15 where the ideal search on its sweep holds 13:
+   landing_error 2 against the row's 1, S11 -11.12 dB against -13.42 dB. In
+   the tt waveforms hold less prev at the strobes moved by up to 0.39 mV
+   against the unchanged deck, more than two probes near a flat gain peak
+   differ; scaling with the square of the step puts the unchanged deck's own
+   error near 0.15 mV. Not kept. A step limit of 10 ps at trtol 7 stalled at a
+   clock edge in sub-femtosecond steps, and the calibrate bench refused its
+   record (time not increasing).
 
 On the retuned design the extracted calibrate runs took 1755 to 1816 s each
 (run_time_s, six runs side by side with one or two shorter ones, 2026-12-22),

@@ -58,8 +58,8 @@ The table below lists the findings of the first review.
      - The varactor gate sat at M1's VGS, so only about 5 codes tuned and Q
        fell to about 4.
      - high
-     - The varactor gate is AC coupled through C_c (20 times its largest
-       capacitance) and held at vdd by R_v of about 12 kOhm; the DAC window
+     - The varactor gate is AC coupled through C_c (about 12 times its
+       largest capacitance) and held at vdd by R_v of about 12 kOhm; the DAC window
        spans the C-V transition at every corner.
      - varactor bench prints C and Q at every code; tuning_range row.
      - c_ratio 2.43 to 2.55 at the four corners (last CI run of 2026-12-22,
@@ -391,8 +391,12 @@ table below lists the findings.
      - Fix each.
      - tests/test_decks.py with a deck whose measure fails; the calibrate
        bench.
-     - fixed for decks.py, calibrate_ac.sp and the reset release; open for
-       stability.sp and core.sp
+     - fixed for decks.py, calibrate_ac.sp, the reset release, stability.sp
+       (track and sample high, and the codes 13, 15, 18 and 20 that CI's
+       loops held, besides 0, 16 and 31; at tt every code's least mu is
+       1.0714, at 20 GHz, `signoff sim` of 2026-12-23, with no transient
+       fallback in its log) and core.sp (Ls 2.0 nH: 16.42 dB at tt and
+       15.84 dB at ff_cold, `signoff sim` of 2026-12-23)
    * - E9
      - An undecided pair always resolved toward more capacitance walks the
        search down.

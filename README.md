@@ -135,7 +135,8 @@ project never edits.
 
 On a fresh machine of this kind, from the project's root:
 
-    make sim-typ     # layout, then the closed loop, small-signal runs and 32-code sweep at tt
+    make sim-typ     # layout, the small-signal figures at the reset code (under a minute),
+                     # then the closed loop, small-signal runs and 32-code sweep at tt
     make test        # layout, pytest, then signoff run on each configuration
 
 Both create the Python environment (.venv, from requirements.txt) on first
@@ -151,7 +152,7 @@ doc/design_notes.rst.
 | target | what it runs |
 |---|---|
 | `make sim-corners` | the calibrate bench at the four corners |
-| `make detuned` | the closed loop with Lg at 0.8 and 1.2 times nominal |
+| `make detuned` | the closed loop with Lg at 0.8, 0.85, 1.15 and 1.2 times nominal, with the rows at 0.85 and 1.15 (benches/detuned.toml) |
 | `make mismatch-corners` | the calibrate bench under the eight seeds at ss_cold and at ff, 1.08 V, 105 C (about 110 minutes on 8 cores) |
 | `make crossings` | each block's shortest bench at the crossing corners |
 | `make powerup`, `make reset-midway` | the closed loop from a supply ramp, and with a reset in mid-search |
