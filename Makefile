@@ -53,8 +53,8 @@ mismatch-corners: setup layout
 		$(CROSSINGS) calibrate
 
 detuned: setup layout
-	signoff sim -j 4 --samples 0 --corner tt --out build/detuned \
-		benches/detuned.toml calibrate_lg085 calibrate_lg115 calibrate_lg080 calibrate_lg120
+	signoff sim -j 2 --samples 0 --corner tt --out build/detuned \
+		benches/detuned.toml calibrate_lg080 calibrate_lg120
 
 # S-parameters at the predicted landing code, committed under doc/touchstone
 touchstone: setup layout

@@ -225,10 +225,9 @@ Section 2.16).
 
 The table below gives S11 at the reset code (10) and at the held code for Lg
 off its nominal value, at tt. The columns at 0.85, 1 and 1.15 times nominal
-are the calibrate benches of the CI run of 2026-12-23 (commit 3d6382c;
-the loops at 0.85 and 1.15 have since moved from CI to `make detuned`, which
-has not been run since), and those at 0.8 and 1.2 the runs of `make detuned`
-of 2026-12-22, on the design before the two strobes (all extracted core).
+are the calibrate benches of signoff/niscal.toml in the CI run of
+2026-12-23, and those at 0.8 and 1.2 the runs of `make detuned` of
+2026-12-22, on the design before the two strobes (all extracted core).
 
 ==================  =========  =========  =========  =========  =========
 figure              6.4 nH     6.8 nH     8.0 nH     9.2 nH     9.6 nH

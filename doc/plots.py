@@ -4,8 +4,8 @@
 # ==============================================================================
 # Reads what the benches leave in their run folders and writes small PNGs
 # into doc/. Each plot's title names its source. `make plots` runs it on the
-# folders that `signoff run` of signoff/niscal.toml, `make detuned` and
-# `make touchstone` leave.
+# folders that `signoff run` of signoff/niscal.toml and `make touchstone`
+# leave.
 
 import argparse
 import csv
@@ -25,15 +25,14 @@ from calibrate import WAVES  # noqa: E402
 import touchstone  # noqa: E402
 
 RUNS    = ROOT / "build/signoff/niscal/spec"
-DETUNED = ROOT / "build/detuned/spec"
 CODES   = list(range(32))
 COLORS  = ["tab:orange", "tab:blue", "tab:green", "tab:red", "tab:purple"]
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 
 DEFAULT_CODE_RUNS = [
-    ("Lg 6.8 nH", DETUNED / "calibrate_lg085/tt/command.log"),
+    ("Lg 6.8 nH", RUNS / "calibrate_lg085/tt/command.log"),
     ("Lg 8.0 nH", RUNS / "calibrate/tt/command.log"),
-    ("Lg 9.2 nH", DETUNED / "calibrate_lg115/tt/command.log"),
+    ("Lg 9.2 nH", RUNS / "calibrate_lg115/tt/command.log"),
 ]
 
 

@@ -17,7 +17,8 @@ import calibrate  # noqa: E402
 import measure  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+# The kit comes from PDK_ROOT alone: without it these tests fail at collection.
+PDK = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
 MODELS = PDK / "libs.tech" / "ngspice" / "models"
 CELLS = PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$", re.M)

@@ -152,7 +152,7 @@ doc/design_notes.rst.
 | target | what it runs |
 |---|---|
 | `make sim-corners` | the calibrate bench at the four corners |
-| `make detuned` | the closed loop with Lg at 0.8, 0.85, 1.15 and 1.2 times nominal, with the rows at 0.85 and 1.15 (benches/detuned.toml) |
+| `make detuned` | the closed loop with Lg at 0.8 and 1.2 times nominal |
 | `make mismatch-corners` | the calibrate bench under the eight seeds at ss_cold and at ff, 1.08 V, 105 C (about 110 minutes on 8 cores) |
 | `make crossings` | each block's shortest bench at the crossing corners |
 | `make powerup`, `make reset-midway` | the closed loop from a supply ramp, and with a reset in mid-search |
