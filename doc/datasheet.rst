@@ -134,7 +134,13 @@ supply power        4.80    4.00    3.85     5.65     mW
 4.1 Block figures
 -----------------
 
-The table below gives the block benches of the CI run of 2026-12-23. The stability bench holds the whole circuit with the
+The table below gives the block benches of the CI runs of 2026-12-23; the
+stability and core rows are from the last of them, after the stability bench
+took seven codes (0, 13, 15, 16, 18, 20 and 31, the last four being codes
+that CI's loops held) with track and sample high, and the core bench took
+the design's Ls of 2.0 nH in place of 2.4 nH. At every code and corner the
+least mu lies at 20 GHz, the top of the row's range, where mu is still
+falling. The stability bench holds the whole circuit with the
 extracted core; the varactor, DAC, copy and comparator benches hold their
 blocks' schematics; the core row is the extracted niscal_core alone
 (signoff/niscal_core.toml).
@@ -142,8 +148,8 @@ blocks' schematics; the core row is the extracted niscal_core alone
 =============================================  ======  ======  =======  =======  =================
 figure                                         tt      ss_hot  ss_cold  ff_cold  limit
 =============================================  ======  ======  =======  =======  =================
-least mu, 0.05 to 20 GHz, codes 0, 16, 31      1.071   1.066   1.063    1.077    1.0 min
-core gain at the code-16 level (dB)            15.53   15.79   16.27    14.94    13 min
+least mu, 0.05 to 20 GHz, seven codes          1.071   1.066   1.063    1.077    1.0 min
+core gain at the code-16 level (dB)            16.42   16.66   17.25    15.83    13 min
 varactor C(code 0) / C(code 31)                2.51    2.43    2.46     2.55     reported
 DAC settling, 16-code step (ns)                29.9    36.3    35.1     24.6     40 max (own)
 copy error, prev less hold (mV)                0.051   0.068   0.051    0.112    0.2 max (own)

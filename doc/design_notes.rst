@@ -960,6 +960,34 @@ run before at every corner and seed. The model's yield (a stretch row,
 earlier speed, the 200 CPU-minute budget and the 30-minute aim (pending
 ci_run_time).
 
+Two runs of .ci/run on 2026-12-23 followed, each on a clean clone with an
+empty HOME on this machine with nothing else running, after the stability
+bench took the held codes and track and sample high and the core bench took
+Ls of 2.0 nH. The first (commit 6dfea0f) held twelve closed loops, because
+the loops at Lg 0.85 and 1.15 had been moved to make detuned with their six
+rows. It exited 0 after 4104 s of wall time and 449 minutes of CPU time.
+pytest passed 267 cases; signoff/niscal.toml ended SIGNOFF PASS (27 of 27
+spec items after 3527 s, the three planted faults caught in 392 s), and
+signoff/niscal_core.toml SIGNOFF PASS. The twelve loops took 1615 to 1809 s
+each, eight at a time, and held the codes and S11 of the run before at every
+corner and seed. That PASS came only because the one missed row,
+peak_interior_lg115, had left CI with the detuned loops, and the two loops
+saved about 57 of some 506 CPU-minutes, nowhere near the 200 CPU-minute
+budget; so the loops and their rows went back into CI.
+The last run (commit 08dbce3, the fourteen loops of before) went through
+pytest (267 cases) and `signoff run signoff/niscal.toml` with 32 of 33 spec
+items passed after 5617 s, the open one peak_interior_lg115 (pending, code
+31), with the held codes and S11 of the run before at every corner, seed and
+detuned Lg. The machine was slower than in the first run: the twelve loops
+of the corners and seeds took 1969 to 2312 s, eight at a time, and the two
+detuned loops, whose rows came last, started only at 3540 and 3700 s (after
+the approach, decision, dac and copy benches) and took 1939 s each, so that
+they ended the benches. Their rows now follow the calibrate rows, so that
+their loops are queued before those block benches; that order has not been
+through CI yet. signoff/niscal_core.toml ended SIGNOFF PASS and .ci/run
+exited 0 after 6308 s of wall time and 620 minutes of CPU time, 88% of
+CI's 120 minutes.
+
 4.4 Input network detuned
 -------------------------
 

@@ -161,15 +161,14 @@ doc/design_notes.rst.
 | `make flow` | the search logic through the stock OpenROAD flow |
 | `make plots` | the datasheet's plots from the runs above and those of `make test` |
 
-On this machine (8 cores) the last CI run of 2026-12-23 (commit 3d6382c)
-took 6813 s of wall time and 601 minutes of CPU time, which .ci/run prints
-at its end, with calibrate runs of 2207 to 2387 s, eight or more at a time
-(for its first 30 minutes two other closed loops shared the machine); the
-run before it took 5059 s and 490 minutes. Both miss CI's budget of 200
-CPU-minutes. The run of 2026-12-22
-took 2105 s and 197 minutes with calibrate runs of 662 to 691 s, on a
-machine then about 2.3 times faster and with a search of 56 clocks. These are benchmarks, not tests. They miss
-the 30-minute aim and the 6-minute calibrate run, as signoff/pending says.
+On this machine (8 cores) the last CI run of 2026-12-23 (commit 08dbce3)
+took 6308 s of wall time and 620 minutes of CPU time, which .ci/run prints at
+its end, with calibrate runs of 1969 to 2312 s, eight at a time; the run
+before it, with the two detuned loops outside CI, took 4104 s and 449
+minutes on a faster state of the machine. Both miss CI's budget of 200
+CPU-minutes and the 30-minute aim, as signoff/pending says: the twelve loops
+of the four corners and eight seeds exceed the budget by themselves. These
+are benchmarks, not tests.
 
 ## 5 Documents
 
