@@ -5,8 +5,9 @@
 * Each code has two copies of the top, one driven at each port, so that one AC
 * run gives all four S-parameters. Port 2 is AC coupled at the output, in
 * parallel with the mixer model. The codes are the two ends of the range, the
-* reset of the DAC's top bit (16), and every code that a closed loop held at a
-* corner or under a mismatch seed in the CI runs of 2026-12-23 (13, 15, 18, 20).
+* mid-range code (16, the top bit alone), and the codes that closed loops held
+* at a corner or under a mismatch seed in the runs of 2026-12-23 (13, 15, 18,
+* 20).
 * track and sample are high and the detector is off, as in calibrate_ac.sp, so
 * that hold and prev are driven and the operating point needs no transient
 * fallback.
