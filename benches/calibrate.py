@@ -22,7 +22,7 @@ sys.path.insert(0, str(ROOT))
 
 import decks  # noqa: E402
 import measure  # noqa: E402
-from model.search import DECISIONS, RESET_CODE, search  # noqa: E402
+from model.search import CAL_CLOCKS, DECISIONS, PEAK_DECISIONS, RESET_CODE, landing_rule  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Bench constants
@@ -33,17 +33,21 @@ AC_DECK     = HERE / "calibrate_ac.sp"
 # The tone and clock are also written in the loop deck, and both must match.
 F_TONE      = 2.44e9
 CLOCK       = 31.25e-9      # 32 MHz
-RESET_END   = 2.5 * CLOCK  # mid-cycle, so that every clock counts
-CAL_CLOCKS  = 62
-AFTER_DONE  = 100e-9
-STEP_SETTLE = 40e-9         # DAC and gate after the post-search step
+# Reset is released 1 ns after a rising edge, the latest release that the
+# synchroniser still counts from the next edge, so cal_time is its worst case.
+RESET_END   = 2 * CLOCK + 1e-9
+# done rises about 1 ns after its clock edge through the bridges, so the
+# record runs 5 ns past the measurement window.
+AFTER_DONE  = 65e-9
+STEP_SETTLE = 40e-9         # DAC and gate after the last code step, detector off
+WINDOW_END  = 60e-9         # 20 ns, 49 periods of the tone
 IREF        = 88e-6
 PROBES      = ["xtop.xbias.xm1r", "xtop.xcmp.xmip", "xtop.xcmp.xmin", "xtop.xdac.xsb4"]
 
 # Columns of the loop deck's wrdata after time, in its order; doc/plots.py
 # reads the same file through this list.
 WAVES       = ["out", "emf", "idd", "done", "c0", "c1", "c2", "c3", "c4", "range_end", "hold", "prev",
-               "strobe", "sample"]
+               "strobe", "sample", "track", "atten"]
 
 RAMP        = 1e-6          # supply and reference ramp of the power-up run
 MIDWAY      = 24            # clock at which the reset-midway run asserts reset
@@ -116,24 +120,28 @@ def closed_loop(folder, header, netlist, vdd, lg, powerup=False, midway=False):
     t, wave = measure.read_wrdata(folder / "tran.txt", WAVES)
 
     t_done = measure.first_crossing(t, wave["done"], vdd / 2, after=start)
-    window = (t_done + STEP_SETTLE, t_done + AFTER_DONE)
+    window = (t_done + STEP_SETTLE, t_done + WINDOW_END)
     if window[1] > t[-1]:
-        raise measure.MeasureError("the record ends before done plus 100 ns")
+        raise measure.MeasureError("the record ends before done plus 60 ns")
     out = measure.tone_amplitude(t, wave["out"], F_TONE, *window)
     emf = measure.tone_amplitude(t, wave["emf"], F_TONE, *window)
     code = measure.bits_to_code([np.interp(window[1], t, wave[f"c{k}"]) for k in range(5)], vdd)
     power = vdd * measure.window_mean(t, -wave["idd"], *window)
-    same_code = measure.worst_magnitude(measure.same_code_differences(
-        t, wave["hold"], wave["prev"], wave["strobe"], wave["sample"], vdd / 2, DECISIONS, after=start))
-    return {
-        "same_code_mv": abs(same_code) * 1e3,
-        "same_code_signed_mv": same_code * 1e3,
+    at = measure.strobe_times(t, wave["strobe"], wave["track"], vdd / 2, DECISIONS, after=start)
+    prev = np.interp(at, t, wave["prev"])
+    differences = np.interp(at, t, wave["hold"]) - prev
+    figures = {
+        "loop_points": measure.transient_points(text),
         "cal_time_us": (t_done - start) * 1e6,
         "cal_code": code,
         "range_end": flag_at_end(t, wave["range_end"], vdd),
         "loop_gain_db": measure.db20(out / emf),
         "power_mw": power * 1e3,
-    }, probe_values(text)
+        "reference_spread_mv": measure.spread(prev[PEAK_DECISIONS:]) * 1e3,
+    }
+    for decision, difference in enumerate(differences, start=1):
+        figures[f"strobe_{decision}_mv"] = difference * 1e3
+    return figures, probe_values(text)
 
 
 # ------------------------------------------------------------------------------
@@ -197,13 +205,13 @@ def main():
     sweep = measure.code_sweep_figures(gain, s11, cal_code)
     figures.update(sweep)
 
-    # reset code, and the ideal search on this run's own sweep
-    predicted = search(gain).code
+    # reset code, and the landing rule on this run's own sweep
+    rule = landing_rule(gain)
     figures["reset_code"] = RESET_CODE
     figures["gain_reset_db"], figures["s11_reset_db"] = measure.sweep_at(gain, s11, RESET_CODE)
-    figures["predicted_code"] = predicted
-    figures["landing_error"] = abs(cal_code - predicted)
-    _, figures["s11_predicted_db"] = measure.sweep_at(gain, s11, predicted)
+    figures["rule_code"] = rule
+    figures["landing_error"] = abs(cal_code - rule)
+    _, figures["s11_rule_db"] = measure.sweep_at(gain, s11, rule)
 
     for code in range(32):
         figures[f"gain_code_{code}_db"] = gain[code]
@@ -218,7 +226,7 @@ def reset_code_figures(folder, header, netlist, vdd, lg, started):
     gain_reset, s11_reset = measure.sweep_at(gain, s11, RESET_CODE)
     figures = {"reset_code": RESET_CODE, "s11_max_db": s11_reset, "gain_db": gain_reset, **noise}
     figures.update(measure.code_sweep_figures(gain, s11, RESET_CODE))
-    figures["predicted_code"] = search(gain).code
+    figures["rule_code"] = landing_rule(gain)
     figures["run_time_s"] = time.time() - started
     return figures
 

@@ -15,7 +15,7 @@
 * ------------------------------------------------------------------------------
 * Top and mixer load
 * ------------------------------------------------------------------------------
-Xtop   rfin out iref lc0 lc1 lc2 lc3 lc4 len ltr lsa lck lsw better vdd 0 niscal lg=@{lg}
+Xtop   rfin out iref lc0 lc1 lc2 lc3 lc4 len ltr lsa lck lsw latt laz better vdd 0 niscal lg=@{lg}
 Vdd    vdd  0    @{supply}
 Iref   vdd  iref @{reference}
 Cmix   out  vdd  200f
@@ -37,9 +37,9 @@ Vrst   rstn 0    @{reset}
 * reaches the logic as x, and 0 to x to 1 would be two rising clock edges.
 * range_end drives no pin of the core, so it has no kit buffer.
 Ain    [better rstn clk] [dbetter drstn dclk] bridge_in
-Alogic [dbetter drstn dclk] [dsw dend ddone dck dsa dtr den d4 d3 d2 d1 d0] search
-Aout   [dsw dend ddone dck dsa dtr den d4 d3 d2 d1 d0]
-+      [lsw range_end done lck lsa ltr len lc4 lc3 lc2 lc1 lc0] bridge_out
+Alogic [dbetter drstn dclk] [daz dat dsw dend ddone dck dsa dtr den d4 d3 d2 d1 d0] search
+Aout   [daz dat dsw dend ddone dck dsa dtr den d4 d3 d2 d1 d0]
++      [laz latt lsw range_end done lck lsa ltr len lc4 lc3 lc2 lc1 lc0] bridge_out
 
 .model bridge_in  adc_bridge(in_low=@{threshold} in_high=@{threshold} rise_delay=50p fall_delay=50p)
 .model bridge_out dac_bridge(out_low=0 out_high=@{vdd} t_rise=50p t_fall=50p)
@@ -54,9 +54,10 @@ Aout   [dsw dend ddone dck dsa dtr den d4 d3 d2 d1 d0]
 
 .control
 set wr_singlescale
-save v(out) v(emf) i(vdd) v(done) v(lc0) v(lc1) v(lc2) v(lc3) v(lc4) v(range_end) v(xtop.hold) v(xtop.prev) v(lck) v(lsa)
+save v(out) v(emf) i(vdd) v(done) v(lc0) v(lc1) v(lc2) v(lc3) v(lc4) v(range_end) v(xtop.hold) v(xtop.prev) v(lck) v(lsa) v(ltr) v(latt)
 tran 10p @{stop} 0 10p
-wrdata tran.txt v(out) v(emf) i(vdd) v(done) v(lc0) v(lc1) v(lc2) v(lc3) v(lc4) v(range_end) v(xtop.hold) v(xtop.prev) v(lck) v(lsa)
+rusage all
+wrdata tran.txt v(out) v(emf) i(vdd) v(done) v(lc0) v(lc1) v(lc2) v(lc3) v(lc4) v(range_end) v(xtop.hold) v(xtop.prev) v(lck) v(lsa) v(ltr) v(latt)
 
 print @n.xtop.xbias.xm1r.nsg13_lv_nmos[delvto]
 print @n.xtop.xcmp.xmip.nsg13_lv_nmos[delvto]

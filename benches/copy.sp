@@ -27,22 +27,32 @@ Rlna     lna      in       100
 * ------------------------------------------------------------------------------
 * Probe timing of the search at a steady tone
 * ------------------------------------------------------------------------------
-* Track and sample are high from the start, as in the search's wait, and fall
-* together at 6.5 periods, the end of a decision's first probe. Its same-code
-* strobe follows at 7. The second probe tracks from 8 to 10.5 with strobes at
-* 11 (straight) and 12.5 (crossed, swap high from 12 to 13). The next
-* decision's first probe tracks and samples from 13 to 15.5 and strobes at 16.
+* As in the closed loop, whose reset is released just after 2 periods:
+* sample is high from the start and falls at 5 periods, and track, high only
+* while sample is low, rises there and falls at 7 with the straight strobe;
+* swap rises at 8, the crossed strobe comes at 8.5 and swap falls at 9.5. The
+* second decision samples from 9 to 11 and tracks until 13. The third is
+* pipelined as a landing decision: sample from 15 to 16, track until 18. az
+* falls half a clock ahead of sample and rises with it.
 
-Vtrack   track_l  0 pwl(0 {vdd} {6.5*period} {vdd} {6.5*period+edge} 0
-+                       {8*period} 0 {8*period+edge} {vdd} {10.5*period} {vdd} {10.5*period+edge} 0
-+                       {13*period} 0 {13*period+edge} {vdd} {15.5*period} {vdd} {15.5*period+edge} 0)
-Vsample  sample_l 0 pwl(0 {vdd} {6.5*period} {vdd} {6.5*period+edge} 0
-+                       {13*period} 0 {13*period+edge} {vdd} {15.5*period} {vdd} {15.5*period+edge} 0)
+Vtrack   track_l  0 pwl(0 0 {5*period} 0 {5*period+edge} {vdd} {7*period} {vdd} {7*period+edge} 0
++                       {11*period} 0 {11*period+edge} {vdd} {13*period} {vdd} {13*period+edge} 0
++                       {16*period} 0 {16*period+edge} {vdd} {18*period} {vdd} {18*period+edge} 0)
+Vsample  sample_l 0 pwl(0 {vdd} {5*period} {vdd} {5*period+edge} 0
++                       {9*period} 0 {9*period+edge} {vdd} {11*period} {vdd} {11*period+edge} 0
++                       {15*period} 0 {15*period+edge} {vdd} {16*period} {vdd} {16*period+edge} 0)
 Vclk     clk_l    0 pwl(0 0 {7*period} 0 {7*period+edge} {vdd} {7.5*period} {vdd} {7.5*period+edge} 0
-+                       {11*period} 0 {11*period+edge} {vdd} {11.5*period} {vdd} {11.5*period+edge} 0
-+                       {12.5*period} 0 {12.5*period+edge} {vdd} {13*period} {vdd} {13*period+edge} 0
-+                       {16*period} 0 {16*period+edge} {vdd} {16.5*period} {vdd} {16.5*period+edge} 0)
-Vswap    swap_l   0 pwl(0 0 {12*period} 0 {12*period+edge} {vdd} {13*period} {vdd} {13*period+edge} 0)
++                       {8.5*period} 0 {8.5*period+edge} {vdd} {9*period} {vdd} {9*period+edge} 0
++                       {13*period} 0 {13*period+edge} {vdd} {13.5*period} {vdd} {13.5*period+edge} 0
++                       {14.5*period} 0 {14.5*period+edge} {vdd} {15*period} {vdd} {15*period+edge} 0
++                       {18*period} 0 {18*period+edge} {vdd} {18.5*period} {vdd} {18.5*period+edge} 0
++                       {19.5*period} 0 {19.5*period+edge} {vdd} {20*period} {vdd} {20*period+edge} 0)
+Vaz      az_l     0 pwl(0 {vdd} {4.5*period} {vdd} {4.5*period+edge} 0
++                       {9*period} 0 {9*period+edge} {vdd} {10.5*period} {vdd} {10.5*period+edge} 0
++                       {15*period} 0 {15*period+edge} {vdd} {15.5*period} {vdd} {15.5*period+edge} 0)
+Vswap    swap_l   0 pwl(0 0 {8*period} 0 {8*period+edge} {vdd} {9.5*period} {vdd} {9.5*period+edge} 0
++                       {14*period} 0 {14*period+edge} {vdd} {15.5*period} {vdd} {15.5*period+edge} 0
++                       {19*period} 0 {19*period+edge} {vdd} {20.5*period} {vdd} {20.5*period+edge} 0)
 Ven      en_l     0 {vdd}
 
 Rtrack   track_l  track_a  1k
@@ -50,18 +60,20 @@ Rsample  sample_l sample_a 1k
 Rclk     clk_l    clk_a    1k
 Ren      en_l     en_a     1k
 Rswap    swap_l   swap_a   1k
+Raz      az_l     az_a     1k
 XBTRACK  track    track_a  vdd 0 sg13g2_buf_2
 XBSAMPLE sample   sample_a vdd 0 sg13g2_buf_2
 XBCLK    clk      clk_a    vdd 0 sg13g2_buf_2
 XBEN     en       en_a     vdd 0 sg13g2_buf_2
 XBSWAP   swap     swap_a   vdd 0 sg13g2_buf_2
+XBAZ     az       az_a     vdd 0 sg13g2_buf_2
 
 * ------------------------------------------------------------------------------
 * Detector, comparator and the logic input behind it
 * ------------------------------------------------------------------------------
 
 XDET     in en track sample hold prev det_bias vdd_det 0 peakdet
-XCMP     hold prev clk swap outp vdd 0 comparator
+XCMP     hold prev clk swap az outp vdd 0 comparator
 XBOUT    better outp vdd 0 sg13g2_buf_2
 
 .control
@@ -69,37 +81,37 @@ let period = 31.25e-9
 save v(hold) v(prev) v(in) v(lna) v(vdd) i(vdet)
 
 * ------------------------------------------------------------------------------
-* Copy: prev against hold at the straight strobes
+* Copy: hold less prev at the straight strobes
 * ------------------------------------------------------------------------------
 
-* Read 0.2 ns before the same-code strobes at 7 and 16 periods and the second
-* probe's straight strobe at 11, so that both switch openings, the strobes
-* before and, at 16, the swap are in the figure.
-tran 10p 540n 0 10p
-let tstrobe = 7*period - 0.2e-9
+* hold freezes at the straight strobe's own edge, so each difference is read
+* late in that strobe, after the switch has opened. The first decision's
+* difference is the detector's drift from its start, which enters the first
+* decision whole.
+tran 10p 660n 0 10p
+let tstrobe = 7.4*period
 meas tran prev_strobe find v(prev) at=$&tstrobe > /dev/null
 meas tran hold_strobe find v(hold) at=$&tstrobe > /dev/null
-let copy_at_7 = (prev_strobe - hold_strobe)*1e3
-let tstrobe = 11*period - 0.2e-9
+let drift = (hold_strobe - prev_strobe)*1e3
+let tstrobe = 13.4*period
 meas tran prev_strobe find v(prev) at=$&tstrobe > /dev/null
 meas tran hold_strobe find v(hold) at=$&tstrobe > /dev/null
-let copy_at_11 = (prev_strobe - hold_strobe)*1e3
-let tstrobe = 16*period - 0.2e-9
+let copy_at_13 = (prev_strobe - hold_strobe)*1e3
+let tstrobe = 18.4*period
 meas tran prev_strobe find v(prev) at=$&tstrobe > /dev/null
 meas tran hold_strobe find v(hold) at=$&tstrobe > /dev/null
-let copy_at_16 = (prev_strobe - hold_strobe)*1e3
-let copy_signed = copy_at_7
-if abs(copy_at_11) gt abs(copy_signed)
-  let copy_signed = copy_at_11
+let copy_at_18 = (prev_strobe - hold_strobe)*1e3
+let copy_signed = copy_at_13
+if abs(copy_at_18) gt abs(copy_signed)
+  let copy_signed = copy_at_18
 end
-if abs(copy_at_16) gt abs(copy_signed)
-  let copy_signed = copy_at_16
-end
-echo "copy_same_code_mv = $&copy_at_7"
-echo "copy_next_probe_mv = $&copy_at_11"
-echo "copy_after_swap_mv = $&copy_at_16"
+let start_drift = abs(drift)
+echo "start_drift_signed_mv = $&drift"
+echo "start_drift_mv = $&start_drift"
+echo "copy_second_decision_mv = $&copy_at_13"
+echo "copy_pipelined_decision_mv = $&copy_at_18"
 
-let tcopy = 6.5*period - 0.1e-9
+let tcopy = 5*period - 0.1e-9
 let tripple = tcopy - 5/2.44e9
 meas tran hold_max max v(hold) from=$&tripple to=$&tcopy > /dev/null
 meas tran hold_min min v(hold) from=$&tripple to=$&tcopy > /dev/null

@@ -69,8 +69,11 @@ def run_ngspice(folder, name, deck):
 
 
 # ngspice exits 0 after a failed measure or analysis and writes the error to
-# stderr, and a failed measure keeps its old value, so every line is read.
-PROBLEM = re.compile(r"\berror\b|\bfailed!|timestep too small", re.IGNORECASE)
+# stderr, and a failed measure keeps its old value, so every line is read. An
+# operating point that needed a transient to converge, or whose gmin or source
+# stepping failed, leaves latches and floating nodes unsettled, so it fails too.
+PROBLEM = re.compile(r"\berror\b|\bfailed!|timestep too small|stepping failed|transient op started",
+                     re.IGNORECASE)
 
 
 def ngspice_problems(text):

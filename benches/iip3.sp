@@ -10,7 +10,7 @@
 
 .param code = 18
 
-Xtop  rfin out iref lc0 lc1 lc2 lc3 lc4 len ltr lsa lck lsw better vdd 0 niscal
+Xtop  rfin out iref lc0 lc1 lc2 lc3 lc4 len ltr lsa lck lsw latt laz better vdd 0 niscal
 Vdd   vdd  0    {vdd}
 Iref  vdd  iref 88u
 Cmix  out  vdd  200f
@@ -33,6 +33,8 @@ Vtr   ltr  0    {vdd}
 Vsa   lsa  0    {vdd}
 Vck   lck  0    0
 Vsw   lsw  0    0
+Vat   latt  0    0
+Vaz   laz  0    {vdd}
 
 .options method=gear reltol=1e-5
 .control

@@ -92,25 +92,55 @@ def crossings(time, value, level, rising=True):
     return _interpolate(time, value, level, edges)
 
 
-def same_code_differences(time, hold, prev, strobe, sample, level, count, after=0.0, before=0.2e-9):
-    """hold less prev just before the first strobe after each sample opening.
+def strobe_times(time, strobe, track, level, count, after=0.0, before=0.2e-9):
+    """Read time of each decision's straight strobe, just before it rises.
 
-    In the first probe of a decision hold and prev carry the same code, so
-    their difference at that strobe is an error of every decision.
+    The straight strobe is the first after each track opening (the two may
+    share an edge), so a read there gives what the comparator was asked.
     """
-    openings = crossings(time, sample, level, rising=False)
+    openings = crossings(time, track, level, rising=False)
     openings = openings[openings > after]
     strobes = crossings(time, strobe, level, rising=True)
     if len(openings) != count:
-        raise MeasureError(f"expected {count} sample openings, found {len(openings)}")
-    differences = []
+        raise MeasureError(f"expected {count} track openings, found {len(openings)}")
+    times = []
     for opening in openings:
-        later = strobes[strobes > opening]
-        if len(later) == 0 or later[0] - before < opening:
-            raise MeasureError(f"no strobe after the sample opening at {opening:.4g} s")
-        at = later[0] - before
-        differences.append(float(np.interp(at, time, hold) - np.interp(at, time, prev)))
-    return differences
+        later = strobes[strobes >= opening - before]
+        if len(later) == 0:
+            raise MeasureError(f"no strobe after the track opening at {opening:.4g} s")
+        times.append(max(later[0] - before, opening))
+    return np.array(times)
+
+
+def strobe_differences(time, hold, prev, strobe, track, level, count, after=0.0, before=0.2e-9):
+    """hold less prev at each decision's straight strobe."""
+    at = strobe_times(time, strobe, track, level, count, after, before)
+    return [float(value) for value in np.interp(at, time, hold) - np.interp(at, time, prev)]
+
+
+def spread(values):
+    """Largest less smallest of a set of finite values."""
+    values = [float(value) for value in values]
+    if not values or not all(math.isfinite(value) for value in values):
+        raise MeasureError("no finite values to take the spread of")
+    return max(values) - min(values)
+
+
+TIMEPOINTS = re.compile(r"^\s*Transient timepoints\s*=\s*(\S+)\s*$", re.MULTILINE)
+
+
+def transient_points(text):
+    """Time points of the last transient, from ngspice's 'rusage all' report."""
+    found = TIMEPOINTS.findall(text)
+    if not found:
+        raise MeasureError("no 'Transient timepoints' line in the simulator output")
+    try:
+        points = int(found[-1])
+    except ValueError as error:
+        raise MeasureError(f"garbled time-point count: {found[-1]!r}") from error
+    if points <= 0:
+        raise MeasureError(f"no transient time points: {points}")
+    return points
 
 
 def worst_magnitude(values):

@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT))
 import calibrate  # noqa: E402
 import decks  # noqa: E402
 import measure  # noqa: E402
-from model.search import landing_code  # noqa: E402
+from model.search import landing_rule  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Bench constants
@@ -105,7 +105,7 @@ def main():
 
     _, gain, s11, _ = calibrate.small_signal(folder, header, netlist, vdd, 0, "8n")
     peak = measure.code_sweep_figures(gain, s11, 0)["peak_code"]
-    code = landing_code(peak)
+    code = landing_rule(gain)
 
     values = {"header": header, "netlist": netlist, "root": ROOT, "vdd": vdd, "reference": calibrate.IREF}
     values.update({f"bit{k}": vdd if code >> k & 1 else 0 for k in range(5)})
@@ -117,7 +117,7 @@ def main():
     if abs(check - sweep_gain) > GAIN_AGREE:
         raise measure.MeasureError(f"two-port gain {check:.3f} dB against {sweep_gain:.3f} dB of the sweep")
 
-    title = (f"NISCAL LNA, corner {corner}, varactor code {code} (gain peak {peak} less the post-search step)\n"
+    title = (f"NISCAL LNA, corner {corner}, varactor code {code} (the landing rule's code; gain peak {peak})\n"
              "port 1: rfin ahead of Lg; port 2: LNA output, mixer load not included; 50 ohm reference\n"
              "extracted core, schematic bias, DAC and coils; written by benches/touchstone.py (make touchstone)")
     net = network(frequency, y, title)

@@ -15,7 +15,7 @@
 * ------------------------------------------------------------------------------
 * Top
 * ------------------------------------------------------------------------------
-Xtop   rfin out iref lc0 lc1 lc2 lc3 lc4 len ltr lsa lck lsw better vdd 0 niscal lg=8n
+Xtop   rfin out iref lc0 lc1 lc2 lc3 lc4 len ltr lsa lck lsw latt laz better vdd 0 niscal lg=8n
 Vdd    vdd  0    @{vdd}
 Iref   vdd  iref @{reference}
 
@@ -42,6 +42,8 @@ Vtr    ltr  0    @{vdd}
 Vsa    lsa  0    @{vdd}
 Vck    lck  0    0
 Vsw    lsw  0    0
+Vat    latt  0    0
+Vaz    laz  0    @{vdd}
 
 * ------------------------------------------------------------------------------
 * Runs

@@ -6,7 +6,7 @@
 * kit buffers, as the standard cells drive them on silicon.
 
 .subckt niscal rfin out iref code0 code1 code2 code3 code4 det_en track sample
-+ cmp_clk swap better vdd vss lg=8n
++ cmp_clk swap atten az better vdd vss lg=8n
 
 * ------------------------------------------------------------------------------
 * Signal path
@@ -15,6 +15,7 @@ XLg    rfin   in       inductor_q10 ind={lg}
 Xcore  in     gate     src out vbias vtune en_b track_b sample_b hold prev det_bias vdd vss niscal_core
 XLs    src    vss      inductor_q10 ind=2.0n       $ real part for 0.85 to 1.15 Lg, extracted core
 XLd    vdd    out      inductor_q10 ind=11n
+Xatt   out    atten_b  vdd vss attenuator
 
 * ------------------------------------------------------------------------------
 * Bias and tuning
@@ -25,7 +26,7 @@ Xdac   c0 c1 c2 c3 c4  vtune vdd vss dac
 * ------------------------------------------------------------------------------
 * Comparator
 * ------------------------------------------------------------------------------
-Xcmp   hold   prev     clk_b swap_b better vdd vss comparator
+Xcmp   hold   prev     clk_b swap_b az_b better vdd vss comparator
 
 * ------------------------------------------------------------------------------
 * Logic interface cells
@@ -40,6 +41,8 @@ Xbtr   track_b   track      vdd vss sg13g2_buf_2
 Xbsa   sample_b  sample     vdd vss sg13g2_buf_2
 Xbck   clk_b     cmp_clk    vdd vss sg13g2_buf_2
 Xbsw   swap_b    swap       vdd vss sg13g2_buf_2
+Xbat   atten_b   atten      vdd vss sg13g2_buf_2
+Xbaz   az_b      az         vdd vss sg13g2_buf_2
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads

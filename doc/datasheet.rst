@@ -59,6 +59,10 @@ sample              to niscal   detector output onto C_prev
 cmp_clk             to niscal   comparator strobe
 swap                to niscal   comparator inputs crossed, high between the
                                 two strobes of a decision
+atten               to niscal   output attenuated by 0.30 dB, high while the
+                                peak is probed as the landing's reference
+az                  to niscal   comparator auto-zero, high while hold and prev
+                                track the same code
 better              to logic    high when the comparator's positive input is
                                 above its negative input at the strobe
 ==================  ==========  ==============================================
@@ -184,47 +188,66 @@ against -15.5 dB at tt).
 5.1 Sequence
 ------------
 
-The table below gives the sequence after rst_n rises. Every clock is 31.25 ns.
+The calibration is a search for the gain peak followed by a landing on the
+first code below the peak whose level lies 0.30 dB under the peak's. The
+table below gives its parts, counted in clocks of 31.25 ns from a release of
+rst_n just after a rising edge (edge 0).
 
-==========  =======  ==========================================================
-step        clocks   what happens
-==========  =======  ==========================================================
-wait        8        reset synchroniser, detector, hold, prev and gate bias
-                     settle at code 10
-search      54       six decisions of two probes, four and five clocks
-step        0        the held code is written with done
-==========  =======  ==========================================================
+==================  =========  ================================================
+part                edges      what happens
+==================  =========  ================================================
+synchroniser        0 to 3     detector, hold and prev track code 10
+peak search         3 to 25    four decisions of two probes, six clocks each
+landing             25 to 46   four decisions against the attenuated peak,
+                               six clocks for the first and five for the rest
+done                46         held code written, done and range_end valid
+==================  =========  ================================================
 
-Each decision probes two codes a third of the interval in from its ends and
-drops the third beyond the worse probe (a ternary search over intervals of
-32, 22, 15, 10, 7 and 5 codes). The detector's output is sampled onto C_prev
-at the first probe of a decision and tracked onto C_hold at the second, and
-the comparator compares hold with prev. track and sample are high from reset
-through the wait, so that both caps settle with the detector before the first
-probe. In the first probe of a decision both fall together 2.5 clocks after
-the code step, so that hold and prev freeze at the same instant with equal
-switch charge, and the comparator is strobed once at 3 clocks with both
-carrying the same code (that answer is ignored). In the second probe track
-falls at 2.5 clocks, the comparator is strobed at 3 clocks with its inputs
-straight, swap rises at 4 clocks while the latch is in reset, and the second
-strobe at 4.5 clocks reads the inputs crossed. The second probe is taken as
-better only when the straight strobe reads 1 and the crossed one 0, and the
-first when they read 0 and 1. A pair whose strobes agree lies inside the
-comparator's offset and keeps the first probe's side. The order of the two
-probes alternates from one decision to the next, so the side that such a
-pair keeps alternates too. done rises 62 clocks (1.94 us) after reset
-whatever the comparator answers, and det_en then falls, which turns the
+done therefore rises 46 clocks (1.44 us) after such a release, whatever the
+comparator answers, and det_en falls one clock later, which turns the
 detector's load off.
 
-5.2 Step after the search
--------------------------
+Every decision compares a first probe, frozen on C_prev when sample falls,
+with a second probe, frozen on C_hold when track falls two clocks after the
+code step. The comparator is strobed at that edge with its inputs straight,
+swap rises one clock later while the latch is in reset, and the second strobe
+reads the inputs crossed half a clock after that. swap falls half a clock
+after the crossed strobe, so it never changes within half a clock of a strobe
+edge. A pair is decided only when the straight strobe and the crossed one
+disagree. az, the comparator's auto-zero, rises with sample and falls half a
+clock before it, so that the comparator stores its offset and releases its
+inputs while hold and prev still track the same code.
 
-With Q = 10 coils the gain peak and the best input match are different codes:
-the match needs more gate capacitance than the gain peak. After the search
-the logic steps three codes toward more capacitance from an end below code
-20, five codes from code 20 up, clamped at code 0. The sizes were chosen on
-the extracted core from the 32-code sweeps of 16 closed loops (design notes,
-Section 2.16).
+The peak search is ternary. Each decision probes two codes a third of the
+interval in from its ends (intervals of 32, 22, 15 and 10 codes) and drops the
+third beyond the worse probe. A pair whose strobes agree lies within the
+comparator's dead band, and the search then keeps the middle third between
+the probes, where a single-peaked curve's top most likely lies. The peak is
+the better probe of the last decision.
+
+The landing is a binary search of four decisions over the 16 codes below the
+peak. Each landing decision probes the peak with the output attenuator on
+(atten high), which samples the attenuated peak onto C_prev afresh, and then
+a candidate code with the attenuator off onto C_hold. A candidate whose level
+reads below the reference moves the window up, one that reads above moves it
+down, and an undecided pair reads below in the first and third decisions and
+above in the second and fourth. The held code is the highest candidate that
+read below. range_end rises with done when the peak lies at an end of the
+range (peak search ending on code 3 or 28) or when no candidate read below the
+reference.
+
+5.2 Reference of the landing
+----------------------------
+
+With Q = 10 coils the gain peak and the best input match are different codes,
+and the match needs more gate capacitance than the gain peak. The best match
+lies where the gain is 0.27 to 0.38 dB below the peak's on the
+high-capacitance side in every 32-code sweep of the extracted core, so the
+landing holds the first code whose level lies 0.30 dB (0.966 in amplitude)
+below the peak's. The reference is a ratio of amplitudes, made by a 5.6 kOhm
+rppd switched across R_L, whose ratio to R_L follows the sheet resistance. A
+fixed voltage step would not serve, because the detector's level carries the
+follower's gate-source voltage.
 
 5.3 What the calibration gains
 ------------------------------

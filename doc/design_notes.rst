@@ -686,6 +686,94 @@ runs from -V_os/0.49 to V_os, wider than with 0.65, and three of the cocotb
 bench's nine dead-band cases and two model tests now expect the wider band
 (one more undecided decision each).
 
+2.23 A fixed step after the search missed the match
+---------------------------------------------------
+
+The search for the gain peak followed by a step of three or five codes held
+a code worse than the reset code at ss_hot (-12.71 against -16.35 dB) and
+ss_cold (-13.42 against -17.54 dB) in the CI run of 2026-12-23, and seed 3
+at tt held code 20 (-12.66 dB). The best match lies 6 to 11 codes below the
+gain peak depending on the corner, and on a flat top the search's end is
+itself uncertain by several codes. In every 32-code sweep of that run the
+best-S11 code lies where the gain is 0.27 to 0.38 dB below the peak.
+
+Fix: after the peak search the logic holds the first code below the peak
+whose level lies 0.30 dB under the peak's, found by a binary search of four
+decisions over the 16 codes below the peak. The reference is the peak's own
+level with the output attenuated by 0.30 dB, sampled onto prev afresh before
+each landing probe, so that it never has to hold through several decisions.
+The attenuator is a 5.6 kOhm rppd and a 0.5 pF blocking cap switched across
+R_L by a pMOS on out. Its AC bench gives 0.2915 to 0.3194 dB over codes 0,
+10, 18 and 31 at the four corners and 0.2962 to 0.3097 dB under eight seeds
+at tt, and with the attenuator off the gain is within 0.008 dB of the LNA
+without it (`signoff sim` of the attenuator bench, schematic attenuator,
+extracted core). A first cut with the switch on the vdd side of the rppd
+gave 0.328 to 0.389 dB, because the switch's capacitance then hung on out
+through the rppd. Without the blocking cap the shunt's 10 uA through Ld
+lifted hold by 0.131 mV, a fixed step rather than a ratio.
+
+2.24 The comparator's dead band
+-------------------------------
+
+Each pair is strobed straight and crossed, and a pair is decided only when
+the two strobes disagree. With the StrongARM alone behind the cross switch
+hold and prev shared charge with the input pair at every swap, so the crossed
+strobe saw only 0.46 to 0.58 of the difference, and the undecided band ran
+from about -V_os/0.49 to V_os. On the comparator bench at the loop's new
+timing it was 0.04 to 7.31 mV wide over 30 seeds at tt, and 19 seeds were
+wider than 2.8 mV.
+
+Fix: an auto-zeroed preamplifier of two resistor-loaded stages (gain about 18
+at tt, 25 at ss_cold) ahead of the StrongARM, with its offset stored on
+0.39 pF after each stage while az is high, an equalizer across its inputs
+during az, the cross switch ahead of it with 1 um switches, and the latch's
+clock delayed about 5 ns by an rppd and cap_cmim so that hold's freeze kick
+has settled before the latch fires. The dead band is 0.02 to 0.81 mV over
+30 seeds at tt, 0 to 0.64 mV over eight at ss_cold and 0.02 to 0.54 mV over
+eight at ff_cold; the straight offset's sigma is 0.17 mV and the crossed
+strobe's share 0.67 to 0.78 (`signoff sim` of the comparator bench,
+schematic). A single offset store after both stages left the second stage's
+outputs up to 120 mV apart, and the latch's common-mode kick turned that into
+about 1 mV (tt seed 10: 2.06 mV of dead band). The static current is 61 to
+116 uA over the corners.
+
+2.25 hold's switch charge not matched by prev's
+-----------------------------------------------
+
+With the new sequence prev freezes when sample falls and hold two clocks
+later, no longer at one edge. The first closed loops with the new comparator
+(a copy of the project, 2026-12-24, extracted core) held code 13 at tt where
+the rule gives 15, 7 at ss_hot where it gives 19 (cal_loss 0.549 dB) and 17
+at ff_cold where it gives 19. In each landing decision hold rose 1.4 to
+1.6 mV as its switch opened, while prev had risen only about 0.7 mV at its
+own freeze: az was sample itself, so the comparator's equalizer still joined
+prev to hold, which was tracking, as prev's switch opened, and half of prev's
+charge drained away. Candidates then read above the reference by about a
+millivolt, and the landing walked low.
+
+Fix: az is a logic output of its own that falls half a clock before sample,
+so that the comparator stores its offset and lets go of its inputs while
+hold and prev still track together, and swap falls half a clock after the
+crossed strobe instead of a clock, for the same reason (in the landing's
+pipelined decisions it fell with sample).
+
+An earlier loop with the StrongARM alone showed the same kind of fault at
+the other freeze: its kick pulled hold and prev down by about 225 mV at each
+strobe, and because hold freezes at the straight strobe's own edge part of
+the kick's charge went through hold's closing switch, which left hold about
+1 mV higher after the strobe (tt, a copy of the project). The preamplifier's
+small input devices and the 5 ns clock delay remove that path.
+
+2.26 No operating point at ss_cold with the attenuator
+------------------------------------------------------
+
+The closed loop at ss_cold found no operating point (gmin and source stepping
+failed and the transient operating point stopped on hold), where each of the
+new comparator and the attenuator alone converged. The attenuator's tap and
+mid nodes have no DC path while its switch is off. Fix: a 55 kOhm rppd across
+the blocking cap, which gives them one and costs nothing at RF, since the cap
+is 130 Ohm at 2.44 GHz.
+
 3 Figures still missed
 ======================
 

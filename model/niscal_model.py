@@ -379,7 +379,7 @@ class Model:
         return 10 * math.log10(1 + sum(added) / source)
 
     # --------------------------------------------------------------------------
-    # Calibration (Section 3.7, with the ternary search and its step)
+    # Calibration (Section 3.7, with the peak search and the landing)
     # --------------------------------------------------------------------------
 
     def sweep(self):
@@ -394,13 +394,13 @@ class Model:
         return self.detector.hold(amplitude)
 
     def calibrate(self, gain_db, offset=0.0):
-        """Search result on the detector levels with a comparator offset (V).
+        """Search result on the gain through the detector, with a comparator offset (V).
 
-        Each pair is strobed straight and crossed, and a pair inside the
-        offset's dead band keeps its first probe's side.
+        Each pair is strobed straight and crossed. The landing's reference is
+        the peak's gain less the attenuator's step, held by the same detector.
         """
-        levels = [float(level) for level in self.detector_levels(gain_db)]
-        return search(levels, offset_comparator(offset))
+        return search(gain_db, offset_comparator(offset),
+                      detector=lambda gain: float(self.detector_levels(gain)))
 
     def with_coils(self, **scales):
         """Copy of the model with coils scaled, e.g. with_coils(ls=1.2)."""

@@ -6,10 +6,10 @@
 
 // ngspice hands a vector its nodes most significant bit first, so an instance
 // lists [better rst_n clk] and
-// [swap range_end done cmp_clk sample track det_en c4 c3 c2 c1 c0].
+// [az atten swap range_end done cmp_clk sample track det_en c4 c3 c2 c1 c0].
 module niscal_cosim (
     input  logic [2:0]  din,
-    output logic [11:0] dout
+    output logic [13:0] dout
 );
 
   niscal_search search (
@@ -23,7 +23,9 @@ module niscal_cosim (
       .cmp_clk  (dout[8]),
       .done     (dout[9]),
       .range_end(dout[10]),
-      .swap     (dout[11])
+      .swap     (dout[11]),
+      .atten    (dout[12]),
+      .az       (dout[13])
   );
 
 endmodule

@@ -1,5 +1,5 @@
 // ==============================================================================
-// niscal_search.sv  Ternary search of the varactor code
+// niscal_search.sv  Peak search and landing of the varactor code
 // ==============================================================================
 
 `timescale 1ns / 1ps
@@ -14,6 +14,8 @@ module niscal_search (
     output logic       sample,
     output logic       cmp_clk,
     output logic       swap,
+    output logic       atten,
+    output logic       az,
     output logic       done,
     output logic       range_end
 );
@@ -22,116 +24,128 @@ module niscal_search (
   // Constants
   // ----------------------------------------------------------------------------
 
-  localparam logic [4:0] TOP_CODE      = 5'd31;
-  localparam logic [4:0] FIRST_PROBE   = 5'd10;
-  localparam logic [2:0] LAST_DECISION = 3'd5;
+  localparam logic [4:0] TOP_CODE       = 5'd31;
+  localparam logic [4:0] FIRST_PROBE    = 5'd10;
+  localparam logic [2:0] LAST_PEAK      = 3'd3;
+  localparam logic [2:0] LAST_DECISION  = 3'd7;
 
-  // The search reaches code 1 or 30 only by keeping the same end of the range
-  // at every decision, so the gain peak then lies within two codes of that
-  // end or beyond it.
-  localparam logic [4:0] LOW_END       = 5'd1;
-  localparam logic [4:0] HIGH_END      = 5'd30;
+  // Phases of a decision, counted in clocks
+  localparam logic [2:0] PHASE_SAMPLE   = 3'd1;   // sample falls, second probe applied
+  localparam logic [2:0] PHASE_STROBE   = 3'd3;   // track falls, straight strobe
+  localparam logic [2:0] PHASE_SWAP     = 3'd4;   // straight result read, swap rises
+  localparam logic [2:0] PHASE_DECIDE   = 3'd5;   // crossed result read, decision
 
-  // The reset synchroniser takes the first two of the eight wait clocks.
-  localparam logic [2:0] WAIT_LAST     = 3'd5;
+  // A peak decision and the first landing decision start at phase 0 and take
+  // six clocks. The later landing decisions start at phase 1 and take five,
+  // because their first probe is always the peak and is applied one clock
+  // ahead, at PHASE_SWAP of the decision before.
+  localparam logic [2:0] START_FULL     = 3'd0;
+  localparam logic [2:0] START_PIPELINE = 3'd1;
 
-  // A first probe takes four clocks and a second probe five, because the
-  // second strobes the comparator twice, once with its inputs crossed.
-  localparam logic [2:0] FIRST_LAST    = 3'd3;
-  localparam logic [2:0] SECOND_LAST   = 3'd4;
+  // The peak search ends on code 3 or 28 only by keeping the same end of the
+  // range at all four decisions. Under an ideal comparator a gain that peaks
+  // on codes 0 to 3 or 28 to 31 always sets range_end, a peak on 6 to 25
+  // never does, and a peak on 4, 5, 26 or 27 does for some curves.
+  localparam logic [4:0] LOW_END        = 5'd3;
+  localparam logic [4:0] HIGH_END       = 5'd28;
 
-  typedef enum logic [1:0] {
-    WAITING,
-    PROBING,
-    HOLDING
-  } stage_t;
-
-  // Each probe sits a third of the interval in from its end, rounded down,
-  // for intervals of 32, 22, 15, 10, 7 and 5 codes.
-  function automatic logic [4:0] third(input logic [2:0] index);
-    case (index)
-      3'd0:    third = 5'd10;
-      3'd1:    third = 5'd7;
-      3'd2:    third = 5'd5;
-      3'd3:    third = 5'd3;
-      3'd4:    third = 5'd2;
-      default: third = 5'd1;
-    endcase
-  endfunction
-
-  // The held code lies below the code that the search ends on, toward more
-  // varactor capacitance, clamped at code 0, because the best input match
-  // needs more capacitance than the gain peak: three codes for an end below
-  // code 20 and five from 20 up. At 0.85 Lg the search ends near 20 and needs
-  // the five codes for its match; an end below 20 at nominal Lg comes from
-  // the comparator's offset, and three codes hold its gain within 0.5 dB of
-  // the best (extracted core, design notes).
-  localparam logic [4:0] SPLIT      = 5'd20;
-  localparam logic [4:0] STEP_LOW   = 5'd3;
-  localparam logic [4:0] STEP_HIGH  = 5'd5;
-
-  function automatic logic [4:0] landing(input logic [4:0] peak);
-    if (peak >= SPLIT)
-      landing = peak - STEP_HIGH;
-    else if (peak > STEP_LOW)
-      landing = peak - STEP_LOW;
-    else
-      landing = 5'd0;
-  endfunction
+  // The landing searches the 16 codes below the peak
+  localparam logic [5:0] WINDOW         = 6'd16;
 
   // ----------------------------------------------------------------------------
   // State
   // ----------------------------------------------------------------------------
 
-  stage_t     stage;
   logic [1:0] reset_sync;
-  logic [2:0] wait_count;
   logic [2:0] phase;
   logic [2:0] decision;
-  logic       second;
   logic       straight;
   logic [4:0] low;
   logic [4:0] high;
-  logic       track_window;
-  logic       sample_window;
-  logic       freeze_gate;
+  logic [4:0] peak;
+  logic [3:0] offset;
   logic       strobe_window;
   logic       strobe_gate;
+  logic       az_gate;
+  logic       swap_window;
+  logic       swap_gate;
 
   // ----------------------------------------------------------------------------
-  // Probe codes and decision
+  // Peak search probes and decision
   // ----------------------------------------------------------------------------
+
+  function automatic logic [4:0] third(input logic [4:0] from, input logic [4:0] to);
+    logic [5:0] size;
+    size  = {1'b0, to} - {1'b0, from} + 6'd1;
+    third = 5'(size / 6'd3);
+  endfunction
 
   logic       odd;
-  logic [4:0] lower;
-  logic [4:0] upper;
+  logic       landing;
+  logic       decided;
   logic       second_better;
   logic       lower_worse;
+  logic [4:0] lower;
+  logic [4:0] upper;
   logic [4:0] next_low;
   logic [4:0] next_high;
   logic [4:0] next_first;
   logic [4:0] final_code;
 
   // Even decisions probe the lower code first, odd ones the upper code.
-  assign odd = decision[0];
+  assign odd     = decision[0];
+  assign landing = decision[2];
 
   // The second probe is better only when the straight strobe reads 1 and the
-  // crossed one 0. Two equal readings lie inside the comparator's offset and
-  // keep the first probe's side, which alternates with the probe order.
+  // crossed one 0. Two equal readings lie inside the comparator's offset, so
+  // the pair keeps the middle third between its probes, where a single peak
+  // must lie. Over comparator offsets of 1.24 mV sigma this halved the mean
+  // loss of the peak level against keeping the first probe's side.
   always_comb begin
-    lower         = low + third(decision);
-    upper         = high - third(decision);
+    lower         = low + third(low, high);
+    upper         = high - third(low, high);
+    decided       = straight != better;
     second_better = straight & !better;
     lower_worse   = second_better ^ odd;
-    next_low      = lower_worse ? lower : low;
-    next_high     = lower_worse ? high : upper;
-    next_first    = odd ? next_low + third(decision + 3'd1)
-                        : next_high - third(decision + 3'd1);
 
-    // The last decision leaves four codes with its worse probe at one end.
-    // That probe is dropped, so the better one is the middle of the rest.
-    final_code  = lower_worse ? upper : lower;
+    if (!decided) begin
+      next_low   = lower;
+      next_high  = upper;
+      final_code = 5'((6'(lower) + 6'(upper)) >> 1);
+    end else begin
+      next_low   = lower_worse ? lower : low;
+      next_high  = lower_worse ? high : upper;
+      final_code = lower_worse ? upper : lower;
+    end
+
+    next_first = odd ? next_low + third(next_low, next_high)
+                     : next_high - third(next_low, next_high);
   end
+
+  // ----------------------------------------------------------------------------
+  // Landing probes and decision
+  // ----------------------------------------------------------------------------
+
+  // offset holds the window codes already read below the reference, so the
+  // window runs from peak - 16 + offset to that plus 2 ^ (4 - decision).
+  logic [3:0] step;
+  logic       below;
+  logic [3:0] next_offset;
+  logic [5:0] middle;
+  logic [5:0] bottom;
+  logic [4:0] candidate;
+  logic [4:0] held_code;
+
+  // An undecided pair reads below in the first and third landing decisions
+  // and above in the second and fourth, so a dead band cannot walk the code
+  // to one end of the window.
+  assign step        = 4'd8 >> decision[1:0];
+  assign below       = decided ? !straight : !odd;
+  assign next_offset = below ? offset | step : offset;
+  assign middle      = {1'b0, peak} - WINDOW + {2'b00, offset} + {2'b00, step};
+  assign bottom      = {1'b0, peak} - WINDOW + {2'b00, next_offset};
+  assign candidate   = middle[5] ? 5'd0 : middle[4:0];
+  assign held_code   = bottom[5] ? 5'd0 : bottom[4:0];
 
   // ----------------------------------------------------------------------------
   // Sequencer
@@ -140,20 +154,20 @@ module niscal_search (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       reset_sync    <= 2'b00;
-      stage         <= WAITING;
-      wait_count    <= 3'd0;
-      phase         <= 3'd0;
+      phase         <= PHASE_SAMPLE;
       decision      <= 3'd0;
-      second        <= 1'b0;
       straight      <= 1'b0;
       low           <= 5'd0;
       high          <= TOP_CODE;
+      peak          <= 5'd0;
+      offset        <= 4'd0;
       code          <= FIRST_PROBE;
       det_en        <= 1'b1;
-      track_window  <= 1'b1;
-      sample_window <= 1'b1;
+      track         <= 1'b0;
+      sample        <= 1'b1;
       strobe_window <= 1'b0;
-      swap          <= 1'b0;
+      swap_window   <= 1'b0;
+      atten         <= 1'b0;
       done          <= 1'b0;
       range_end     <= 1'b0;
     end else begin
@@ -161,91 +175,109 @@ module niscal_search (
       // release of rst_n close to a clock edge cannot upset it.
       reset_sync <= {reset_sync[0], 1'b1};
 
-      case (stage)
-        WAITING: begin
-          if (reset_sync[1]) begin
-            if (wait_count == WAIT_LAST)
-              stage <= PROBING;
+      if (done) begin
+        det_en <= 1'b0;
+        swap_window <= 1'b0;
+      end else if (reset_sync[1]) begin
+        phase <= phase + 3'd1;
+        case (phase)
+          START_FULL: swap_window <= 1'b0;
+
+          // hold tracks only while prev is frozen, and prev only while hold
+          // is, because the detector's level depends on how many of the two
+          // caps it drives (0.6 mV more with one at ss_cold), so each must
+          // freeze under the same load.
+          PHASE_SAMPLE: begin
+            swap_window <= 1'b0;
+            sample <= 1'b0;
+            track  <= 1'b1;
+            atten  <= 1'b0;
+            if (landing)
+              code <= candidate;
             else
-              wait_count <= wait_count + 3'd1;
+              code <= odd ? lower : upper;
           end
-        end
 
-        PROBING: begin
-          phase <= phase + 3'd1;
-          case (phase)
-            3'd2: begin
-              track_window  <= 1'b0;
-              sample_window <= 1'b0;
-              strobe_window <= 1'b1;
+          PHASE_STROBE: begin
+            track         <= 1'b0;
+            strobe_window <= 1'b1;
+          end
+
+          PHASE_SWAP: begin
+            straight <= better;
+            swap_window <= 1'b1;
+            if (landing && decision != LAST_DECISION) begin
+              code  <= peak;
+              atten <= 1'b1;
             end
+          end
 
-            FIRST_LAST: begin
-              if (!second) begin
-                phase         <= 3'd0;
-                strobe_window <= 1'b0;
-                second        <= 1'b1;
-                code          <= odd ? lower : upper;
-                track_window  <= 1'b1;
+          PHASE_DECIDE: begin
+            strobe_window <= 1'b0;
+            decision      <= decision + 3'd1;
+
+            if (!landing) begin
+              // next peak decision, or the reference probe of the first landing
+              phase  <= START_FULL;
+              sample <= 1'b1;
+              low    <= next_low;
+              high   <= next_high;
+              if (decision == LAST_PEAK) begin
+                peak  <= final_code;
+                code  <= final_code;
+                atten <= 1'b1;
               end else begin
-                straight <= better;
-                swap     <= 1'b1;
+                code <= next_first;
               end
+            end else if (decision != LAST_DECISION) begin
+              phase  <= START_PIPELINE;
+              sample <= 1'b1;
+              offset <= next_offset;
+            end else begin
+              phase     <= START_FULL;
+              code      <= held_code;
+              done      <= 1'b1;
+              range_end <= (peak <= LOW_END) || (peak >= HIGH_END) || (next_offset == 4'd0);
             end
+          end
 
-            SECOND_LAST: begin
-              // swap falls with the second strobe as the next probe starts.
-              // That probe drives hold and prev again through track and
-              // sample, so the crossing at this edge is harmless.
-              phase         <= 3'd0;
-              strobe_window <= 1'b0;
-              swap          <= 1'b0;
-              if (decision == LAST_DECISION) begin
-                stage     <= HOLDING;
-                code      <= landing(final_code);
-                done      <= 1'b1;
-                range_end <= (final_code <= LOW_END) || (final_code >= HIGH_END);
-              end else begin
-                second        <= 1'b0;
-                decision      <= decision + 3'd1;
-                low           <= next_low;
-                high          <= next_high;
-                code          <= next_first;
-                track_window  <= 1'b1;
-                sample_window <= 1'b1;
-              end
-            end
-
-            default: ;
-          endcase
-        end
-
-        default: det_en <= 1'b0;
-      endcase
+          default: ;
+        endcase
+      end
     end
   end
 
   // ----------------------------------------------------------------------------
-  // Half-clock edges
+  // Strobe and auto-zero
   // ----------------------------------------------------------------------------
 
-  // Each half-clock output ANDs a rising-edge register with a falling-edge
-  // one, and the two never switch at the same edge, so the gate cannot
-  // glitch. track and sample share one gate, so hold and prev freeze at the
-  // same edge. The strobe gate resets low, because a reset while the gate is
-  // low and its window high would otherwise pulse cmp_clk.
+  // cmp_clk ANDs a rising-edge window with a falling-edge gate, and the two
+  // never switch at the same edge, so it cannot glitch. The gate drops for
+  // one clock from the falling edge after the straight strobe starts, which
+  // gives the two strobes with swap rising between them. It resets low,
+  // because a reset while the gate is low and the window high would
+  // otherwise pulse cmp_clk.
+  //
+  // az is sample with its fall brought half a clock forward, so that the
+  // comparator stores its offset and lets go of its inputs before prev
+  // freezes. prev then keeps the whole of its switch's charge, as hold does
+  // at its own freeze, and the two cancel. swap falls half a clock after the
+  // crossed strobe, while prev tracks, because the cross switch's charge
+  // would otherwise land on prev as it freezes.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      freeze_gate <= 1'b1;
       strobe_gate <= 1'b0;
+      az_gate     <= 1'b1;
+      swap_gate   <= 1'b1;
     end else begin
-      freeze_gate <= !(stage == PROBING && phase == 3'd2);
-      strobe_gate <= !(stage == PROBING && phase == FIRST_LAST);
+      strobe_gate <= phase != PHASE_SWAP;
+      az_gate     <= !(reset_sync[1] && !done && phase == PHASE_SAMPLE);
+      swap_gate   <= !(swap_window && !strobe_window);
     end
   end
 
-  assign track   = track_window & freeze_gate;
-  assign sample  = sample_window & freeze_gate;
   assign cmp_clk = strobe_window & strobe_gate;
+  assign az      = sample & az_gate;
+  assign swap    = swap_window & swap_gate;
 
 endmodule

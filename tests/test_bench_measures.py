@@ -97,6 +97,8 @@ def test_copy_figures_of_a_known_detector(tmp_path):
     assert code == 0, log[-2000:]
     assert number(figures, "copy_error_mv") == pytest.approx(0.1, abs=0.002)
     assert number(figures, "copy_error_signed_mv") == pytest.approx(-0.1, abs=0.002)
+    assert number(figures, "start_drift_mv") == pytest.approx(0.1, abs=0.002)
+    assert number(figures, "start_drift_signed_mv") == pytest.approx(0.1, abs=0.002)
     assert number(figures, "det_current_ua") == pytest.approx(7.0, rel=0.01)
     assert number(figures, "det_cin_ff") == pytest.approx(15.0, rel=0.03)
     assert number(figures, "det_gain") == pytest.approx(0.5, rel=0.03)

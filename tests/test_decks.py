@@ -126,8 +126,8 @@ def test_loop_deck_bridges_range_end_and_swap():
     width = re.search(r"output +logic +\[(\d+):0\] +dout", (calibrate.ROOT / "rtl/niscal_cosim.sv").read_text())
     assert len(logic) == int(width.group(1)) + 1
     assert bridge.group(1).split() == logic
-    assert bridge.group(2).split()[:3] == ["lsw", "range_end", "done"]
-    assert re.search(r"(?m)^Xtop .* lck lsw better ", text)
+    assert bridge.group(2).split()[:5] == ["laz", "latt", "lsw", "range_end", "done"]
+    assert re.search(r"(?m)^Xtop .* lck lsw latt laz better ", text)
     assert re.search(r"(?m)^wrdata tran\.txt .* v\(range_end\)( |$)", text)
     assert " range_end " not in re.search(r"(?m)^Xtop .*$", text).group(0) + " "
 
@@ -151,16 +151,29 @@ def test_run_fails_on_a_failed_measure(tmp_path):
     assert "out of interval" in (tmp_path / "failing.log").read_text()
 
 
+def test_run_fails_on_an_operating_point_that_needed_its_fallbacks(tmp_path):
+    with pytest.raises(decks.measure.MeasureError, match="op_fails.sp"):
+        decks.run_ngspice(tmp_path, "op_fails", (CASES / "op_fails.sp").read_text())
+    problems = decks.ngspice_problems((tmp_path / "op_fails.log").read_text())
+    for message in ("Dynamic gmin stepping failed", "source stepping failed", "Transient op started"):
+        assert any(message in line for line in problems)
+
+
 @pytest.mark.parametrize("line", [
     "Error: measure  tx  when(WHEN) : out of interval",
     " meas tran tx when v(a)=2 rise=1 failed!",
     "doAnalyses: TRAN:  Timestep too small; time = 1e-9",
     "Error: no such vector gain",
+    "Warning: Dynamic gmin stepping failed",
+    "Warning: True gmin stepping failed",
+    "Warning: source stepping failed",
+    "Note: Transient op started",
 ])
 def test_problem_lines_found(line):
     assert decks.ngspice_problems(f"Circuit: * deck\n{line}\nNo. of Data Rows : 3\n") == [line.strip()]
 
 
 def test_clean_output_has_no_problem():
-    text = "Circuit: * deck\nNote: No compatibility mode selected!\nerrors: 0\ngain = 3.2\n"
+    text = ("Circuit: * deck\nNote: No compatibility mode selected!\nerrors: 0\ngain = 3.2\n"
+            "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
     assert decks.ngspice_problems(text) == []

@@ -222,78 +222,112 @@ def test_read_wrdata_rejects_time_going_back(tmp_path):
 
 
 # ------------------------------------------------------------------------------
-# Same-code difference at the first-probe strobes
+# Difference at the straight strobes
 # ------------------------------------------------------------------------------
 
 CLOCK = 31.25e-9
 
 
-def probe_waves(differences, vdd=1.2, extra_sample=False, drop_strobe=None):
-    """Hold, prev, strobe and sample of decisions of nine clocks each.
+def decision_waves(differences, vdd=1.2, drop_strobe=None):
+    """Hold, prev, strobe and track of decisions of six clocks each.
 
-    sample falls 2.5 clocks into each decision, the same-code strobe rises at
-    3, the two strobes of the second probe at 7 and 8.5. hold steps to the
-    second code at 4 clocks, where prev stays, so only the first strobe of a
-    decision sees the same-code difference.
+    prev freezes at 2 clocks and hold at 4, where the straight strobe rises;
+    the crossed strobe follows at 5.5. After the straight strobe hold moves by
+    10 mV more, so a read at the crossed strobe is seen.
     """
-    time = np.arange(0, 9 * CLOCK * len(differences) + 2 * CLOCK, 0.05e-9)
+    time = np.arange(0, 6 * CLOCK * len(differences) + 2 * CLOCK, 0.05e-9)
     hold = np.full_like(time, 0.8)
     prev = np.full_like(time, 0.8)
     strobe = np.zeros_like(time)
-    sample = np.zeros_like(time)
-    sample[time < 0.5 * CLOCK] = vdd
+    track = np.full_like(time, vdd)
     for decision, difference in enumerate(differences):
-        base = 9 * CLOCK * decision + CLOCK
-        sample[(time >= base) & (time < base + 2.5 * CLOCK)] = vdd
-        hold[(time >= base + 2.5 * CLOCK) & (time < base + 4 * CLOCK)] += difference
-        hold[(time >= base + 4 * CLOCK) & (time < base + 9 * CLOCK)] += 0.01
-        for start in (3, 7, 8.5):
-            if drop_strobe == decision and start == 3:
+        base = 6 * CLOCK * decision
+        track[(time >= base + 4 * CLOCK) & (time < base + 6 * CLOCK)] = 0
+        hold[(time >= base + 2 * CLOCK) & (time < base + 6 * CLOCK)] += difference
+        hold[(time >= base + 5 * CLOCK) & (time < base + 6 * CLOCK)] += 0.01
+        for start in (4, 5.5):
+            if drop_strobe == decision and start == 4:
                 continue
             strobe[(time >= base + start * CLOCK) & (time < base + (start + 0.5) * CLOCK)] = vdd
-    if extra_sample:
-        sample[(time >= 9 * CLOCK * len(differences) + 1.2 * CLOCK)] = vdd
-        sample[-1] = 0
-    return time, hold, prev, strobe, sample
+    return time, hold, prev, strobe, track
 
 
-def test_same_code_differences_known():
-    time, hold, prev, strobe, sample = probe_waves([0.1e-3, -0.3e-3, 0.2e-3])
-    found = measure.same_code_differences(time, hold, prev, strobe, sample, 0.6, 3, after=0.6 * CLOCK)
-    assert found == pytest.approx([0.1e-3, -0.3e-3, 0.2e-3], abs=1e-9)
+def test_strobe_differences_known():
+    time, hold, prev, strobe, track = decision_waves([0.1e-3, -0.3e-3, 2.0e-3])
+    found = measure.strobe_differences(time, hold, prev, strobe, track, 0.6, 3)
+    assert found == pytest.approx([0.1e-3, -0.3e-3, 2.0e-3], abs=1e-9)
 
 
-def test_same_code_difference_of_prev_above_hold_is_negative():
-    time, hold, prev, strobe, sample = probe_waves([0.2e-3])
-    found = measure.same_code_differences(time, prev, hold, strobe, sample, 0.6, 1, after=0.6 * CLOCK)
+def test_strobe_difference_of_prev_above_hold_is_negative():
+    time, hold, prev, strobe, track = decision_waves([0.2e-3])
+    found = measure.strobe_differences(time, prev, hold, strobe, track, 0.6, 1)
     assert found == pytest.approx([-0.2e-3], abs=1e-9)
 
 
-def test_same_code_reads_the_strobe_after_the_opening():
-    # a read at the second probe's strobe would give 10 mV more
-    time, hold, prev, strobe, sample = probe_waves([0.05e-3, 0.05e-3])
-    found = measure.same_code_differences(time, hold, prev, strobe, sample, 0.6, 2, after=0.6 * CLOCK)
-    assert max(abs(value) for value in found) < 1e-3
+def test_strobe_differences_wrong_count_fails():
+    time, hold, prev, strobe, track = decision_waves([0.1e-3, 0.1e-3])
+    with pytest.raises(measure.MeasureError, match="track openings"):
+        measure.strobe_differences(time, hold, prev, strobe, track, 0.6, 3)
+    with pytest.raises(measure.MeasureError, match="track openings"):
+        measure.strobe_differences(time, hold, prev, strobe, track, 0.6, 2, after=7 * CLOCK)
 
 
-def test_same_code_wrong_count_fails():
-    time, hold, prev, strobe, sample = probe_waves([0.1e-3, 0.1e-3])
-    with pytest.raises(measure.MeasureError, match="sample openings"):
-        measure.same_code_differences(time, hold, prev, strobe, sample, 0.6, 3, after=0.6 * CLOCK)
-    # the opening at the end of the wait counts unless the search starts later
-    with pytest.raises(measure.MeasureError, match="sample openings"):
-        measure.same_code_differences(time, hold, prev, strobe, sample, 0.6, 2)
-
-
-def test_same_code_missing_strobe_fails():
-    time, hold, prev, strobe, sample = probe_waves([0.1e-3, 0.1e-3], drop_strobe=1)
-    found = measure.same_code_differences(time, hold, prev, strobe, sample, 0.6, 2, after=0.6 * CLOCK)
-    # the first strobe after the second opening is then the second probe's
-    assert found[1] == pytest.approx(0.01, abs=1e-9)
-    time, hold, prev, strobe, sample = probe_waves([0.1e-3])
+def test_strobe_differences_missing_strobe():
+    time, hold, prev, strobe, track = decision_waves([0.1e-3, 0.1e-3], drop_strobe=1)
+    found = measure.strobe_differences(time, hold, prev, strobe, track, 0.6, 2)
+    # the first strobe after the second opening is then the crossed one
+    assert found[1] == pytest.approx(0.0101, abs=1e-9)
     strobe[:] = 0
     with pytest.raises(measure.MeasureError, match="no strobe"):
-        measure.same_code_differences(time, hold, prev, strobe, sample, 0.6, 1, after=0.6 * CLOCK)
+        measure.strobe_differences(time, hold, prev, strobe, track, 0.6, 2)
+
+
+def test_strobe_times_are_the_straight_strobes():
+    time, hold, prev, strobe, track = decision_waves([0.1e-3, 0.1e-3])
+    found = measure.strobe_times(time, strobe, track, 0.6, 2)
+    # track and the strobe share an edge, so the read is at the opening
+    assert found == pytest.approx([4 * CLOCK, 10 * CLOCK], abs=0.1e-9)
+
+
+@pytest.mark.parametrize("values, expected", [([1.0, 3.0, 2.0], 2.0), ([3.0, 1.0], 2.0), ([-1.0, 0.5], 1.5),
+                                              ([0.2], 0.0)])
+def test_spread_known(values, expected):
+    assert measure.spread(values) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("values", [[], [1.0, float("nan")], [float("inf")]])
+def test_spread_of_nothing_fails(values):
+    with pytest.raises(measure.MeasureError):
+        measure.spread(values)
+
+
+# ------------------------------------------------------------------------------
+# Time points of a transient
+# ------------------------------------------------------------------------------
+
+RUSAGE = """Total iterations = 2017
+Transient iterations = 2014
+Transient timepoints = {points}
+Accepted timepoints = 1008
+"""
+
+
+def test_transient_points_known():
+    assert measure.transient_points(RUSAGE.format(points=181250)) == 181250
+
+
+def test_transient_points_takes_the_last_report():
+    text = RUSAGE.format(points=10) + RUSAGE.format(points=200000)
+    assert measure.transient_points(text) == 200000
+    text = RUSAGE.format(points=200000) + RUSAGE.format(points=10)
+    assert measure.transient_points(text) == 10
+
+
+@pytest.mark.parametrize("text", ["", "Total iterations = 2017\n", RUSAGE.format(points="12a"),
+                                  RUSAGE.format(points=0)])
+def test_transient_points_missing_or_garbled_fails(text):
+    with pytest.raises(measure.MeasureError):
+        measure.transient_points(text)
 
 
 def test_crossings_both_directions():

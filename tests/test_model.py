@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from model import niscal_model as nm
-from model.search import CODES, landing_code
+from model.search import CODES, landing_rule
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
@@ -240,21 +240,24 @@ def single_peak(peak):
     return 16.0 - 0.01 * (np.arange(CODES) - peak) ** 2
 
 
-def test_calibration_lands_the_step_below_the_peak():
+def test_calibration_lands_below_the_peak():
     network = nm.Model(realistic_lna(), varactor(TINY, 0.0),
                        nm.Detector(np.array([0.05, 0.5]), np.array([0.6, 0.9])),
                        nm.Coils(8e-9, 2e-9, 11e-9, 20e-15), 300.0)
+    # 0.01 dB times the square of the distance: six codes down is 0.36 dB
+    # below the peak and five codes 0.25 dB
     for peak in (8, 23):
         result = network.calibrate(single_peak(peak))
         assert result.peak == peak
-        assert result.code == landing_code(peak)
+        assert result.code == landing_rule(single_peak(peak)) == peak - 6
     # An offset far beyond the level differences leaves every pair undecided
-    # whatever its sign, so each keeps its first probe's side.
+    # whatever its sign: the peak search keeps the middle third each time and
+    # the landing alternates below and above.
     for offset in (0.1, -0.1):
         wide = network.calibrate(single_peak(23), offset=offset)
-        assert wide.undecided == 6
-        assert wide.answers == (False,) * 6
-        assert wide.peak == 13
+        assert wide.undecided == 8
+        assert wide.answers == (None,) * 8
+        assert (wide.peak, wide.code) == (15, 9)
 
 
 def test_outcome_and_yield():

@@ -20,10 +20,12 @@ SEARCH_TESTS = (
     "test_single_peaked_curves",
     "test_range_end",
     "test_dead_band",
+    "test_offset_draws",
     "test_stuck_comparator",
     "test_alternating_comparator",
     "test_random_comparator",
     "test_every_answer_sequence",
+    "test_edge_timing",
     "test_reset_mid_search",
 )
 RESET_TESTS = ("test_reset_unknowns",)

@@ -20,7 +20,7 @@ from search_timing import CLOCK_NS, OUTPUTS, TRACE_CLOCKS, expected_trace, first
 SETTLE_NS     = 5
 LATCH_NS      = 2
 RESET_CLOCKS  = 4
-MIDWAY_CLOCKS = 34.7
+MIDWAY_CLOCKS = 35.7
 SEED          = 2480
 EDGE_ANSWERS  = [True, False] * (DECISIONS // 2)
 
@@ -57,19 +57,12 @@ class Observer:
         return tuple(values)
 
 
-async def latch(dut, answers, seed):
-    """Comparator latch: unknown until its first strobe, then 0 or 1.
-
-    Each decision strobes three times, and the first, on one code, gets a
-    seeded random answer.
-    """
-    filler = random.Random(seed)
+async def latch(dut, answers):
+    """Comparator latch: unknown until its first strobe, then 0 or 1."""
     queue = iter(pair_strobes(answers))
-    strobes = 0
     while True:
         await RisingEdge(dut.cmp_clk)
-        answer = filler.random() < 0.5 if strobes % 3 == 0 else next(queue)
-        strobes += 1
+        answer = next(queue)
         await Timer(LATCH_NS, unit="ns")
         dut.better.value = int(answer)
 
@@ -125,7 +118,7 @@ async def test_reset_unknowns(dut):
     # power-up run
     Clock(dut.clk, CLOCK_NS, unit="ns").start(start_high=False)
     await ClockCycles(dut.clk, RESET_CLOCKS)
-    strobe_task = cocotb.start_soon(latch(dut, answers, SEED))
+    strobe_task = cocotb.start_soon(latch(dut, answers))
     await release(dut)
     trace = await record(dut, observer, TRACE_CLOCKS)
     difference = first_difference(trace, expected)
@@ -136,7 +129,7 @@ async def test_reset_unknowns(dut):
     strobe_task.cancel()
     dut.rst_n.value = 0
     await ClockCycles(dut.clk, RESET_CLOCKS)
-    strobe_task = cocotb.start_soon(latch(dut, answers, SEED))
+    strobe_task = cocotb.start_soon(latch(dut, answers))
     await release(dut)
     await Timer(round((MIDWAY_CLOCKS * CLOCK_NS - CLOCK_NS / 2 - SETTLE_NS) * 1000), unit="ps")
     strobe_task.cancel()
@@ -148,7 +141,7 @@ async def test_reset_unknowns(dut):
     await ClockCycles(dut.clk, RESET_CLOCKS)
 
     # fresh run after it
-    strobe_task = cocotb.start_soon(latch(dut, answers, SEED))
+    strobe_task = cocotb.start_soon(latch(dut, answers))
     await release(dut)
     trace = await record(dut, observer, TRACE_CLOCKS)
     difference = first_difference(trace, expected)
@@ -160,7 +153,7 @@ async def test_reset_unknowns(dut):
     edge = search(None, replay(pair_strobes(EDGE_ANSWERS)))
     dut.rst_n.value = 0
     await ClockCycles(dut.clk, RESET_CLOCKS)
-    strobe_task = cocotb.start_soon(latch(dut, EDGE_ANSWERS, SEED))
+    strobe_task = cocotb.start_soon(latch(dut, EDGE_ANSWERS))
     await release(dut)
     trace = await record(dut, observer, TRACE_CLOCKS)
     strobe_task.cancel()

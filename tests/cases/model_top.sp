@@ -3,7 +3,7 @@
 * ==============================================================================
 
 .subckt niscal rfin out iref code0 code1 code2 code3 code4 det_en track sample
-+ cmp_clk swap better vdd vss lg=7.5n
++ cmp_clk swap atten az better vdd vss lg=7.5n
 
 XLg    rfin   in       inductor_q10 ind={lg}
 XLs    src    vss      inductor_q10 ind=1.5n       $ degeneration

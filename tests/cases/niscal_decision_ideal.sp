@@ -7,7 +7,7 @@
 * exchange = 1 exchanges the answers, crossing = 0 ignores swap, stuck = 1
 * holds better high and stuck = -1 holds it low.
 .subckt niscal rfin out iref code0 code1 code2 code3 code4 det_en track sample
-+ cmp_clk swap better vdd vss lg=8n
++ cmp_clk swap atten az better vdd vss lg=8n
 Rin    rfin   vss  50
 Rout   out    vdd  1k
 Rref   iref   vss  10k

@@ -12,10 +12,12 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches" / "logic"))
 from logic_runner import BUILD, ROOT  # noqa: E402
-from model.search import pair_strobes, replay, search  # noqa: E402
+from model.search import replay, search  # noqa: E402
 from search_timing import (  # noqa: E402
+    DONE,
     DONE_CLOCK,
     OUTPUTS,
+    RANGE_END,
     TRACE_CLOCKS,
     expected_trace,
     first_difference,
@@ -28,8 +30,12 @@ WORK      = BUILD / "cosim"
 THRESHOLD = 0.6
 SETTLE    = 5e-9
 COLUMNS   = ("time", "v(clk)", "v(rst_n)", "v(c0)", "v(c1)", "v(c2)", "v(c3)", "v(c4)",
-             "v(det_en)", "v(track)", "v(sample)", "v(cmp_clk)", "v(swap)", "v(done)", "v(range_end)")
-ANSWERS   = [True, False, True, False, True, False]
+             "v(det_en)", "v(track)", "v(sample)", "v(cmp_clk)", "v(swap)", "v(atten)", "v(done)",
+             "v(range_end)", "v(az)")
+
+# The strobe outputs that the deck's better waveform gives, in order
+STROBES = [True, False, False, True, True, False, False, True,
+           True, True, True, False, False, True, False, False]
 
 
 # ------------------------------------------------------------------------------
@@ -99,32 +105,34 @@ def waves():
 
 
 def test_sequence_matches_model(waves):
-    reference = search(None, replay(pair_strobes(ANSWERS)))
+    reference = search(None, replay(STROBES))
     _, trace = trace_after_release(waves, TRACE_CLOCKS)
     assert first_difference(trace, expected_trace(reference)) is None
 
 
 def test_range_end_rises_with_done(waves):
-    reference = search(None, replay(pair_strobes(ANSWERS)))
-    assert (reference.peak, reference.range_end) == (30, True)
+    reference = search(None, replay(STROBES))
+    assert (reference.peak, reference.code, reference.range_end) == (28, 22, True)
     _, trace = trace_after_release(waves, TRACE_CLOCKS)
-    flags = [late[OUTPUTS.index("range_end")] for _, late in trace]
-    dones = [late[OUTPUTS.index("done")] for _, late in trace]
+    flags = [late[RANGE_END] for _, late in trace]
+    dones = [late[DONE] for _, late in trace]
     assert flags == dones
     assert flags.index(1) == DONE_CLOCK - 1
 
 
 def test_reset_state_before_release(waves):
-    reference = search(None, replay(pair_strobes(ANSWERS)))
+    reference = search(None, replay(STROBES))
     release, _ = trace_after_release(waves, TRACE_CLOCKS)
     for when in np.linspace(SETTLE, release - SETTLE, 8):
         assert outputs_at(waves, when) == reset_state(reference.probes[0])
 
 
 def test_sequence_shows_bit_order():
-    reference = search(None, replay(pair_strobes(ANSWERS)))
-    reversed_codes = [int(f"{code:05b}"[::-1], 2) for code in reference.probes]
-    assert reversed_codes != list(reference.probes)
+    reference = search(None, replay(STROBES))
+    codes = list(reference.probes) + [reference.code]
+    reversed_codes = [int(f"{code:05b}"[::-1], 2) for code in codes]
+    assert reversed_codes != codes
+    assert reference.undecided == 2
 
 
 def test_garbled_waveforms_raise(tmp_path):

@@ -5,17 +5,20 @@ receiver of a wearable health patch, on IHP SG13G2 (sg13_lv devices, 1.08 to
 1.32 V, -40 to 105 C). An inductively degenerated nMOS cascode drives the
 on-chip mixer (2 kOhm in parallel with 200 fF). At power-up a -30 dBm tone at
 2.44 GHz is applied, a source-follower peak detector turns the output amplitude
-into a DC level, a StrongARM comparator compares it with the level sampled at
-the previous probe, and a search state machine sets a gate-node varactor
-through a 5-bit rppd string DAC. A ternary search of six decisions finds the
-code of highest gain, and the logic then steps three codes (five from code
-20 up) toward more varactor capacitance, because the best input match lies
-there. Each pair of probes is strobed twice, with the comparator's inputs
-straight and then crossed, and a pair whose two answers agree lies inside the
-comparator's offset and keeps its first probe's side. The whole calibration
-takes 62 clocks of 32 MHz (1.92 us from the release of reset) whatever the comparator answers, and the
-code is held when done rises. range_end rises
-with done when the gain peak lies at an end of the code range.
+into a DC level, a comparator (an auto-zeroed preamplifier and a StrongARM
+latch) compares it with the level sampled at the previous probe, and a search
+state machine sets a gate-node varactor through a 5-bit rppd string DAC. A
+ternary search of four decisions finds the level of the gain peak. The logic
+then holds the first code below the peak, toward more varactor capacitance,
+whose level lies 0.30 dB under the peak's, because the best input match lies
+there: a binary search of four decisions compares each candidate with the
+peak's level taken with a switched attenuator across the output load. Each
+pair of probes is strobed twice, with the comparator's inputs straight and
+then crossed, and a pair whose two answers agree is undecided. The whole
+calibration takes 46 clocks of 32 MHz (1.44 us from a release of reset just
+after a clock edge) whatever the comparator answers, and the code is held when
+done rises. range_end rises with done when the gain peak lies at an end of the
+code range or no candidate read below the reference.
 
 ```
           Lg 8 nH (Q=10)          gate
@@ -24,11 +27,11 @@ with done when the gain peak lies at an end of the code range.
                                  C_c│                │
                              varactor gate           M2 (gate on vdd)
                      vtune ─────┘   (R_v to vdd)     │
-                       │                             out ──┬── Ld 11 nH ∥ R_L ── vdd
+                       │                             out ──┬── Ld 11 nH ∥ R_L ∥ attenuator ── vdd
       code[4:0] ──► dac                              │     └── mixer 2k ∥ 200f
                                                 peakdet ── hold ─┬─ comparator ── better ──► search
       iref ──► bias ──► vbias (R_b to gate)                prev ──┘       ▲           (SystemVerilog)
-                   └──► det_bias          track, sample, det_en ◄─────────┴── cmp_clk, swap, code, done, range_end
+                   └──► det_bias          track, sample, det_en ◄─────────┴── cmp_clk, swap, az, atten, code, done, range_end
 ```
 
 lna, varactor and peakdet are drawn as one cell, niscal_core, shown below
@@ -105,12 +108,13 @@ them with their ports in order.
 | varactor | gate vtune vdd vss | C_c of 4.1 pF, R_v to vdd, nMOS varactor of 20 fingers of 6 um at 0.24 um, 3.6 pF bypass on vtune |
 | dac | c0 c1 c2 c3 c4 vtune vdd vss | rppd string of binary-weighted segments shorted by nMOS and pMOS switches, 0.394 to 0.831 of vdd |
 | peakdet | in en track sample hold prev det_bias vdd vss | source follower, gated active load, track and sample switches onto equal caps |
-| comparator | inp inn clk swap outp vdd vss | input cross switch, StrongARM latch and NAND SR latch |
+| comparator | inp inn clk swap az outp vdd vss | input cross switch, two-stage preamplifier auto-zeroed while az is high, StrongARM latch on a delayed clock, NAND SR latch |
+| attenuator | out atten vdd vss | 5.6 kOhm rppd and 0.5 pF blocking cap switched across R_L by a pMOS, 0.30 dB at the output |
 
 circuits/niscal.sp joins them with the lumped coils (circuits/inductor_q10.sp)
 and the kit buffers (sg13g2_buf_2) through which each logic output reaches its
-analog pin. The search is rtl/niscal_search.sv, with the post-search step of
-three or five codes; rtl/niscal_cosim.sv wraps it for ngspice's d_cosim
+analog pin. The search and the landing are rtl/niscal_search.sv;
+rtl/niscal_cosim.sv wraps it for ngspice's d_cosim
 with Icarus, and model/search.py is the same search in Python, used as the
 reference of the cocotb bench (benches/logic/). flow/flow.py takes the search
 through the kit's stock OpenROAD flow. model/niscal_model.py is the model of
