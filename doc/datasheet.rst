@@ -88,35 +88,30 @@ calibration clock        32                                          MHz
 4 Results
 =========
 
-The table below gives the figures of the CI run of 2026-12-23 (`signoff run
+The table below gives the figures of the CI run of 2026-12-24 (`signoff run
 signoff/niscal.toml`, which ends SIGNOFF OPEN: every row is met except those
-in signoff/pending). CI's mismatch seeds ran at tt only; `make
-mismatch-corners` ran them at ss_cold and at ff, 1.08 V, 105 C (Section 8).
-Every whole-circuit
-figure comes from the extracted niscal_core with the bias, DAC, comparator
-and kit buffers on their schematics, and the closed loop from a transient of
-the whole circuit with the logic in cosimulation. Limits are the
-specification's, or the project's own where marked.
+in signoff/pending). CI's mismatch seeds ran at tt only, and `make
+mismatch-corners` has not been run on this design. Every whole-circuit
+figure comes from the extracted niscal_core with the bias, DAC, comparator,
+attenuator and kit buffers on their schematics, and the closed loop from a
+transient of the whole circuit with the logic in cosimulation. Limits are
+the specification's, or the project's own where marked.
 
 ==================================  ========  ==========================  ==============
 figure                              tt        worst corner or seed        limit
 ==================================  ========  ==========================  ==============
-S11, 2.40 to 2.48 GHz, held code    -15.5 dB  -12.7 dB (seed 3 at tt)     -10 dB max
-gain, source EMF to mixer load      16.6 dB   16.2 dB (ff_cold)           13 dB min
-gain in the closed loop             16.6 dB   16.2 dB (ff_cold)           13 dB min
-noise figure at 2.44 GHz            2.37 dB   2.76 dB (ss_hot)            4.0 dB max
-calibration loss                    0.14 dB   0.22 dB (ff_cold)           0.5 dB max
-calibration time                    1.92 us   1.92 us                     2 us max
-supply power, iref included         4.80 mW                               8 mW max
-stability, least mu                 1.071     1.063 (ss_cold)             1.0 min
-gain peak code                      23        16 (ss_cold) to 25          2 to 29 (own)
-IIP3                                -7.1 dBm                              -10 dBm (stretch)
-varactor C(code 0) / C(code 31)     2.51      2.43 (ss_hot)               reported
-DAC settling, 16-code step          29.9 ns   36.3 ns (ss_hot)            40 ns max (own)
-copy error, prev less hold          0.051 mV  0.112 mV (ff_cold)          0.2 mV max (own)
-approach error                      0.089 mV                              0.1 mV max (own)
-same-code difference in the loop    0.000 mV  0.050 mV (seed 7 at tt)     0.1 mV max (own)
-held code less the ideal search's   0         0 (every corner)            1 max (own)
+S11, 2.40 to 2.48 GHz, held code    -17.4 dB  -16.6 dB (seed 8 at tt)     -10 dB max
+S11 at the held code (own row)      -17.4 dB  -16.6 dB (seed 8 at tt)     -12 dB max (own)
+gain, source EMF to mixer load      16.4 dB   16.0 dB (ff_cold)           13 dB min
+gain in the closed loop             16.4 dB   16.0 dB (ff_cold)           13 dB min
+noise figure at 2.44 GHz            2.42 dB   2.85 dB (ss_hot)            4.0 dB max
+calibration loss                    0.37 dB   0.42 dB (seed 4 at tt)      0.5 dB max
+calibration time                    1.44 us   1.44 us                     1.5 us max (own)
+supply power, iref included         4.90 mW                               8 mW max
+held code less the landing rule's   0         2 (ss_hot)                  1 max (own)
+closed-loop time points             203,227   206,930 (ss_cold)           200,000 max (own)
+comparator dead band, 30 seeds      0.85 mV                               2.8 mV max (own)
+attenuator step, codes 0 to 31      0.30 dB   0.291 to 0.319 dB           0.2 to 0.4 dB (own)
 comparator decisions wrong          0                                     0 (own)
 ==================================  ========  ==========================  ==============
 
@@ -126,41 +121,43 @@ The table below gives the closed loop at each corner of the same run.
 figure              tt      ss_hot  ss_cold  ff_cold  unit
 ==================  ======  ======  =======  =======  ====
 gain peak code      23      23      16       25
-held code           18      18      13       20
-S11 at reset code   -14.32  -16.35  -17.54   -12.97   dB
-S11 at held code    -15.49  -12.71  -13.42   -17.37   dB
-gain                16.62   16.83   17.31    16.20    dB
-noise figure        2.37    2.76    1.94     2.03     dB
-calibration loss    0.136   0.043   0.058    0.218    dB
-supply power        4.80    4.00    3.85     5.65     mW
+held code           15      11      8        18
+landing rule code   15      13      9        19
+S11 at reset code   -14.33  -16.38  -17.56   -12.98   dB
+S11 at held code    -17.42  -16.87  -17.65   -17.49   dB
+gain                16.39   16.48   17.00    16.03    dB
+noise figure        2.42    2.85    2.00     2.06     dB
+calibration loss    0.372   0.399   0.376    0.391    dB
+supply power        4.90    4.07    3.92     5.79     mW
 ==================  ======  ======  =======  =======  ====
+
+The calibration loss is about 0.4 dB by design, because the landing holds a
+code 0.30 dB below the gain peak's level, where the match is best.
 
 4.1 Block figures
 -----------------
 
-The table below gives the block benches of the CI runs of 2026-12-23; the
-stability and core rows are from the last of them, after the stability bench
-took seven codes (0, 13, 15, 16, 18, 20 and 31, the last four being codes
-that CI's loops held) with track and sample high, and the core bench took
-the design's Ls of 2.0 nH in place of 2.4 nH. At every code and corner the
-least mu lies at 20 GHz, the top of the row's range, where mu is still
-falling. The stability bench holds the whole circuit with the
-extracted core; the varactor, DAC, copy and comparator benches hold their
-blocks' schematics; the core row is the extracted niscal_core alone
-(signoff/niscal_core.toml).
+The table below gives the block benches of the CI run of 2026-12-24, except
+the core row, which is from the CI run of 2026-12-23 (the drawn core is
+unchanged). The stability bench runs every one of the 32 codes, and its least
+mu lies at 20 GHz, the top of the row's range, where mu is still falling. It
+holds the whole circuit with the extracted core; the varactor, DAC, copy,
+comparator and attenuator benches hold their blocks' schematics.
 
 =============================================  ======  ======  =======  =======  =================
 figure                                         tt      ss_hot  ss_cold  ff_cold  limit
 =============================================  ======  ======  =======  =======  =================
-least mu, 0.05 to 20 GHz, seven codes          1.071   1.066   1.063    1.077    1.0 min
+least mu, 0.05 to 20 GHz, 32 codes             1.071   1.066   see CI   1.077    1.0 min
 core gain at the code-16 level (dB)            16.42   16.66   17.25    15.83    13 min
 varactor C(code 0) / C(code 31)                2.51    2.43    2.46     2.55     reported
 DAC settling, 16-code step (ns)                29.9    36.3    35.1     24.6     40 max (own)
-copy error, prev less hold (mV)                0.051   0.068   0.051    0.112    0.2 max (own)
-approach error, code 20 from 16 and 24 (mV)    0.089                             0.1 max (own)
+attenuator step, least over codes (dB)         0.297   0.291   0.293    0.311    0.2 min (own)
+attenuator step, most over codes (dB)          0.307   0.301   0.300    0.319    0.4 max (own)
+copy error, one code, prev less hold (mV)      0.099   0.156   0.285    0.066    0.2 max (own)
+start drift, first decision (mV)               0.144   0.101   0.966    0.349    0.05 max (own)
+approach error, code 20 from 16 and 24 (mV)    0.137   see CI  see CI   see CI   0.1 max (own)
 comparator decisions wrong, codes 0 and 20     0                                 0 (own)
-comparator offset, sigma of 30 seeds (mV)      1.24                              reported
-IIP3, two tones of -35 dBm (dBm)               -7.06                             -10 min (stretch)
+comparator dead band, worst of 30 seeds (mV)   0.85                              2.8 max (own)
 =============================================  ======  ======  =======  =======  =================
 
 4.2 Frequency response

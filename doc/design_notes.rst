@@ -774,6 +774,30 @@ mid nodes have no DC path while its switch is off. Fix: a 55 kOhm rppd across
 the blocking cap, which gives them one and costs nothing at RF, since the cap
 is 130 Ohm at 2.44 GHz.
 
+2.27 The detector's level depends on its load
+---------------------------------------------
+
+In the copy bench at the new timing (steady tone, both probes on one code)
+hold read 0.2 to 0.5 mV above prev at every corner while hold and prev both
+tracked until prev froze. The injections of the two switches were equal
+(1.34 and 1.28 mV at ss_cold), but the level that a cap tracks depends on how
+many caps the follower drives: with both paths on, fol's level at ss_cold was
+590.34 mV, and with hold's alone 590.96 mV, because the ripple current of each
+rppd path is rectified by the follower. prev froze under two paths and hold
+under one. In the closed loops this read as candidates above the reference,
+and the landing ended two codes low at ss_hot and ss_cold.
+
+Fix, in part: hold tracks only while prev is frozen, so that each cap
+freezes under the same load (track rises when sample falls). The same-code
+difference fell to 0.07 to 0.28 mV (copy bench, four corners, `signoff sim`
+in a copy of the project), which still misses the 0.2 mV copy_error and the
+0.1 mV same_code rows at ss_cold and ss_hot, and the first decision's
+difference (start_drift) rose to 0.10 to 0.97 mV, because hold now first
+tracks at the first probe, from its level at the operating point. Both rows
+are open in signoff/pending. What is left is the detector's own settling in
+two clocks; the remedies are a dummy path that keeps the follower's load
+constant and more load current, both in the drawn core.
+
 3 Figures still missed
 ======================
 
@@ -918,6 +942,27 @@ re-track hold within two and a half clocks after a strobe (copy_error
 0.35 mV (seed 4 at tt, Section 2.21). Met since: Section 2.22 gives the
 further variants and the kept one (a 1 um nMOS at 0.5 um and a 4 um pMOS),
 whose closed loops read 0.05 mV at worst under the eight seeds.
+
+3.4 Time points of the closed loop
+----------------------------------
+
+The row holds the closed loop's whole record, counted by ngspice's "Transient
+timepoints" (accepted and rejected steps), at 200,000. Points follow the
+record at about 113 a nanosecond of accepted steps, and another 12% are
+rejected.
+
+1. Record of 2 clocks before the release, 46 clocks and 100 ns after done
+   (1.6 us): 207,303 points at tt (181,417 accepted), with the StrongARM
+   alone (a copy of the project, 2026-12-24).
+2. 65 ns after done, the loop gain and power read over 20 ns from 40 ns after
+   done: 201,770 to 206,980 at the four corners and 202,330 to 203,340 over
+   four tt seeds with the auto-zeroed comparator (a copy of the project,
+   2026-12-24). Not met.
+
+Two clocks of tracking before the release are kept for the detector's start,
+so the record cannot fall much further; the rejected steps, which ngspice's
+trtol of 1 for XSPICE decks raises, are the remaining lever, and a solver
+setting changes only with a convergence record (Section 3.2).
 
 4 Recorded runs
 ===============
@@ -1356,3 +1401,35 @@ within the dead band: the same model search on this sweep holds 23 for
 offsets of 0.2 to 1 mV of either sign and 18 for 2 mV. The peak_interior
 rows are missed at ff_hot, nominal and every seed, where the gain peaks
 beyond the range (Section 2.13).
+
+4.11 Landing by level, CI run of 2026-12-24
+-------------------------------------------
+
+The table below gives the closed loops of the design with the landing by
+level, the auto-zeroed comparator and the 46-clock sequence, in the CI run of
+2026-12-24 (.ci/run on a clean clone, extracted core). The rule is the
+landing rule applied to the loop's own 32-code sweep (model/search.py,
+landing_rule).
+
+===========  =====  ====  =====  ========  ========  =========  ========  ==========
+run          peak   held  rule   S11 (dB)  cal_loss  spread     points    reset S11
+===========  =====  ====  =====  ========  ========  =========  ========  ==========
+tt           23     15    15     -17.42    0.372     0.129 mV   203,227   -14.33
+ss_hot       23     11    13     -16.87    0.399     0.352 mV   202,772   -16.38
+ss_cold      16     8     9      -17.65    0.376     0.123 mV   206,930   -17.56
+ff_cold      25     18    19     -17.49    0.391     0.200 mV   205,493   -12.98
+tt seed 1    24     15    15     -17.19    0.396     0.306 mV   203,172   -14.09
+tt seed 2    23     14    15     -16.69    0.406     0.304 mV   202,792   -14.44
+tt seed 3    24     15    15     -17.12    0.400     0.119 mV   202,126   -14.07
+tt seed 4    23     14    15     -16.60    0.419     0.271 mV   203,410   -14.33
+tt seed 6    23     14    15     -16.68    0.412     0.265 mV   203,335   -14.39
+tt seed 7    23     15    15     -17.35    0.379     0.126 mV   203,290   -14.27
+tt seed 8    23     14    15     -16.60    0.417     0.296 mV   203,433   -14.32
+===========  =====  ====  =====  ========  ========  =========  ========  ==========
+
+Every held code lies at or below the rule's, by at most one code except at
+ss_hot (two), and S11 at the held code is -16.6 dB or better everywhere, 3 to
+4.5 dB better than at the reset code at tt and ff_cold. cal_time is
+1.438 us in every run. The closed loops before the last fix of Section 2.27
+(a copy of the project, 2026-12-24, with hold and prev tracking together
+before prev froze) held 15, 11, 7 and 17 at tt, ss_hot, ss_cold and ff_cold.

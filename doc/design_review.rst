@@ -440,11 +440,171 @@ table below lists the findings.
      - at that work.
      - open
 
-6 Runs
+6 Review of the offset-free decisions and the shorter calibration
+================================================================
+
+The design with each pair strobed in both comparator orders was read again,
+and the plan's changes that followed (the held code set by level below the
+gain peak, a calibration of 1.5 us, and the closed loop held by its count of
+time points) were reviewed by readers who had no part in them. The table
+below lists the findings with their states in the present design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 20 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - F1
+     - swap fell at the edge where the crossed strobe ended, and the cross
+       switch gave break before make only as swap rose.
+     - medium
+     - swap rises one clock after the straight strobe and falls half a clock
+       after the crossed one, always while cmp_clk is low and half a clock
+       from its edges; the cross switch keeps its inverter chain.
+     - cocotb edge-timing test (test_edge_timing) of the logic bench;
+       decision bench.
+     - met. The logic bench's edge-timing test passes (swap at 1 and 2.5
+       clocks after track falls, at least half a clock from every cmp_clk
+       edge), and the decision bench reads no wrong answer (CI run of
+       2026-12-24).
+   * - F2
+     - The datasheet's 9.2 nH figures had no table of their run in the design
+       notes.
+     - low
+     - Every datasheet figure stands in the design notes' record of the run
+       it names.
+     - design notes, Section 4 records of the runs named.
+     - met for the runs this datasheet names; the design notes record the CI
+       run of 2026-12-24 in Section 4.11.
+   * - F3
+     - landing_error was gated at the nominal corners only.
+     - high
+     - landing_error_mismatch row under the eight seeds; the datasheet's
+       worst column names the seed.
+     - landing_error_mismatch (project row).
+     - met. landing_error_mismatch is at most 1 over the eight tt seeds (CI
+       run of 2026-12-24).
+   * - F4
+     - same_code_mv could not show start-up drift.
+     - low
+     - start_drift row on the copy bench (F11).
+     - start_drift (project row).
+     - open. start_drift reads 0.10 to 0.97 mV against 0.05 mV (copy bench,
+       CI run of 2026-12-24; design notes, Section 2.27).
+   * - F5
+     - cal_time was measured from a release at mid-cycle.
+     - low
+     - The loop releases reset 1 ns after a rising edge, the worst case.
+     - cal_time and cal_time_short rows.
+     - met. cal_time is 1.438 us from a release 1 ns after an edge at every
+       corner and seed.
+   * - F6
+     - stability.sp missed codes that recorded loops held.
+     - low
+     - The stability bench runs every one of the 32 codes.
+     - stability (locked row).
+     - met. The stability bench runs all 32 codes; least mu 1.066 to 1.077
+       (CI run of 2026-12-24).
+   * - F7
+     - benches/decks.py passed an operating point that fell back to a
+       transient one or whose stepping failed.
+     - medium
+     - decks.py fails on ngspice's own messages for failed gmin or source
+       stepping and for a transient operating point.
+     - tests/test_decks.py with tests/cases/op_fails.sp.
+     - met. tests/test_decks.py fails a deck whose operating point needed
+       ngspice's fallbacks.
+   * - F8
+     - A 120,000-point row could not be met.
+     - high
+     - loop_points counts the whole record's transient time points with a row
+       of 200,000.
+     - loop_points and loop_points_mismatch (project rows).
+     - open. 201,770 to 206,980 points against 200,000 (design notes, Section
+       3.4).
+   * - F9
+     - CI on a 2-core machine would still need 100 to 200 minutes.
+     - medium
+     - CI is planned for 8 cores; its time on 2 cores stays a benchmark in
+       signoff/pending.
+     - .ci/run's printed times; pending row ci_two_cores.
+     - open as a benchmark; .ci/run prints its times (README, Section 4).
+   * - F10
+     - Two 32-clock searches for a second band would miss 2 us.
+     - high
+     - One synchroniser and no wait between the bands' searches.
+     - a cal_time row on the two-band sequence when it is built.
+     - not built; the second band is open in signoff/pending.
+   * - F11
+     - A detector still drifting from its idle level entered the first
+       decision whole.
+     - medium
+     - The copy bench starts with the loop's timing and both probes of its
+       first decision on one code.
+     - start_drift (project row).
+     - open, as F4.
+   * - F12
+     - A seed held code 10 (0.572 dB loss) when a 5.5 mV pair read undecided.
+     - high
+     - Narrower dead band (auto-zeroed preamplifier); an undecided ternary
+       pair keeps the middle third.
+     - dead_band and dead_band_corners (project rows); cal_loss_mismatch.
+     - met. The comparator's dead band is 0 to 0.85 mV over 30 seeds at tt
+       (CI run of 2026-12-24), and cal_loss_mismatch at most 0.42 dB.
+   * - G1
+     - prev drifted through the landing's decisions by charge sharing at each
+       swap.
+     - high
+     - prev samples the attenuated peak afresh before each landing probe; the
+       preamplifier keeps the latch off hold and prev.
+     - reference_spread and landing_error rows.
+     - open. prev at the four landing strobes spreads by 0.12 to 0.35 mV at
+       the corners against 0.1 mV (CI run of 2026-12-24; design notes,
+       Section 2.27).
+   * - G2
+     - The dead band (3.8 mV at one sigma) was wider than the landing's 2.85
+       mV threshold.
+     - high
+     - Auto-zeroed preamplifier; undecided landing pairs alternate sides; S11
+       row at -12 dB.
+     - s11_held, s11_held_mismatch, dead_band rows; make mismatch-corners.
+     - met on the dead band and the -12 dB rows: S11 at the held code -16.60
+       to -17.65 dB at every corner and tt seed (CI run of 2026-12-24). make
+       mismatch-corners has not been run on this design.
+   * - G3
+     - With no wait, hold at ss_hot still fell at the first freeze.
+     - medium
+     - Three clocks of tracking from the release (two before it in the bench)
+       before the first freeze.
+     - start_drift (project row).
+     - open, as F4.
+   * - G4
+     - The detector's tracking (time constant about 22 ns) left steps short
+       in a 47 ns window.
+     - medium
+     - Two clocks (62.5 ns) for every probe; the approach row at every
+       corner.
+     - approach_error at every corner; atten_settle rows.
+     - open. approach_error reads 0.137 mV at tt against 0.1 mV; the
+       attenuator's step settles within 0.05 mV in under 62.5 ns at tt.
+   * - G5
+     - 170,000 points allow only a 1.5 us record.
+     - medium
+     - Row of 200,000 points for the single band.
+     - loop_points (project row).
+     - open, as F8.
+
+7 Runs
 ======
 
-The states above come from the CI run of 2026-12-23 (every bench of
-signoff/niscal.toml and signoff/niscal_core.toml) and from the runs recorded
-in the design notes. The whole-circuit figures are on the extracted core,
+The states of Section 6 come from the CI run of 2026-12-24, and those of the
+earlier sections from the CI run of 2026-12-23 (every bench of
+signoff/niscal.toml and signoff/niscal_core.toml), on the design of their
+time, and from the runs recorded in the design notes. The whole-circuit figures are on the extracted core,
 except where a row or note names the schematic (the block benches of the
 comparator, DAC, copy and varactor, and the records of the first design).

@@ -44,53 +44,53 @@ and sample paths are mirrored at the top.
 
 ## 1 Results
 
-The table below gives the main figures of the CI run of 2026-12-23
-(`signoff run signoff/niscal.toml`). Every
-whole-circuit figure comes from the extracted niscal_core with the bias, DAC,
-comparator and kit buffers on their schematics; the closed loop is a transient
-of the whole circuit with the search logic in cosimulation. Limits are the
-specification's, or the project's own where marked. doc/datasheet.rst has
-every figure, the calibration sequence and the design choices.
+The table below gives the main figures of the CI run of 2026-12-24
+(`signoff run signoff/niscal.toml`, SIGNOFF OPEN with the rows of
+signoff/pending open). Every whole-circuit figure comes from the extracted
+niscal_core with the bias, DAC, comparator, attenuator and kit buffers on
+their schematics; the closed loop is a transient of the whole circuit with
+the search logic in cosimulation. Limits are the specification's, or the
+project's own where marked. doc/datasheet.rst has every figure, the
+calibration sequence and the design choices.
 
 | figure | tt | worst corner or seed | limit |
 |---|---|---|---|
-| S11, 2.40 to 2.48 GHz, at the held code | -15.5 dB | -12.7 dB (seed 3 at tt) | -10 dB max |
-| gain, source EMF to mixer load, 2.44 GHz | 16.6 dB | 16.2 dB (ff_cold) | 13 dB min |
-| closed-loop gain after calibration | 16.6 dB | 16.2 dB (ff_cold) | 13 dB min |
-| noise figure at 2.44 GHz | 2.37 dB | 2.76 dB (ss_hot) | 4.0 dB max |
-| calibration loss against the best of 32 codes | 0.14 dB | 0.22 dB (ff_cold) | 0.5 dB max |
-| calibration time, reset release to done | 1.92 us | 1.92 us | 2 us max |
-| same-code difference, hold less prev, in the loop | 0.000 mV | 0.050 mV (seed 7 at tt) | 0.1 mV max (own) |
-| held code less the ideal search's on the loop's sweep | 0 | 0 (every corner) | 1 max (own) |
-| supply power after calibration, iref included | 4.80 mW | | 8 mW max |
+| S11, 2.40 to 2.48 GHz, at the held code | -17.4 dB | -16.6 dB (seed 8 at tt) | -10 dB max (-12 dB own) |
+| gain, source EMF to mixer load, 2.44 GHz | 16.4 dB | 16.0 dB (ff_cold) | 13 dB min |
+| closed-loop gain after calibration | 16.4 dB | 16.0 dB (ff_cold) | 13 dB min |
+| noise figure at 2.44 GHz | 2.42 dB | 2.85 dB (ss_hot) | 4.0 dB max |
+| calibration loss against the best of 32 codes | 0.37 dB | 0.42 dB (seed 4 at tt) | 0.5 dB max |
+| calibration time, release just after an edge to done | 1.44 us | 1.44 us | 2 us max (1.5 us own) |
+| held code less the landing rule's on the loop's sweep | 0 | 2 (ss_hot) | 1 max (own) |
+| closed-loop time points | 203,227 | 206,930 (ss_cold) | 200,000 max (own) |
+| comparator dead band, 30 seeds | 0.85 mV | | 2.8 mV max (own) |
+| supply power after calibration, iref included | 4.90 mW | | 8 mW max |
 | gain peak code | 23 | 16 (ss_cold) to 25 (ff_cold) | 2 to 29 (own) |
-| S11 at the held code, Lg 6.8 and 9.2 nH | -10.8, -16.4 dB | | -10 dB max (own) |
 
 The eight mismatch seeds of this table ran at tt only. `make
-mismatch-corners` runs them at ss_cold and at ff, 1.08 V, 105 C outside CI.
-Its run of 2026-12-23 (extracted core) held S11 of -9.13 to -9.44 dB in seven
-seeds at ss_cold, which misses the -10 dB limit, and -13.09 dB or better in
-every seed at ff, 1.08 V, 105 C (doc/design_notes.rst, Section 4.10).
+mismatch-corners` runs them at ss_cold and at ff, 1.08 V, 105 C outside CI,
+and has not been run on this design; its last run (2026-12-23) was of the
+design with a fixed step after the search (doc/design_notes.rst, Section
+4.10).
 
 Calibration is judged by what it does to the match. The table below gives
 S11 at the reset code (10) and at the code held after calibration, at tt with
-Lg at 0.85, 1 and 1.15 times its nominal 8 nH (calibrate benches, extracted
-core, CI run of 2026-12-23).
+Lg at 0.85 and 1 times its nominal 8 nH (calibrate benches, extracted core,
+CI run of 2026-12-24). At 0.85 Lg the landing reaches the low end of the
+range with the level still above the reference, so range_end rises.
 
-| Lg | 6.8 nH | 8.0 nH | 9.2 nH |
-|---|---|---|---|
-| gain peak at code | 19 | 23 | 31 |
-| held code | 15 | 18 | 23 |
-| S11 at the reset code | -11.45 dB | -14.32 dB | -9.75 dB |
-| S11 at the held code | -10.76 dB | -15.49 dB | -16.39 dB |
+| Lg | 6.8 nH | 8.0 nH |
+|---|---|---|
+| gain peak at code | 19 | 23 |
+| held code | 2 | 15 |
+| S11 at the reset code | -11.46 dB | -14.33 dB |
+| S11 at the held code | -11.70 dB | -17.42 dB |
 
-At 9.2 nH calibration turns a missed match into -16.4 dB. The gain peak
-there lies at code 31, at the end of the range, so the project's row for an
-interior peak at 1.15 Lg is missed and open in signoff/pending; the search
-ended on code 28 of a top flat within 0.01 dB, so range_end stayed low. The plot
-below shows the three 32-code sweeps: gain less its peak, and worst S11 over
-the band, against code, with the held code starred (doc/gain_s11_code.png,
-written by doc/plots.py through `make plots`).
+The plot below shows 32-code sweeps of the design before the landing by
+level (CI run of 2026-12-23): gain less its peak, and worst S11 over the
+band, against code, with the code then held starred (doc/gain_s11_code.png,
+written by doc/plots.py through `make plots`). It has not been redrawn from
+the present design's run.
 
 ![Gain and S11 against code at three values of Lg, tt](doc/gain_s11_code.png)
 
