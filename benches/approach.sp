@@ -29,14 +29,16 @@ Vc2   lc2  0    pwl(0 0 {4*period} 0 {4*period+50p} {vdd} {8*period} {vdd} {8*pe
 Vc3   lc3  0    pwl(0 0 {8*period} 0 {8*period+50p} {vdd} {12*period} {vdd} {12*period+50p} 0)
 Vc4   lc4  0    {vdd}
 
-* Detector on, track two clocks of four, strobe at two
+* Detector on, track two clocks of four, strobe at two. az is high for the
+* operating point only, which ties the comparator's offset stores; left
+* floating, they stopped the operating point at ss_cold.
 Ven   len  0    {vdd}
 Vtr   ltr  0    pulse(0 {vdd} 0 50p 50p {2*period-50p} {4*period})
 Vsa   lsa  0    0
 Vck   lck  0    pulse(0 {vdd} {2*period} 50p 50p {0.5*period-50p} {4*period})
 Vsw   lsw  0    0
 Vat   latt  0    0
-Vaz   laz  0    0
+Vaz   laz  0    pwl(0 {vdd} 1n {vdd} 1.05n 0)
 
 .options method=trap reltol=1e-4 rshunt=1e12
 .control

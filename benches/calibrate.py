@@ -132,6 +132,7 @@ def closed_loop(folder, header, netlist, vdd, lg, powerup=False, midway=False):
     differences = np.interp(at, t, wave["hold"]) - prev
     figures = {
         "loop_points": measure.transient_points(text),
+        "op_fallback": int(bool(decks.operating_point_fallbacks((folder / "transient.log").read_text()))),
         "cal_time_us": (t_done - start) * 1e6,
         "cal_code": code,
         "range_end": flag_at_end(t, wave["range_end"], vdd),

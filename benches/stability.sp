@@ -5,7 +5,9 @@
 * Two copies of the top, one driven at each port, give all four S-parameters
 * in one AC run. Port 2 is AC coupled at the output, in parallel with the
 * mixer model. Every one of the 32 codes is run in turn, so any code that a
-* loop can hold is covered.
+* loop can hold is covered. az is high, so that the comparator's offset
+* stores are tied to its reference; left floating, they slowed each
+* operating point at ss_cold past the bench's time-out.
 * track and sample are high and the detector is off, as in calibrate_ac.sp, so
 * that hold and prev are driven and the operating point needs no transient
 * fallback.
@@ -20,7 +22,7 @@ Vdd vdd 0 {vdd}
 * ------------------------------------------------------------------------------
 .subckt mu_code b0 b1 b2 b3 b4 r1 q1 r2 q2 vdd
 * port 1 driven
-X1   r1 o1 i1 b0 b1 b2 b3 b4 0 vdd vdd 0 0 0 0 bt1 vdd 0 niscal
+X1   r1 o1 i1 b0 b1 b2 b3 b4 0 vdd vdd 0 0 0 vdd bt1 vdd 0 niscal
 I1   vdd i1 88u
 Cm1  o1 vdd 200f
 Rm1  o1 vdd 2k noisy=0
@@ -30,7 +32,7 @@ Vp21 e21 0 dc 0 ac 0
 Rp21 e21 q1 50
 Cb1  q1 o1 100p
 * port 2 driven
-X2   r2 o2 i2 b0 b1 b2 b3 b4 0 vdd vdd 0 0 0 0 bt2 vdd 0 niscal
+X2   r2 o2 i2 b0 b1 b2 b3 b4 0 vdd vdd 0 0 0 vdd bt2 vdd 0 niscal
 I2   vdd i2 88u
 Cm2  o2 vdd 200f
 Rm2  o2 vdd 2k noisy=0

@@ -798,6 +798,26 @@ are open in signoff/pending. What is left is the detector's own settling in
 two clocks; the remedies are a dummy path that keeps the follower's load
 constant and more load current, both in the drawn core.
 
+2.28 Operating points with the offset stores floating
+-----------------------------------------------------
+
+In the CI run of 2026-12-24 the stability bench at ss_cold passed its
+30-minute time-out after 19 of its 32 codes, and the approach bench at
+ss_cold found no operating point. Both held az low, which leaves the
+comparator's offset stores (lp and ln behind their cap_cmim) without a DC
+path. Fix: az is high in the stability bench and for the first nanosecond of
+the approach bench; a stability run of two codes at ss_cold then took 4.5 s,
+and the approach bench's operating point converged by gmin stepping.
+
+In the same run the closed loop of tt seed 5 reached its operating point
+only through ngspice's transient fallback (dynamic gmin, true gmin and
+source stepping all failed), and benches/decks.py, which then failed such
+runs, stopped it. A nodeset on the SR latch, a larger iteration limit and
+more gmin and source steps, and the logic bridges' undefined level at vdd
+did not help (operating point alone, a copy of that run's deck). The bench
+now reports such a start as op_fallback and runs on, as it did before; the
+cause is open.
+
 3 Figures still missed
 ======================
 

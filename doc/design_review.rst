@@ -508,8 +508,10 @@ below lists the findings with their states in the present design.
      - low
      - The stability bench runs every one of the 32 codes.
      - stability (locked row).
-     - met. The stability bench runs all 32 codes; least mu 1.066 to 1.077
-       (CI run of 2026-12-24).
+     - met. The stability bench runs all 32 codes with az high, so that the
+       comparator's offset stores are tied; least mu 1.066 to 1.077 at tt,
+       ss_hot and ff_cold (CI run of 2026-12-24). With az low the run at
+       ss_cold passed its 30-minute time-out in that CI run.
    * - F7
      - benches/decks.py passed an operating point that fell back to a
        transient one or whose stepping failed.
@@ -517,8 +519,11 @@ below lists the findings with their states in the present design.
      - decks.py fails on ngspice's own messages for failed gmin or source
        stepping and for a transient operating point.
      - tests/test_decks.py with tests/cases/op_fails.sp.
-     - met. tests/test_decks.py fails a deck whose operating point needed
-       ngspice's fallbacks.
+     - open. decks.py names ngspice's own fallback messages
+       (operating_point_fallbacks, tested with tests/cases/op_fails.sp) and
+       calibrate prints op_fallback, but a run is not failed on them, because
+       tt seed 5's closed loop reaches its operating point only through the
+       transient fallback (signoff/pending, op_fallback).
    * - F8
      - A 120,000-point row could not be met.
      - high
@@ -590,8 +595,9 @@ below lists the findings with their states in the present design.
      - Two clocks (62.5 ns) for every probe; the approach row at every
        corner.
      - approach_error at every corner; atten_settle rows.
-     - open. approach_error reads 0.137 mV at tt against 0.1 mV; the
-       attenuator's step settles within 0.05 mV in under 62.5 ns at tt.
+     - open. approach_error reads 0.108 to 0.191 mV against 0.1 mV (tt,
+       ss_hot, ff_cold; CI run of 2026-12-24); the attenuator's step settles
+       within 0.05 mV in under 62.5 ns at tt.
    * - G5
      - 170,000 points allow only a 1.5 us record.
      - medium

@@ -154,9 +154,21 @@ def test_run_fails_on_a_failed_measure(tmp_path):
 def test_run_fails_on_an_operating_point_that_needed_its_fallbacks(tmp_path):
     with pytest.raises(decks.measure.MeasureError, match="op_fails.sp"):
         decks.run_ngspice(tmp_path, "op_fails", (CASES / "op_fails.sp").read_text())
-    problems = decks.ngspice_problems((tmp_path / "op_fails.log").read_text())
+    fallbacks = decks.operating_point_fallbacks((tmp_path / "op_fails.log").read_text())
     for message in ("Dynamic gmin stepping failed", "source stepping failed", "Transient op started"):
-        assert any(message in line for line in problems)
+        assert any(message in line for line in fallbacks)
+
+
+@pytest.mark.parametrize("line", ["Warning: Dynamic gmin stepping failed", "Warning: True gmin stepping failed",
+                                  "Warning: source stepping failed", "Note: Transient op started"])
+def test_fallback_lines_found(line):
+    text = f"Note: Starting dynamic gmin stepping\n{line}\nNo. of Data Rows : 3\n"
+    assert decks.operating_point_fallbacks(text) == [line]
+
+
+def test_completed_stepping_is_no_fallback():
+    text = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    assert decks.operating_point_fallbacks(text) == []
 
 
 @pytest.mark.parametrize("line", [
@@ -164,10 +176,6 @@ def test_run_fails_on_an_operating_point_that_needed_its_fallbacks(tmp_path):
     " meas tran tx when v(a)=2 rise=1 failed!",
     "doAnalyses: TRAN:  Timestep too small; time = 1e-9",
     "Error: no such vector gain",
-    "Warning: Dynamic gmin stepping failed",
-    "Warning: True gmin stepping failed",
-    "Warning: source stepping failed",
-    "Note: Transient op started",
 ])
 def test_problem_lines_found(line):
     assert decks.ngspice_problems(f"Circuit: * deck\n{line}\nNo. of Data Rows : 3\n") == [line.strip()]
