@@ -139,7 +139,9 @@ code 0.30 dB below the gain peak's level, where the match is best.
 
 The table below gives the block benches of the CI run of 2026-12-24, except
 the core row, which is from the CI run of 2026-12-23 (the drawn core is
-unchanged). The stability bench runs every one of the 32 codes, and its least
+unchanged), and the ss_cold figures of the stability and approach benches,
+which are from their repeat with az high after that run (`signoff sim`,
+2026-12-24; design notes, Section 2.28). The stability bench runs every one of the 32 codes, and its least
 mu lies at 20 GHz, the top of the row's range, where mu is still falling. It
 holds the whole circuit with the extracted core; the varactor, DAC, copy,
 comparator and attenuator benches hold their blocks' schematics.
@@ -147,7 +149,7 @@ comparator and attenuator benches hold their blocks' schematics.
 =============================================  ======  ======  =======  =======  =================
 figure                                         tt      ss_hot  ss_cold  ff_cold  limit
 =============================================  ======  ======  =======  =======  =================
-least mu, 0.05 to 20 GHz, 32 codes             1.071   1.066   see CI   1.077    1.0 min
+least mu, 0.05 to 20 GHz, 32 codes             1.071   1.066   1.063    1.077    1.0 min
 core gain at the code-16 level (dB)            16.42   16.66   17.25    15.83    13 min
 varactor C(code 0) / C(code 31)                2.51    2.43    2.46     2.55     reported
 DAC settling, 16-code step (ns)                29.9    36.3    35.1     24.6     40 max (own)
@@ -155,7 +157,7 @@ attenuator step, least over codes (dB)         0.297   0.291   0.293    0.311   
 attenuator step, most over codes (dB)          0.307   0.301   0.300    0.319    0.4 max (own)
 copy error, one code, prev less hold (mV)      0.099   0.156   0.285    0.066    0.2 max (own)
 start drift, first decision (mV)               0.144   0.101   0.966    0.349    0.05 max (own)
-approach error, code 20 from 16 and 24 (mV)    0.137   see CI  see CI   see CI   0.1 max (own)
+approach error, code 20 from 16 and 24 (mV)    0.137   0.105   0.079    0.192   0.1 max (own)
 comparator decisions wrong, codes 0 and 20     0                                 0 (own)
 comparator dead band, worst of 30 seeds (mV)   0.85                              2.8 max (own)
 =============================================  ======  ======  =======  =======  =================

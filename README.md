@@ -165,14 +165,17 @@ doc/design_notes.rst.
 | `make flow` | the search logic through the stock OpenROAD flow |
 | `make plots` | the datasheet's plots from the runs above and those of `make test` |
 
-On this machine (8 cores) the last CI run of 2026-12-23 (commit 08dbce3)
-took 6308 s of wall time and 620 minutes of CPU time, which .ci/run prints at
-its end, with calibrate runs of 1969 to 2312 s, eight at a time; the run
-before it, with the two detuned loops outside CI, took 4104 s and 449
-minutes on a faster state of the machine. Both miss CI's budget of 200
-CPU-minutes and the 30-minute aim, as signoff/pending says: the twelve loops
-of the four corners and eight seeds exceed the budget by themselves. These
-are benchmarks, not tests.
+On this machine (8 cores) the CI run of 2026-12-24 (.ci/run on a clean clone
+of commit a2289ab) took 3652 s of wall time and 410 minutes of CPU time,
+which .ci/run prints at its end, with calibrate runs of 856 to 959 s, eight
+at a time, and closed loops of 202,126 to 206,930 transient time points. That
+run ended SIGNOFF FAIL: one seed's closed loop stopped on its operating point,
+the stability and approach benches found none at ss_cold, and landing_error
+and approach_error were not yet in signoff/pending. The benches were mended
+after it (doc/design_notes.rst, Section 2.28), and the repeat of those runs
+is recorded there; the whole of CI was not run again. CI misses the 30-minute
+aim and the 200 CPU-minute budget, and its time on a 2-core machine is not
+measured, as signoff/pending says. These are benchmarks, not tests.
 
 ## 5 Documents
 
