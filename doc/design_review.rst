@@ -595,9 +595,9 @@ below lists the findings with their states in the present design.
      - Two clocks (62.5 ns) for every probe; the approach row at every
        corner.
      - approach_error at every corner; atten_settle rows.
-     - open. approach_error reads 0.108 to 0.191 mV against 0.1 mV (tt,
-       ss_hot, ff_cold; CI run of 2026-12-24); the attenuator's step settles
-       within 0.05 mV in under 62.5 ns at tt.
+     - open. approach_error reads 0.079 to 0.192 mV against 0.1 mV over the
+       four corners (CI run of 2026-12-24 and its ss_cold repeat); the
+       attenuator's step settles within 0.05 mV in under 62.5 ns at tt.
    * - G5
      - 170,000 points allow only a 1.5 us record.
      - medium
