@@ -1442,13 +1442,16 @@ tt seed 1    24     15    15     -17.19    0.396     0.306 mV   203,172   -14.09
 tt seed 2    23     14    15     -16.69    0.406     0.304 mV   202,792   -14.44
 tt seed 3    24     15    15     -17.12    0.400     0.119 mV   202,126   -14.07
 tt seed 4    23     14    15     -16.60    0.419     0.271 mV   203,410   -14.33
+tt seed 5    23     15    15     -17.43    0.361     0.130 mV   203,227   -14.42
 tt seed 6    23     14    15     -16.68    0.412     0.265 mV   203,335   -14.39
 tt seed 7    23     15    15     -17.35    0.379     0.126 mV   203,290   -14.27
 tt seed 8    23     14    15     -16.60    0.417     0.296 mV   203,433   -14.32
 ===========  =====  ====  =====  ========  ========  =========  ========  ==========
 
-Every held code lies at or below the rule's, by at most one code except at
-ss_hot (two), and S11 at the held code is -16.6 dB or better everywhere, 3 to
+Seed 5 stopped on its operating point in that run (Section 2.28); its row is
+its rerun with the bench's check relaxed (`signoff sim`, the same seed, the
+operating point through ngspice's transient fallback). Every held code lies
+at or below the rule's, by at most one code except at ss_hot (two), and S11 at the held code is -16.6 dB or better everywhere, 3 to
 4.5 dB better than at the reset code at tt and ff_cold. cal_time is
 1.438 us in every run. The closed loops before the last fix of Section 2.27
 (a copy of the project, 2026-12-24, with hold and prev tracking together
