@@ -89,8 +89,12 @@ calibration clock        32                                          MHz
 =========
 
 The table below gives the figures of the CI run of 2026-12-24 (`signoff run
-signoff/niscal.toml`, which ends SIGNOFF OPEN: every row is met except those
-in signoff/pending). CI's mismatch seeds ran at tt only, and `make
+signoff/niscal.toml`). That run ended SIGNOFF FAIL, because tt seed 5's
+closed loop, the stability bench at ss_cold and the approach bench at ss_cold
+gave no figure and landing_error and approach_error were not yet pending;
+those benches were mended and rerun alone with `signoff sim` (design notes,
+Section 2.28), and the whole run was not repeated. The worst-seed figures
+include seed 5's rerun. CI's mismatch seeds ran at tt only, and `make
 mismatch-corners` has not been run on this design. Every whole-circuit
 figure comes from the extracted niscal_core with the bias, DAC, comparator,
 attenuator and kit buffers on their schematics, and the closed loop from a

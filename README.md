@@ -45,8 +45,9 @@ and sample paths are mirrored at the top.
 ## 1 Results
 
 The table below gives the main figures of the CI run of 2026-12-24
-(`signoff run signoff/niscal.toml`, SIGNOFF OPEN with the rows of
-signoff/pending open). Every whole-circuit figure comes from the extracted
+(`signoff run signoff/niscal.toml`), which ended SIGNOFF FAIL, as Section 4
+says; tt seed 5 is from its rerun after that run (`signoff sim`, the same
+seed). Every whole-circuit figure comes from the extracted
 niscal_core with the bias, DAC, comparator, attenuator and kit buffers on
 their schematics; the closed loop is a transient of the whole circuit with
 the search logic in cosimulation. Limits are the specification's, or the
