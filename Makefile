@@ -14,7 +14,7 @@ CROSSING_BENCHES := varactor dac copy comparator stability
 
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: setup sim-typ sim-corners crossings detuned mismatch-corners touchstone yield flow test powerup reset-midway plots layout clean
+.PHONY: setup sim-typ sim-corners crossings detuned mismatch-corners touchstone yield flow test powerup powerup-early reset-midway plots layout clean
 
 # ------------------------------------------------------------------------------
 # Environment
@@ -36,8 +36,13 @@ sim-typ: setup layout
 sim-corners: setup layout
 	for corner in $(CORNERS); do signoff sim --samples 0 $(CONFIG) calibrate --corner $$corner || exit 1; done
 
+# Closed loop after a 10 ns supply ramp: the datasheet's wait, then an early release
 powerup: setup layout
-	signoff sim benches/long_runs.toml powerup --corner tt
+	signoff sim -j 4 --samples 0 --corner $(subst $(eval) ,$(comma),$(CORNERS)) --out build/powerup \
+		benches/long_runs.toml powerup
+
+powerup-early: setup layout
+	signoff sim --samples 0 --corner ff_cold --out build/powerup_early benches/long_runs.toml powerup_early
 
 reset-midway: setup layout
 	signoff sim benches/long_runs.toml reset_midway --corner tt
@@ -56,7 +61,7 @@ detuned: setup layout
 	signoff sim -j 2 --samples 0 --corner tt --out build/detuned \
 		benches/detuned.toml calibrate_lg080 calibrate_lg120
 
-# S-parameters at the predicted landing code, committed under doc/touchstone
+# S-parameters at the held codes, committed under doc/touchstone
 touchstone: setup layout
 	signoff sim -j 4 --samples 0 --corner $(subst $(eval) ,$(comma),$(CORNERS)) --out build/touchstone \
 		benches/touchstone.toml touchstone

@@ -49,7 +49,6 @@ PROBES      = ["xtop.xbias.xm1r", "xtop.xcmp.xmip", "xtop.xcmp.xmin", "xtop.xdac
 WAVES       = ["out", "emf", "idd", "done", "c0", "c1", "c2", "c3", "c4", "range_end", "hold", "prev",
                "strobe", "sample", "track", "atten"]
 
-RAMP        = 1e-6          # supply and reference ramp of the power-up run
 MIDWAY      = 24            # clock at which the reset-midway run asserts reset
 
 
@@ -76,12 +75,15 @@ def reset_source(vdd, release, midway):
     return f"pwl({points})"
 
 
-def transient_deck(header, netlist, vdd, vvp, stop, lg, release, powerup, midway):
-    if powerup:
-        supply = f"pwl(0 0 {RAMP} {vdd})"
-        reference = f"pwl(0 0 {RAMP} {IREF})"
-    else:
-        supply, reference = vdd, IREF
+def release_time(wait_clocks, after_edge=RESET_END - 2 * CLOCK):
+    """Release of reset, after_edge past the rising edge wait_clocks after the plain run's."""
+    if wait_clocks < 0 or not 0 < after_edge < CLOCK / 2:
+        raise measure.MeasureError(f"no release {wait_clocks} clocks and {after_edge} s after an edge")
+    return (2 + wait_clocks) * CLOCK + after_edge
+
+
+def transient_deck(header, netlist, vdd, vvp, stop, lg, release, ramp, midway):
+    supply = f"pwl(0 0 {ramp} {vdd})" if ramp else vdd
     return decks.fill(LOOP_DECK, {
         "header":    header,
         "netlist":   netlist,
@@ -89,7 +91,7 @@ def transient_deck(header, netlist, vdd, vvp, stop, lg, release, powerup, midway
         "lg":        lg,
         "vdd":       vdd,
         "supply":    supply,
-        "reference": reference,
+        "reference": IREF,
         "threshold": vdd / 2,
         "reset":     reset_source(vdd, release, midway),
         "vvp":       vvp,
@@ -104,7 +106,8 @@ def flag_at_end(time, value, vdd):
     return measure.bits_to_code([value[-1]], vdd)
 
 
-def closed_loop(folder, header, netlist, vdd, lg, powerup=False, midway=False):
+def closed_loop(folder, header, netlist, vdd, lg, ramp=0, wait_clocks=0, after_edge=RESET_END - 2 * CLOCK,
+                midway=False):
     vvp = folder / "niscal_cosim.vvp"
     sources = [ROOT / "rtl/niscal_search.sv", ROOT / "rtl/niscal_cosim.sv"]
     build = subprocess.run(["iverilog", "-g2012", "-o", str(vvp)] + [str(s) for s in sources],
@@ -112,10 +115,10 @@ def closed_loop(folder, header, netlist, vdd, lg, powerup=False, midway=False):
     if build.returncode != 0:
         raise measure.MeasureError(f"iverilog failed: {build.stderr}")
 
-    release = RESET_END + (RAMP if powerup else 0)
+    release = release_time(wait_clocks, after_edge)
     start = release + ((MIDWAY + 2) * CLOCK if midway else 0)
     stop = start + CAL_CLOCKS * CLOCK + AFTER_DONE
-    deck = transient_deck(header, netlist, vdd, vvp, stop, lg, release, powerup, midway)
+    deck = transient_deck(header, netlist, vdd, vvp, stop, lg, release, ramp, midway)
     text = decks.run_ngspice(folder, "transient", deck)
     t, wave = measure.read_wrdata(folder / "tran.txt", WAVES)
 
@@ -176,7 +179,12 @@ def small_signal(folder, header, netlist, vdd, code, lg):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--lg", default="8n", help="input coil, to detune the network")
-    parser.add_argument("--powerup", action="store_true", help="ramp vdd and iref from zero")
+    parser.add_argument("--ramp", type=float, default=0,
+                        help="vdd ramp from zero in seconds, iref steady; 0 starts from the operating point")
+    parser.add_argument("--wait-clocks", type=int, default=0,
+                        help="clocks by which the release of reset is delayed")
+    parser.add_argument("--after-edge", type=float, default=RESET_END - 2 * CLOCK,
+                        help="release of reset after its rising clock edge, in seconds")
     parser.add_argument("--reset-midway", action="store_true", help="reset once in mid-search")
     parser.add_argument("--reset-code", action="store_true",
                         help="only the small-signal runs at the reset code, no closed loop")
@@ -194,7 +202,8 @@ def main():
         return
 
     loop, drawn_loop = closed_loop(folder, header, netlist, vdd, options.lg,
-                                   options.powerup, options.reset_midway)
+                                   options.ramp, options.wait_clocks, options.after_edge,
+                                   options.reset_midway)
     cal_code = loop["cal_code"]
     noise, gain, s11, drawn_small = small_signal(folder, header, netlist, vdd, cal_code, options.lg)
     if not np.allclose(drawn_loop, drawn_small, rtol=1e-6, atol=1e-9):

@@ -11,6 +11,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import calibrate  # noqa: E402
 import decks  # noqa: E402
+import measure  # noqa: E402
 
 SPICE_SCALE = {"": 1.0, "p": 1e-12, "n": 1e-9, "u": 1e-6, "g": 1e9}
 
@@ -70,16 +71,16 @@ def test_fill_missing_deck_fails(tmp_path):
 # Calibrate decks
 # ------------------------------------------------------------------------------
 
-def loop_deck(powerup=False, midway=False):
+def loop_deck(ramp=0, midway=False):
     return calibrate.transient_deck("/run/header.sp", "/run/netlist.sp", 1.2, Path("/run/niscal_cosim.vvp"),
-                                    2e-6, "8n", calibrate.RESET_END, powerup, midway)
+                                    2e-6, "8n", calibrate.RESET_END, ramp, midway)
 
 
 def ac_deck(code):
     return calibrate.small_signal_deck("/run/header.sp", "/run/netlist.sp", 1.2, code, "8n")
 
 
-@pytest.mark.parametrize("text", [loop_deck(), loop_deck(powerup=True), loop_deck(midway=True), ac_deck(30)],
+@pytest.mark.parametrize("text", [loop_deck(), loop_deck(ramp=10e-9), loop_deck(midway=True), ac_deck(30)],
                          ids=["loop", "powerup", "midway", "ac"])
 def test_filled_deck_has_no_placeholder_left(text):
     assert "@{" not in text
@@ -91,14 +92,26 @@ def test_filled_deck_has_no_placeholder_left(text):
 
 
 def test_loop_deck_variations():
-    plain, powerup, midway = loop_deck(), loop_deck(powerup=True), loop_deck(midway=True)
+    plain, powerup, midway = loop_deck(), loop_deck(ramp=10e-9), loop_deck(midway=True)
     assert re.search(r"(?m)^Vdd +vdd +0 +1\.2$", plain)
-    assert re.search(r"(?m)^Vdd +vdd +0 +pwl\(0 0 1e-06 1\.2\)$", powerup)
-    assert re.search(r"(?m)^Iref +vdd +iref +pwl\(0 0 1e-06 8\.8e-05\)$", powerup)
+    assert re.search(r"(?m)^Vdd +vdd +0 +pwl\(0 0 1e-08 1\.2\)$", powerup)
+    assert re.search(r"(?m)^Iref +vdd +iref +8\.8e-05$", powerup)
     assert len(re.search(r"(?m)^Vrst .*pwl\(([^)]*)\)", plain).group(1).split()) == 6
     assert len(re.search(r"(?m)^Vrst .*pwl\(([^)]*)\)", midway).group(1).split()) == 14
     assert 'sim_args=["/run/niscal_cosim.vvp"]' in plain
     assert "in_low=0.6 in_high=0.6" in plain
+
+
+def test_release_after_the_datasheet_wait():
+    release = calibrate.release_time(32)
+    assert release - 10e-9 >= 1e-6
+    assert release == pytest.approx(34 * calibrate.CLOCK + 1e-9, abs=1e-15)
+    assert calibrate.release_time(0) == calibrate.RESET_END
+
+
+def test_negative_wait_fails():
+    with pytest.raises(measure.MeasureError):
+        calibrate.release_time(-1)
 
 
 @pytest.mark.parametrize("code, levels", [(30, ["0", "1.2", "1.2", "1.2", "1.2"]),
