@@ -23,9 +23,10 @@ Rmix   out  vdd  2k noisy=0
 * ------------------------------------------------------------------------------
 * Source and logic pins
 * ------------------------------------------------------------------------------
-* Rs is held at 290 K so that the noise figure has the standard source.
+* Rs is noiseless and its 290 K noise is added in nf, because ngspice gives a
+* resistor with temp=16.85 a noise temperature of 317 K at every corner.
 Vs     emf  0    dc 0 ac 1
-Rs     emf  rfin 50 temp=16.85
+Rs     emf  rfin 50 noisy=0
 
 Vc0    lc0  0    @{bit0}
 Vc1    lc1  0    @{bit1}
@@ -56,7 +57,7 @@ print @n.xtop.xcmp.xmin.nsg13_lv_nmos[delvto]
 print @n.xtop.xdac.xsb4.nsg13_lv_nmos[delvto]
 
 noise v(out) vs lin 1 2.44e9 2.44e9
-let nf = 20 * log10(inoise_spectrum / sqrt(4 * 1.380649e-23 * 290 * 50))
+let nf = 10 * log10(1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))
 echo nf_db = $&nf
 
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31

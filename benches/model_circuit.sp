@@ -22,8 +22,10 @@ Rmix   out  vdd  2k noisy=0
 * ------------------------------------------------------------------------------
 * Source and logic pins
 * ------------------------------------------------------------------------------
+* Rs is noiseless and its 290 K noise is added in nf, because ngspice gives a
+* resistor with temp=16.85 a noise temperature of 317 K at every corner.
 Vs     emf  0    dc 0 ac 1
-Rs     emf  rfin 50 temp=16.85
+Rs     emf  rfin 50 noisy=0
 
 Vc0    lc0  0    0
 Vc1    lc1  0    0
@@ -70,7 +72,7 @@ while code < 32
 
   if code = @{noise_code}
     noise v(out) vs lin 1 2.44e9 2.44e9
-    let nf = 20*log10(inoise_spectrum/sqrt(4*1.380649e-23*290*50))
+    let nf = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
     echo "nf $&code $&nf"
   end
   let code = code + 1
