@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# touchstone.py  Two-port S-parameters at the predicted landing code
+# touchstone.py  Two-port S-parameters at the held code
 # ==============================================================================
 # Runs under signoff as a command bench of benches/touchstone.toml, outside CI.
-# The code is the one that the search and the step land on for the 32-code
-# sweep of the same run (an ideal comparator); the closed loop is not run.
+# The closed loop is not run here, so the code is taken from HELD_CODES.
 
 import os
 import sys
@@ -31,6 +30,10 @@ R_SOURCE   = 50.0
 R_MIXER    = 2e3
 C_MIXER    = 200e-15
 GAIN_AGREE = 0.1            # dB, two-port gain against the sweep's gain
+
+# Codes held by the calibrate bench's closed loops, nominal Lg, no mismatch
+HELD_RUN   = "CI run of 2026-12-24, commit a2289ab"
+HELD_CODES = {"tt": 15, "ss_hot": 11, "ss_cold": 8, "ff_cold": 18}
 
 
 # ------------------------------------------------------------------------------
@@ -105,7 +108,10 @@ def main():
 
     _, gain, s11, _ = calibrate.small_signal(folder, header, netlist, vdd, 0, "8n")
     peak = measure.code_sweep_figures(gain, s11, 0)["peak_code"]
-    code = landing_rule(gain)
+    if corner not in HELD_CODES:
+        raise measure.MeasureError(f"no held code is recorded for corner {corner}")
+    code = HELD_CODES[corner]
+    rule = landing_rule(gain)
 
     values = {"header": header, "netlist": netlist, "root": ROOT, "vdd": vdd, "reference": calibrate.IREF}
     values.update({f"bit{k}": vdd if code >> k & 1 else 0 for k in range(5)})
@@ -117,7 +123,8 @@ def main():
     if abs(check - sweep_gain) > GAIN_AGREE:
         raise measure.MeasureError(f"two-port gain {check:.3f} dB against {sweep_gain:.3f} dB of the sweep")
 
-    title = (f"NISCAL LNA, corner {corner}, varactor code {code} (the landing rule's code; gain peak {peak})\n"
+    title = (f"NISCAL LNA, corner {corner}, varactor code {code}, held by the closed loop in the {HELD_RUN}"
+             f" (landing rule {rule}, gain peak {peak} on this sweep)\n"
              "port 1: rfin ahead of Lg; port 2: LNA output, mixer load not included; 50 ohm reference\n"
              "extracted core, schematic bias, DAC and coils; written by benches/touchstone.py (make touchstone)")
     net = network(frequency, y, title)
@@ -127,6 +134,7 @@ def main():
     band = (frequency >= 2.4e9 - 1) & (frequency <= 2.48e9 + 1)
     s11_50 = 20 * np.log10(np.abs(net.s[band, 0, 0]))
     print(f"touchstone_code = {code}")
+    print(f"rule_code = {rule}")
     print(f"peak_code = {peak}")
     print(f"s11_max_db = {loaded_s11_db(frequency, y)[band].max():.6g}")
     print(f"s11_50ohm_max_db = {s11_50.max():.6g}")

@@ -173,7 +173,7 @@ def main():
     parser.add_argument("--transient-title", default="tt, extracted core, calibrate bench")
     parser.add_argument("--vdd", type=float, default=1.2, help="supply of the transient run")
     parser.add_argument("--touchstone", type=Path, default=ROOT / "doc/touchstone")
-    parser.add_argument("--touchstone-title", default="extracted core at the predicted landing code, make touchstone")
+    parser.add_argument("--touchstone-title", default="extracted core at the held code of each corner, make touchstone")
     parser.add_argument("--model", type=Path, default=RUNS / "model/tt/model_vs_transistor.csv")
     parser.add_argument("--model-title", default="tt, model bench of signoff run, extracted core")
     parser.add_argument("--only", nargs="*", choices=["codes", "transient", "corners", "model"],

@@ -45,7 +45,9 @@ module niscal_search (
   // The peak search ends on code 3 or 28 only by keeping the same end of the
   // range at all four decisions. Under an ideal comparator a gain that peaks
   // on codes 0 to 3 or 28 to 31 always sets range_end, a peak on 6 to 25
-  // never does, and a peak on 4, 5, 26 or 27 does for some curves.
+  // never does, and a peak on 4, 5, 26 or 27 does for some curves. A real
+  // comparator also ends there on a top that is flat within its dead band up
+  // to an end of the range, so range_end can rise with a matched code.
   localparam logic [4:0] LOW_END        = 5'd3;
   localparam logic [4:0] HIGH_END       = 5'd28;
 
