@@ -14,7 +14,8 @@ rppd string DAC, tunes the input network. At power-up a -30 dBm tone at
 amplitude into a DC level, a StrongARM comparator compares it with the level
 sampled at the previous probe, and a search state machine finds the code of
 highest gain. The logic then steps toward more varactor capacitance, where the
-best input match lies, and holds the code. Calibration takes 1.94 us and
+best input match lies, and holds the code. Calibration takes 1.44 us (46
+clocks of 32 MHz from a release of reset just after a rising edge) and
 keeps the input match within the specification when the input network is off
 its nominal value.
 
@@ -41,8 +42,10 @@ lg            niscal     parameter  input coil, 8 nH nominal
 clk           logic      in         calibration clock, 32 MHz
 rst_n         logic      in         asynchronous reset, low active
 done          logic      out        high when the code is held
-range_end     logic      out        high with done when the gain peak lies
-                                    at an end of the code range
+range_end     logic      out        high with done when the peak search
+                                    ends on code 3 or below or on 28 or
+                                    above, or no landing candidate reads
+                                    below the reference (Section 7.2)
 ============  =========  =========  ============================================
 
 The pins in the table below join the logic to the analog top. Each logic
@@ -83,23 +86,23 @@ load                     2 kOhm in parallel with 200 fF, to vdd
 coils                    Lg 8 nH, Ls 2.0 nH, Ld 11 nH, Q = 10
 calibration tone         -30 dBm at 2.44 GHz
 calibration clock        32                                          MHz
+rst_n low at power-up    1.1 or more after vdd and iref settle       us
 =======================  ==========================================  ======
 
 4 Results
 =========
 
-The table below gives the figures of the CI run of 2026-12-24 (`signoff run
-signoff/niscal.toml`). That run ended SIGNOFF FAIL, because tt seed 5's
-closed loop, the stability bench at ss_cold and the approach bench at ss_cold
-gave no figure and landing_error and approach_error were not yet pending;
-those benches were mended and rerun alone with `signoff sim` (design notes,
-Section 2.28), and the whole run was not repeated. The worst-seed figures
-include seed 5's rerun. CI's mismatch seeds ran at tt only, and `make
-mismatch-corners` has not been run on this design. Every whole-circuit
+The table below gives the figures of the CI run of 2026-12-24 on commit
+d4cab51 (`signoff run signoff/niscal.toml`), which ended SIGNOFF OPEN with
+every miss listed in signoff/pending (Section 8). CI's mismatch seeds ran at
+tt only, and `make mismatch-corners` has not been run on this design. Every
+whole-circuit
 figure comes from the extracted niscal_core with the bias, DAC, comparator,
 attenuator and kit buffers on their schematics, and the closed loop from a
 transient of the whole circuit with the logic in cosimulation. Limits are
-the specification's, or the project's own where marked.
+the specification's, or the project's own where marked. The noise deck of
+that run puts the source at 290 K, and the noise figures are about 0.2 dB
+lower than those of earlier runs (design notes, Section 2.29).
 
 ==================================  ========  ==========================  ==============
 figure                              tt        worst corner or seed        limit
@@ -108,7 +111,7 @@ S11, 2.40 to 2.48 GHz, held code    -17.4 dB  -16.6 dB (seed 8 at tt)     -10 dB
 S11 at the held code (own row)      -17.4 dB  -16.6 dB (seed 8 at tt)     -12 dB max (own)
 gain, source EMF to mixer load      16.4 dB   16.0 dB (ff_cold)           13 dB min
 gain in the closed loop             16.4 dB   16.0 dB (ff_cold)           13 dB min
-noise figure at 2.44 GHz            2.42 dB   2.85 dB (ss_hot)            4.0 dB max
+noise figure at 2.44 GHz            2.18 dB   2.64 dB (ss_hot)            4.0 dB max
 calibration loss                    0.37 dB   0.42 dB (seed 4 at tt)      0.5 dB max
 calibration time                    1.44 us   1.44 us                     1.5 us max (own)
 supply power, iref included         4.90 mW                               8 mW max
@@ -130,7 +133,7 @@ landing rule code   15      13      9        19
 S11 at reset code   -14.33  -16.38  -17.56   -12.98   dB
 S11 at held code    -17.42  -16.87  -17.65   -17.49   dB
 gain                16.39   16.48   17.00    16.03    dB
-noise figure        2.42    2.85    2.00     2.06     dB
+noise figure        2.18    2.64    1.74     1.80     dB
 calibration loss    0.372   0.399   0.376    0.391    dB
 supply power        4.90    4.07    3.92     5.79     mW
 ==================  ======  ======  =======  =======  ====
@@ -161,7 +164,7 @@ attenuator step, least over codes (dB)         0.297   0.291   0.293    0.311   
 attenuator step, most over codes (dB)          0.307   0.301   0.300    0.319    0.4 max (own)
 copy error, one code, prev less hold (mV)      0.099   0.156   0.285    0.066    0.2 max (own)
 start drift, first decision (mV)               0.144   0.101   0.966    0.349    0.05 max (own)
-approach error, code 20 from 16 and 24 (mV)    0.137   0.105   0.079    0.192   0.1 max (own)
+approach error, code 20 from 16 and 24 (mV)    0.137   0.105   0.079    0.192    0.1 max (own)
 comparator decisions wrong, codes 0 and 20     0                                 0 (own)
 comparator dead band, worst of 30 seeds (mV)   0.85                              2.8 max (own)
 =============================================  ======  ======  =======  =======  =================
@@ -171,10 +174,10 @@ comparator dead band, worst of 30 seeds (mV)   0.85                             
 
 The plot below gives the gain from the source EMF to the mixer load and S11
 into the loaded LNA against frequency at each corner, at the code that the
-search and the step give for that corner's 32-code sweep (AC runs of the
-extracted core by `make touchstone` on 2026-12-22, ideal comparator, no
-mismatch). The
-closed loops of the CI run of 2026-12-23 held that code at every corner.
+calibrate bench's closed loop held at that corner in the CI run of 2026-12-24
+on commit a2289ab: codes 15, 11, 8 and 18 at tt, ss_hot, ss_cold and ff_cold
+(AC runs of the extracted core by `make touchstone` on 2026-12-24, no
+mismatch).
 
 .. image:: gain_s11_frequency.png
 
@@ -182,8 +185,8 @@ The same runs write doc/touchstone/niscal_CORNER.s2p, two-port S-parameters
 from 1 to 5 GHz in 10 MHz steps with a 50 Ohm reference. Port 1 is rfin ahead
 of Lg and port 2 the LNA output with the mixer load left out, so that a system
 simulation attaches its own mixer. Because the LNA has no 50 Ohm output, S11
-in the files (port 2 at 50 Ohm) differs from S11 with the mixer load (-13.7
-against -15.5 dB at tt).
+in the files (port 2 at 50 Ohm) differs from S11 with the mixer load (-15.9
+against -17.4 dB at tt). Each file's header names its code and that run.
 
 5 Calibration
 =============
@@ -210,6 +213,17 @@ done therefore rises 46 clocks (1.44 us) after such a release, whatever the
 comparator answers, and det_en falls one clock later, which turns the
 detector's load off.
 
+At power-up rst_n must stay low for at least 1.1 us after vdd and iref reach
+their values. After a fast supply step the LNA's gate bias (R_b with C_dc and
+C_c, R_f with C_b, R_v on the varactor's gate) settles over several hundred
+nanoseconds, and a search on a detector level that still rises reads the
+later probe of a decision as the better one. With vdd stepped up in 10 ns and
+reset released 1.05 us after the step, the closed loop held the settled
+start's code at every corner, with 0.37 to 0.40 dB of calibration loss and
+S11 of -16.87 to -17.65 dB (`make powerup`, 2026-12-24, extracted core). A
+release 53.5 ns after the step held code 17 instead of 18 at ff_cold (design
+notes, Section 2.30).
+
 Every decision compares a first probe, frozen on C_prev when sample falls,
 with a second probe, frozen on C_hold when track falls two clocks after the
 code step. The comparator is strobed at that edge with its inputs straight,
@@ -235,9 +249,11 @@ a candidate code with the attenuator off onto C_hold. A candidate whose level
 reads below the reference moves the window up, one that reads above moves it
 down, and an undecided pair reads below in the first and third decisions and
 above in the second and fourth. The held code is the highest candidate that
-read below. range_end rises with done when the peak lies at an end of the
-range (peak search ending on code 3 or 28) or when no candidate read below the
-reference.
+read below. range_end rises with done when the peak search ends on code 3 or
+below or on 28 or above, or when no candidate reads below the reference. A
+gain top that is flat up to an end of the range also sets it with a good
+match, so the flag alone does not mean that the match was missed
+(Section 7.2).
 
 5.2 Reference of the landing
 ----------------------------
@@ -362,8 +378,8 @@ that hold and prev are never joined (design notes, Section 2.22).
 6.4 Search
 ----------
 
-A ternary search keeps the peak of any single-peaked curve and takes a fixed
-62 clocks. A bisection on the slope discarded the peak on skewed curves, and a
+A ternary search keeps the peak of any single-peaked curve in four decisions
+of fixed length, so the whole calibration takes a fixed 46 clocks. A bisection on the slope discarded the peak on skewed curves, and a
 walk toward the better neighbour took up to 52 probes near a flat top.
 
 7 Model and logic implementation
@@ -429,13 +445,20 @@ route violations            0
 The cocotb bench checks the logic against model/search.py over stuck,
 alternating, random and skewed comparator answers and a reset in mid-search,
 and an Icarus reset test checks that no output is unknown after reset.
-range_end is set when the search ends on code 1 or 30, which only the answer
-sequence that keeps one end of the range at every decision reaches. A gain
-that still rises at an end of the range, or a peak on codes 0, 1, 30 or 31,
-sets it; a single peak from code 3 to 28 never does. In the closed loop at
-tt with Lg of 9.6 nH (`make detuned`, extracted core, 2026-12-22) the search
-ended on code 30, the loop
-held code 25 with S11 of -17.0 dB, and range_end rose with done.
+range_end is set with done when the peak search ends on code 3 or below or
+on 28 or above, or when no landing candidate reads below the reference. The
+peak search ends that near an end only by keeping the same end of the range
+at all four decisions. Under an ideal comparator a gain that peaks on codes 0
+to 3 or 28 to 31 always sets range_end, a peak on codes 6 to 25 never does,
+and a peak on 4, 5, 26 or 27 does for some curves. The comparator cannot order
+codes whose levels differ by less than its dead band, so a gain top that is
+flat up to an end of the range sets range_end as well, with a good match. At
+ff_cold with nominal Lg the 32-code sweep peaks at code 25 and stays within
+about 0.01 dB of its peak from code 24 to 31, the peak search ends on code
+28, and range_end rises although the loop holds code 18 with S11 of
+-17.49 dB and 0.39 dB of calibration loss (calibrate bench, CI run of 2026-12-24 on commit d4cab51).
+range_end alone therefore does not mean that the input network is out of
+range.
 
 8 Limits not met
 ================

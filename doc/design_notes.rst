@@ -818,6 +818,95 @@ did not help (operating point alone, a copy of that run's deck). The bench
 now reports such a start as op_fallback and runs on, as it did before; the
 cause is open.
 
+2.29 Noise figure read against a 317 K source
+---------------------------------------------
+
+The noise decks of the calibrate and model benches set the 50 Ohm source
+resistor's instance temperature (temp=16.85) so that the noise figure would
+have the standard 290 K source. ngspice 45 gives such a resistor a noise
+temperature of 317 K whatever the circuit temperature: a deck of a 50 Ohm
+source into a 50 Ohm series resistor, whose noise figure is
+10 log(1 + T/290 K), read 2.781 dB at -40 C and 3.797 dB at 105 C against
+2.562 and 3.625 dB. The noise figures of the CI run of 2026-12-24 on commit
+a2289ab (2.42, 2.85, 2.00 and 2.06 dB at tt, ss_hot, ss_cold and ff_cold)
+were therefore about 0.2 dB high, and so were those of the earlier records
+made with the same deck.
+
+Fix: Rs is noiseless (noisy=0) and each deck adds the 290 K source in its
+expression, F = 1 + v_n^2 / (4 k T0 R_s), with v_n the input-referred noise
+of the rest of the circuit. tests/test_noise_figure.py runs both decks'
+source and nf lines on the series-resistor deck at -40 and 105 C and with
+twice the resistor, and the old lines (tests/cases/noise_source_317k.sp) miss
+its known answer by 0.22 dB. The power-up loops of Section 4.2, whose
+small-signal deck is the calibrate bench's, give 2.18, 2.64, 1.74 and
+1.80 dB at tt, ss_hot, ss_cold and ff_cold at the held codes.
+
+2.30 A release soon after a fast supply ramp
+--------------------------------------------
+
+The calibrate bench starts its loop from the settled operating point. With
+vdd stepped up from zero in 10 ns, iref steady and rst_n released two clocks
+later, the bias is still settling when the search starts: R_b with C_dc
+and C_c on the gate, R_f with C_b on vbias and R_v on the varactor's gate
+settle over a few hundred nanoseconds, and the detector's level follows both
+the gain and its own bias. In the powerup loops at ff_cold prev, which tracks the detector until the first probe, still rose
+by 24.8 mV from 300 to 400 ns after the ramp, 4.3 mV from 500 to 560 ns and
+0.26 mV over the two clocks before 1.06 us. A search on a level that rises
+by more than the comparator's dead band between the two probes of a decision
+reads the later probe as the better one.
+
+The closed loops at ff_cold (extracted core, `signoff sim`, 2026-12-24) gave
+the table below. The settled start holds code 18 with 0.39 dB of loss.
+
+========================================  ====  =========  =========  =========
+release of rst_n after the 10 ns ramp     held  cal_loss   S11        range_end
+========================================  ====  =========  =========  =========
+53.5 ns, 1 ns after the second edge       17    0.458 dB   -16.26 dB  0
+53.0 ns, 0.5 ns after the second edge     17    0.458 dB   -16.26 dB  0
+0.55 us (16 clocks later)                 18    0.391 dB   -17.49 dB  0
+1.05 us (32 clocks later)                 18    0.391 dB   -17.49 dB  1
+========================================  ====  =========  =========  =========
+
+Both early releases therefore held a code one step below the settled
+start's, yet within the 0.5 dB loss row, so the row of the early release
+passes here. The same release reported 58 ns after the ramp had held code
+16 with 0.51 dB; that timing was not reproduced in these runs. The early
+release also spread prev at the four landing strobes by 1.52 mV,
+because the reference was still rising, and its landing error was 2. The
+0.55 us release held the settled code at ff_cold, but its peak search took
+another path (range_end low where the settled start ends on code 28), and
+at ss_hot it held code 10 instead of 11 (Section 4.2), so the detector was
+still moving during the search.
+
+Fix: the datasheet names the power-up that the calibration needs. rst_n stays
+low for at least 1.1 us after vdd and iref reach their values. By then the
+detector's level rises by 0.26 to 0.64 mV over the two clocks of a decision
+at the four corners (1.0 to 1.06 us after the ramp), against 4.3 to 6.6 mV
+at 0.5 to 0.56 us. benches/long_runs.toml holds the powerup bench (10 ns ramp, release
+1.05 us after it, earlier than the datasheet allows) with rows on its
+calibration loss (0.5 dB) and S11 (-12 dB), run at the four corners by `make
+powerup` outside CI, because CI holds fourteen closed loops and this one
+costs 1.6 of them (332,000 time points). Its record is in Section 4.2. The
+circuit was not changed: a faster gate bias needs a smaller R_b, R_f or R_v,
+which load the gate node and move the noise figure and the match of the
+drawn core.
+
+2.31 Statements of the datasheet left from earlier designs
+----------------------------------------------------------
+
+Three statements described an earlier design. range_end was said to rise
+only when the gain peak lies at an end of the range (Section 7.2: when the
+search ends on code 1 or 30, never for a single peak from code 3 to 28),
+which holds for an ideal comparator. The logic sets it when the peak search
+ends on code 3 or below or 28 or above, or when no landing candidate reads
+below the reference, and at ff_cold with nominal Lg the flat gain top ends
+the peak search on code 28 while the loop holds a matched code. The
+calibration time was given as 1.94 us and the search as 62 clocks, the
+figures of the sequence before the landing by level, where every closed loop
+now gives 46 clocks (1.44 us). The Touchstone files were at the codes of
+the search and step of that sequence (Section 4.6). The README, the
+datasheet and the RTL's comment now state the present behaviour.
+
 3 Figures still missed
 ======================
 
@@ -1032,16 +1121,38 @@ range_end high. Section 4.3 gives the run's time and verdicts.
 4.2 Power-up and reset in mid-search
 ------------------------------------
 
-`make powerup` ramps vdd and iref from zero over 1 us, releases reset 62.5 ns
-later and runs the loop. `make reset-midway` asserts reset for two clocks at
-clock 24 of the search, while C_prev holds an earlier level. Both are closed
-loops of the whole circuit at tt (benches/long_runs.toml, outside CI, since
-neither feeds a row of the specification and each costs as much as a
-calibrate run). Their runs of 2026-12-22 on the extracted core both held code
-18, the code of the plain run from the operating point, with done 1.72 us
-after the (second) release and 16.61 dB of closed-loop gain (1021 and 956 s
-of wall time beside three other simulations). The first circuit's runs of
-the same two targets had also ended at the code of its plain run (code 30).
+`make powerup` runs the powerup bench of benches/long_runs.toml at the four
+corners: vdd stepped up from zero in 10 ns with iref steady, reset released
+1.05 us after the ramp, 1 ns after a rising edge. Its run of 2026-12-24
+(`signoff sim`, extracted core, the same command as the bench) held the
+calibrate bench's code at every corner, and met the bench's calibration loss
+and S11 rows at each.
+
+===================  ======  ======  =======  =======  ====
+figure               tt      ss_hot  ss_cold  ff_cold  unit
+===================  ======  ======  =======  =======  ====
+held code            15      11      8        18
+settled start        15      11      8        18
+calibration loss     0.372   0.399   0.376    0.391    dB
+S11 at held code     -17.42  -16.87  -17.65   -17.49   dB
+range_end            0       0       0        1
+cal_time             1.438   1.438   1.438    1.438    us
+time points          331727  331807  336730   333510
+===================  ======  ======  =======  =======  ====
+
+The settled start's codes are those of the CI run of 2026-12-24 on commit
+a2289ab. The same bench with the release 0.55 us after the ramp (16 clocks
+later, `signoff sim` with a side configuration, 2026-12-24) held codes 15, 10,
+8 and 18, so ss_hot then lost one code (S11 -16.38 dB, 0.429 dB of loss,
+landing error 3). `make powerup-early` runs the release 53.5 ns after the
+ramp at ff_cold (Section 2.30).
+
+`make reset-midway` asserts reset for two clocks at clock 24 of the search,
+while C_prev holds an earlier level, at tt (benches/long_runs.toml, outside
+CI). Its last run, of 2026-12-22 on the extracted core and the design of that
+day, held code 18, the code of the plain run from the operating point, with
+done 1.72 us after the second release. It has not been run on the present
+design.
 
 4.3 Continuous integration
 --------------------------
@@ -1140,6 +1251,23 @@ their loops are queued before those block benches; that order has not been
 through CI yet. signoff/niscal_core.toml ended SIGNOFF PASS and .ci/run
 exited 0 after 6308 s of wall time and 620 minutes of CPU time, 88% of
 CI's 120 minutes.
+
+The run of .ci/run on 2026-12-24 on commit d4cab51 (a clean clone with an
+empty HOME, this machine, nothing else running) exited 0 after 6602 s of
+wall time and 769 minutes of CPU time, 92% of CI's 120 minutes. pytest
+passed 299 cases in 300 s. `signoff run signoff/niscal.toml` ended SIGNOFF
+OPEN after 5558 s for the spec rows and 677 s for the three planted faults,
+each caught; 40 of 51 spec items passed and the eleven misses are the rows
+of signoff/pending. signoff/niscal_core.toml ended SIGNOFF PASS. The twelve
+calibrate loops of the corners and seeds took about 1800 s each, eight at a
+time, with the held codes, S11, calibration loss and time points of the CI
+run of commit a2289ab at every corner and seed (tt seed 5's operating point
+again through the transient fallback). The two detuned loops started only
+after the 46 comparator seeds, the model, stability, iip3, varactor, logic
+and flow benches, which the locked rows name ahead of them, 62 minutes into
+the benches, and ended them. The noise figures, now against a 290 K source
+(Section 2.29), were 2.18, 2.64, 1.74 and 1.80 dB at tt, ss_hot, ss_cold
+and ff_cold and 2.17 to 2.22 dB under the tt seeds.
 
 4.4 Input network detuned
 -------------------------
@@ -1244,27 +1372,27 @@ at each crossing, and the offset sigma remains the 30-seed figure at tt.
 
 `make touchstone` runs benches/touchstone.py at the four corners
 (benches/touchstone.toml, outside CI). Each run sweeps the 32 codes at
-2.44 GHz, takes the code that the search and the step give for that sweep
-with an ideal comparator, and simulates the two admittances of the LNA from
-1 to 5 GHz at that code (rfin ahead of Lg, and the output with the mixer load
-left out). It writes doc/touchstone/niscal_CORNER.s2p with scikit-rf and
-checks that the two-port, loaded by the source and the mixer, gives the gain
-of the sweep within 0.1 dB. The table below gives its run of 2026-12-22 on
-the extracted core.
+2.44 GHz and simulates the two admittances of the LNA from 1 to 5 GHz at the
+code that the calibrate bench's closed loop held at that corner in the CI run
+of 2026-12-24 on commit a2289ab, which the script lists (rfin ahead of Lg,
+and the output with the mixer load left out). It writes
+doc/touchstone/niscal_CORNER.s2p with scikit-rf and checks that the two-port,
+loaded by the source and the mixer, gives the gain of the sweep within
+0.1 dB. Until 2026-12-24 the files were written at the code that the search
+and a fixed step gave on an ideal comparator (18, 18, 13 and 20), which the
+present landing no longer holds. The table below gives the run of
+2026-12-24 on the extracted core.
 
 ===================================  ======  ======  =======  =======  ====
 figure                               tt      ss_hot  ss_cold  ff_cold  unit
 ===================================  ======  ======  =======  =======  ====
 gain peak code                       23      23      16       25
-code of the files                    18      18      13       20
-S11 with the mixer load, worst       -15.50  -12.71  -13.42   -17.37   dB
-S11 of the files (port 2 at 50 Ohm)  -13.71  -11.22  -12.16   -15.57   dB
-gain, source EMF to mixer load       16.62   16.83   17.31    16.20    dB
+code of the files (held code)        15      11      8        18
+landing rule's code on the sweep     15      13      9        19
+S11 with the mixer load, worst       -17.42  -16.87  -17.64   -17.49   dB
+S11 of the files (port 2 at 50 Ohm)  -15.93  -15.61  -16.59   -16.63   dB
+gain, source EMF to mixer load       16.39   16.48   17.00    16.03    dB
 ===================================  ======  ======  =======  =======  ====
-
-The closed loop of the CI run held the same codes except at ss_hot, where the
-comparator's offset ended the search at 20 or 18 and the loop held code 15
-(S11 -16.44 dB).
 
 4.7 Search logic through the OpenROAD flow
 ------------------------------------------

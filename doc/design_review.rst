@@ -441,13 +441,14 @@ table below lists the findings.
      - open
 
 6 Review of the offset-free decisions and the shorter calibration
-================================================================
+=================================================================
 
 The design with each pair strobed in both comparator orders was read again,
 and the plan's changes that followed (the held code set by level below the
 gain peak, a calibration of 1.5 us, and the closed loop held by its count of
 time points) were reviewed by readers who had no part in them. The table
-below lists the findings with their states in the present design.
+below lists the findings with their states in the present design. PU and NF
+were found later, in runs of the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -604,6 +605,19 @@ below lists the findings with their states in the present design.
      - Row of 200,000 points for the single band.
      - loop_points (project row).
      - open, as F8.
+   * - PU
+     - Released 53.5 ns after a 10 ns supply ramp, the loop held code 17, not
+       18, at ff_cold.
+     - low
+     - rst_n low for 1.1 us after power-up (datasheet).
+     - powerup rows; make powerup.
+     - met at the four corners (2026-12-24).
+   * - NF
+     - Noise figures read 0.2 dB high: the source resistor sat at 317 K.
+     - low
+     - Noiseless Rs, 4kT0R in the expression.
+     - tests/test_noise_figure.py.
+     - met.
 
 7 Runs
 ======

@@ -17,8 +17,12 @@ pair of probes is strobed twice, with the comparator's inputs straight and
 then crossed, and a pair whose two answers agree is undecided. The whole
 calibration takes 46 clocks of 32 MHz (1.44 us from a release of reset just
 after a clock edge) whatever the comparator answers, and the code is held when
-done rises. range_end rises with done when the gain peak lies at an end of the
-code range or no candidate read below the reference.
+done rises. At power-up rst_n must stay low for at least 1.1 us after vdd and
+iref reach their values, while the LNA's gate bias settles. range_end rises with done when the peak search ends on code 3 or
+below or on 28 or above, or when no landing candidate reads below the
+reference. A gain top that is flat up to an end of the range also sets it with
+a good match (ff_cold at nominal Lg), so the flag alone does not mean that the
+match was missed.
 
 ```
           Lg 8 nH (Q=10)          gate
@@ -44,10 +48,9 @@ and sample paths are mirrored at the top.
 
 ## 1 Results
 
-The table below gives the main figures of the CI run of 2026-12-24
-(`signoff run signoff/niscal.toml`), which ended SIGNOFF FAIL, as Section 4
-says; tt seed 5 is from its rerun after that run (`signoff sim`, the same
-seed). Every whole-circuit figure comes from the extracted
+The table below gives the main figures of the CI run of 2026-12-24 on
+commit d4cab51 (`signoff run signoff/niscal.toml`), which ended SIGNOFF OPEN,
+as Section 4 says. Every whole-circuit figure comes from the extracted
 niscal_core with the bias, DAC, comparator, attenuator and kit buffers on
 their schematics; the closed loop is a transient of the whole circuit with
 the search logic in cosimulation. Limits are the specification's, or the
@@ -59,7 +62,7 @@ calibration sequence and the design choices.
 | S11, 2.40 to 2.48 GHz, at the held code | -17.4 dB | -16.6 dB (seed 8 at tt) | -10 dB max (-12 dB own) |
 | gain, source EMF to mixer load, 2.44 GHz | 16.4 dB | 16.0 dB (ff_cold) | 13 dB min |
 | closed-loop gain after calibration | 16.4 dB | 16.0 dB (ff_cold) | 13 dB min |
-| noise figure at 2.44 GHz | 2.42 dB | 2.85 dB (ss_hot) | 4.0 dB max |
+| noise figure at 2.44 GHz | 2.18 dB | 2.64 dB (ss_hot) | 4.0 dB max |
 | calibration loss against the best of 32 codes | 0.37 dB | 0.42 dB (seed 4 at tt) | 0.5 dB max |
 | calibration time, release just after an edge to done | 1.44 us | 1.44 us | 2 us max (1.5 us own) |
 | held code less the landing rule's on the loop's sweep | 0 | 2 (ss_hot) | 1 max (own) |
@@ -160,23 +163,25 @@ doc/design_notes.rst.
 | `make detuned` | the closed loop with Lg at 0.8 and 1.2 times nominal |
 | `make mismatch-corners` | the calibrate bench under the eight seeds at ss_cold and at ff, 1.08 V, 105 C (about 110 minutes on 8 cores) |
 | `make crossings` | each block's shortest bench at the crossing corners |
-| `make powerup`, `make reset-midway` | the closed loop from a supply ramp, and with a reset in mid-search |
+| `make powerup` | the closed loop after a 10 ns supply ramp and the datasheet's 1.1 us wait (released after 1.05 us), at the four corners |
+| `make powerup-early`, `make reset-midway` | the closed loop released two clocks after that ramp (ff_cold), and with a reset in mid-search (tt) |
 | `make yield` | the model's calibration over 2000 offset draws and a coil spread |
 | `make touchstone` | S-parameter files of the calibrated LNA at each corner (doc/touchstone) |
 | `make flow` | the search logic through the stock OpenROAD flow |
 | `make plots` | the datasheet's plots from the runs above and those of `make test` |
 
-On this machine (8 cores) the CI run of 2026-12-24 (.ci/run on a clean clone
-of commit a2289ab) took 3652 s of wall time and 410 minutes of CPU time,
-which .ci/run prints at its end, with calibrate runs of 856 to 959 s, eight
-at a time, and closed loops of 202,126 to 206,930 transient time points. That
-run ended SIGNOFF FAIL: one seed's closed loop stopped on its operating point,
-the stability and approach benches found none at ss_cold, and landing_error
-and approach_error were not yet in signoff/pending. The benches were mended
-after it (doc/design_notes.rst, Section 2.28), and the repeat of those runs
-is recorded there; the whole of CI was not run again. CI misses the 30-minute
-aim and the 200 CPU-minute budget, and its time on a 2-core machine is not
-measured, as signoff/pending says. These are benchmarks, not tests.
+On this machine (8 cores) the CI run of 2026-12-24 on commit d4cab51
+(.ci/run on a clean clone with an empty HOME) exited 0 after 6602 s of wall
+time and 769 minutes of CPU time, which .ci/run prints at its end. pytest
+passed 299 cases, `signoff run signoff/niscal.toml` ended SIGNOFF OPEN (40
+of 51 spec items passed, every miss listed in signoff/pending, the three
+planted faults caught) and `signoff run signoff/niscal_core.toml` SIGNOFF
+PASS. Its calibrate runs took about 1800 s each, eight at a time, twice as
+long as on the machine of the run before (856 to 959 s), and the closed loops
+took 202,126 to 206,930 transient time points. That run used 92% of CI's 120
+minutes. CI misses the 30-minute aim and the 200 CPU-minute budget, and its
+time on a 2-core machine is not measured, as signoff/pending says. These are
+benchmarks, not tests.
 
 ## 5 Documents
 
