@@ -35,7 +35,8 @@ F_TONE      = 2.44e9
 CLOCK       = 31.25e-9      # 32 MHz
 # Reset is released 1 ns after a rising edge, the latest release that the
 # synchroniser still counts from the next edge, so cal_time is its worst case.
-RESET_END   = 2 * CLOCK + 1e-9
+AFTER_EDGE  = 1e-9
+RESET_END   = 2 * CLOCK + AFTER_EDGE
 # done rises about 1 ns after its clock edge through the bridges, so the
 # record runs 5 ns past the measurement window.
 AFTER_DONE  = 65e-9
@@ -75,7 +76,7 @@ def reset_source(vdd, release, midway):
     return f"pwl({points})"
 
 
-def release_time(wait_clocks, after_edge=RESET_END - 2 * CLOCK):
+def release_time(wait_clocks, after_edge=AFTER_EDGE):
     """Release of reset, after_edge past the rising edge wait_clocks after the plain run's."""
     if wait_clocks < 0 or not 0 < after_edge < CLOCK / 2:
         raise measure.MeasureError(f"no release {wait_clocks} clocks and {after_edge} s after an edge")
@@ -106,8 +107,7 @@ def flag_at_end(time, value, vdd):
     return measure.bits_to_code([value[-1]], vdd)
 
 
-def closed_loop(folder, header, netlist, vdd, lg, ramp=0, wait_clocks=0, after_edge=RESET_END - 2 * CLOCK,
-                midway=False):
+def closed_loop(folder, header, netlist, vdd, lg, ramp=0, wait_clocks=0, after_edge=AFTER_EDGE, midway=False):
     vvp = folder / "niscal_cosim.vvp"
     sources = [ROOT / "rtl/niscal_search.sv", ROOT / "rtl/niscal_cosim.sv"]
     build = subprocess.run(["iverilog", "-g2012", "-o", str(vvp)] + [str(s) for s in sources],
@@ -183,7 +183,7 @@ def main():
                         help="vdd ramp from zero in seconds, iref steady; 0 starts from the operating point")
     parser.add_argument("--wait-clocks", type=int, default=0,
                         help="clocks by which the release of reset is delayed")
-    parser.add_argument("--after-edge", type=float, default=RESET_END - 2 * CLOCK,
+    parser.add_argument("--after-edge", type=float, default=AFTER_EDGE,
                         help="release of reset after its rising clock edge, in seconds")
     parser.add_argument("--reset-midway", action="store_true", help="reset once in mid-search")
     parser.add_argument("--reset-code", action="store_true",

@@ -4,7 +4,6 @@
 
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +11,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+import decks  # noqa: E402
 import measure  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -50,12 +50,7 @@ def known_deck(lines, temp, rx):
 
 
 def measured_nf(lines, temp, rx, folder):
-    deck = folder / "known.sp"
-    deck.write_text(known_deck(lines, temp, rx))
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=120)
-    text = done.stdout + done.stderr
-    if done.returncode != 0 or re.search(r"(?i)\berror\b", text):
-        raise measure.MeasureError(f"ngspice failed on the known deck:\n{text}")
+    text = decks.run_ngspice(folder, "known", known_deck(lines, temp, rx))
     return measure.parse_results(text, ["nf_db"])["nf_db"]
 
 
