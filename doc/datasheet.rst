@@ -220,7 +220,9 @@ nanoseconds, and a search on a detector level that still rises reads the
 later probe of a decision as the better one. With vdd stepped up in 10 ns and
 reset released 1.05 us after the step, the closed loop held the settled
 start's code at every corner, with 0.37 to 0.40 dB of calibration loss and
-S11 of -16.87 to -17.65 dB (`make powerup`, 2026-12-24, extracted core). A
+S11 of -16.87 to -17.65 dB (`make powerup`, 2026-12-24, extracted core,
+four corners without mismatch; not run under the seeds or at the crossing
+corners). A
 release 53.5 ns after the step held code 17 instead of 18 at ff_cold (design
 notes, Section 2.30).
 

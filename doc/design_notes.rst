@@ -1126,7 +1126,8 @@ corners: vdd stepped up from zero in 10 ns with iref steady, reset released
 1.05 us after the ramp, 1 ns after a rising edge. Its run of 2026-12-24
 (`signoff sim`, extracted core, the same command as the bench) held the
 calibrate bench's code at every corner, and met the bench's calibration loss
-and S11 rows at each.
+and S11 rows at each. It has not been run under mismatch seeds or at the
+crossing corners.
 
 ===================  ======  ======  =======  =======  ====
 figure               tt      ss_hot  ss_cold  ff_cold  unit
@@ -1258,11 +1259,12 @@ wall time and 769 minutes of CPU time, 92% of CI's 120 minutes. pytest
 passed 299 cases in 300 s. `signoff run signoff/niscal.toml` ended SIGNOFF
 OPEN after 5558 s for the spec rows and 677 s for the three planted faults,
 each caught; 40 of 51 spec items passed and the eleven misses are the rows
-of signoff/pending. signoff/niscal_core.toml ended SIGNOFF PASS. The twelve
-calibrate loops of the corners and seeds took about 1800 s each, eight at a
-time, with the held codes, S11, calibration loss and time points of the CI
-run of commit a2289ab at every corner and seed (tt seed 5's operating point
-again through the transient fallback). The two detuned loops started only
+of signoff/pending. signoff/niscal_core.toml ended SIGNOFF PASS. The machine was an 8-core
+Intel Xeon at 2.0 GHz. The fourteen closed loops took 1766 to 1882 s each
+(the slowest ss_cold, 206,930 time points), eight at a time. The twelve of
+the corners and seeds gave the held codes, S11, calibration loss and time
+points of the CI run of commit a2289ab at every corner and seed (tt seed 5's
+operating point again through the transient fallback). The two detuned loops started only
 after the 46 comparator seeds, the model, stability, iip3, varactor, logic
 and flow benches, which the locked rows name ahead of them, 62 minutes into
 the benches, and ended them. The noise figures, now against a 290 K source

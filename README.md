@@ -170,15 +170,16 @@ doc/design_notes.rst.
 | `make flow` | the search logic through the stock OpenROAD flow |
 | `make plots` | the datasheet's plots from the runs above and those of `make test` |
 
-On this machine (8 cores) the CI run of 2026-12-24 on commit d4cab51
+On this machine (8 cores, Intel Xeon at 2.0 GHz) the CI run of 2026-12-24 on commit d4cab51
 (.ci/run on a clean clone with an empty HOME) exited 0 after 6602 s of wall
 time and 769 minutes of CPU time, which .ci/run prints at its end. pytest
 passed 299 cases, `signoff run signoff/niscal.toml` ended SIGNOFF OPEN (40
 of 51 spec items passed, every miss listed in signoff/pending, the three
 planted faults caught) and `signoff run signoff/niscal_core.toml` SIGNOFF
-PASS. Its calibrate runs took about 1800 s each, eight at a time, twice as
-long as on the machine of the run before (856 to 959 s), and the closed loops
-took 202,126 to 206,930 transient time points. That run used 92% of CI's 120
+PASS. Its fourteen closed loops took 1766 to 1882 s each (the slowest
+ss_cold, 206,930 transient time points), eight at a time, about twice as long
+as in the run before (856 to 959 s), and 202,126 to 206,930 time points
+(loop_points). That run used 92% of CI's 120
 minutes. CI misses the 30-minute aim and the 200 CPU-minute budget, and its
 time on a 2-core machine is not measured, as signoff/pending says. These are
 benchmarks, not tests.
